@@ -1,0 +1,50 @@
+CELLS := captwin_core captwin_divider captwin_switch captwin_amp captwin_bias captwin_startup captwin_ready
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+.PHONY: all sim check test ztc mismatch clean
+
+all: $(NETLISTS)
+
+# xschem needs its folder in HOME, and many runs at once want the undo buffer in memory
+build/%.spice: cells/%.sch | build
+	mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
+	test -s $@
+
+build:
+	mkdir -p build
+
+# WHOLE CIRCUIT AT TYPICAL
+sim: all
+	signoff sim signoff/captwin.toml powerup --corner tt_3v3_27c
+
+# PRODUCT SCRIPTS AND SIGN-OFF
+test:
+	python3 -m pytest -q tests
+
+check: all test
+	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# ZERO-TC BASE VOLTAGE OF THE CORE
+ztc: build/captwin_core.spice
+	mkdir -p build/ztc
+	cp $(KIT_SPICEINIT) build/ztc/.spiceinit
+	echo "set num_threads=1" >> build/ztc/.spiceinit
+	printf '%s\n' 'captwin core zero-TC run at tt' '.lib cornerMOShv.lib mos_tt' '.lib cornerHBT.lib hbt_typ' \
+		'.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' > build/ztc/run.sp
+	sed -e '1d' -e 's#build/captwin_core.spice#../captwin_core.spice#' benches/ztc.sp >> build/ztc/run.sp
+	cd build/ztc && ngspice -b run.sp > run.log 2>&1
+	@grep -E '^(vb_27c_v|vb_box_ppm|ic_27c_ua) = ' build/ztc/run.log || { cat build/ztc/run.log; exit 1; }
+
+# LONGER SWEEPS
+mismatch: all
+	signoff sim signoff/captwin.toml trim --corner tt_3v3_27c --samples 300
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+captwin power-up from all nodes at zero
+
+.include spice/captwin.spice
+
+* SUPPLY AND PINS
+vsupply vdd_source 0 pwl(0 0 100u {vdd})
+rsupply vdd_source vdd 1
+vmode mode_source 0 pwl(0 0 100u {vdd*mode})
+rmode mode_source mode 1k
+vtrim4 trim4_source 0 pwl(0 0 100u {vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready captwin
+xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
+
+.save v(vref) v(ready) v(vdd) i(vsupply)
+.save @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic]
+.save @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+
+.control
+tran 1u 1.5m uic
+let ic1 = @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+meas tran vref_end avg v(vref) from=1.4m to=1.5m
+meas tran ic1_end avg ic1 from=1.4m to=1.5m
+let half = v(vdd)[length(v(vdd))-1] / 2
+meas tran ready_s when v(ready)=$&half rise=last
+meas tran ready_end avg v(ready) from=1.4m to=1.5m
+meas tran ic1_at_ready find ic1 at=ready_s
+let vref_err_mv = abs(vref_end - 1.2) * 1000
+let ready_us = ready_s * 1e6
+let ready_ic1_pct = 100 * ic1_at_ready / ic1_end
+print vref_err_mv
+* READY that ends low has no rise time
+if ready_end > half
+  print ready_us ready_ic1_pct
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+captwin supply current in each mode, from a transient
+
+.include spice/captwin.spice
+
+vsupply vdd_source 0 pwl(0 0 100u {vdd})
+rsupply vdd_source vdd 1
+* low-power mode through power-up, low-noise mode from 1.6 ms
+vmode mode_source 0 pwl(0 0 1.6m 0 1.60001m {vdd})
+rmode mode_source mode 1k
+vtrim4 trim4_source 0 pwl(0 0 100u {vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready captwin
+xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
+xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
+
+.save v(vref) v(ready) i(vsupply)
+
+.control
+tran 1u 2m uic
+meas tran vref_lp avg v(vref) from=1.4m to=1.6m
+meas tran vref_ln avg v(vref) from=1.9m to=2m
+meas tran idd_lp avg i(vsupply) from=1.4m to=1.6m
+meas tran idd_ln avg i(vsupply) from=1.9m to=2m
+let idd_lp_na = -idd_lp * 1e9
+let idd_ln_ua = -idd_ln * 1e6
+* currents of a reference that is not running are not idle currents
+if abs(vref_lp - 1.2) < 0.05
+  print idd_lp_na
+end
+if abs(vref_ln - 1.2) < 0.05
+  print idd_ln_ua
+end
+.endc
+.end

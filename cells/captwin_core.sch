@@ -1,0 +1,250 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Q1 in four units, one area error each
+VREF sigma about 12 mV, inside the trim range} 0 -250 0 0 0.3 0.3 {}
+T {Q2 32 units
+8:1 emitter area} 870 -60 0 0 0.3 0.3 {}
+T {R1 low noise, 10 x 1.09 kohm
+IC = NF VT ln(8) / R1 = 5 uA at 27 C} 200 410 0 0 0.3 0.3 {}
+T {R1 low power, 11 x 100 kohm
+about 100 x R1 for 50 nA per branch
+shorted in low-noise mode} 200 550 0 0 0.3 0.3 {}
+T {RE low noise, 29 units
+bases at the zero-TC point (about 1.044 V)
+with the trim code at 16} 200 690 0 0 0.3 0.3 {}
+T {RE short unit, l=1.2u
+centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
+T {RE low power, 5.0 Mohm, about 136 x RE
+larger PTAT term offsets the lower VBE at 50 nA} 200 970 0 0 0.3 0.3 {}
+T {trim string, about 300 ohm per unit
+about 3.2 mV per step at VREF
+bit k has 2^k units in series} 1380 410 0 0 0.3 0.3 {}
+T {wiring loads
+routing estimate for the 3 x 3 array} 0 1110 0 0 0.3 0.3 {}
+N 20 -100 20 -30 {lab=C1}
+N 20 30 20 100 {lab=NE}
+N 20 0 60 0 {lab=VSS}
+N 60 0 60 50 {lab=VSS}
+N -420 0 -20 0 {lab=B}
+N 180 -100 180 -30 {lab=C1}
+N 180 30 180 100 {lab=NE}
+N 180 0 220 0 {lab=VSS}
+N 220 0 220 50 {lab=VSS}
+N 340 -100 340 -30 {lab=C1}
+N 340 30 340 100 {lab=NE}
+N 340 0 380 0 {lab=VSS}
+N 380 0 380 50 {lab=VSS}
+N 500 -100 500 -30 {lab=C1}
+N 500 30 500 100 {lab=NE}
+N 500 0 540 0 {lab=VSS}
+N 540 0 540 50 {lab=VSS}
+N -420 -100 20 -100 {lab=C1}
+N 20 -100 180 -100 {lab=C1}
+N 180 -100 340 -100 {lab=C1}
+N 340 -100 500 -100 {lab=C1}
+N -420 100 20 100 {lab=NE}
+N 20 100 180 100 {lab=NE}
+N 180 100 340 100 {lab=NE}
+N 340 100 500 100 {lab=NE}
+N 780 -160 780 -30 {lab=C2}
+N -420 -160 780 -160 {lab=C2}
+N 780 30 780 160 {lab=E2}
+N -420 160 780 160 {lab=E2}
+N 780 0 820 0 {lab=VSS}
+N 820 0 820 50 {lab=VSS}
+C {devices/iopin.sym} -420 -100 0 1 {name=p1 lab=C1}
+C {devices/iopin.sym} -420 -160 0 1 {name=p2 lab=C2}
+C {devices/iopin.sym} -420 0 0 1 {name=p3 lab=B}
+C {devices/iopin.sym} -420 160 0 1 {name=p4 lab=E2}
+C {devices/iopin.sym} 2000 400 0 0 {name=p5 lab=R1M}
+C {devices/iopin.sym} -420 100 0 1 {name=p6 lab=NE}
+C {devices/iopin.sym} 2000 440 0 0 {name=p7 lab=RE1}
+C {devices/iopin.sym} 2000 480 0 0 {name=p8 lab=RE2}
+C {devices/iopin.sym} 2000 520 0 0 {name=p9 lab=T1}
+C {devices/iopin.sym} 2000 560 0 0 {name=p10 lab=T2}
+C {devices/iopin.sym} 2000 600 0 0 {name=p11 lab=T3}
+C {devices/iopin.sym} 2000 640 0 0 {name=p12 lab=T4}
+C {devices/iopin.sym} -420 260 0 1 {name=p13 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1_0
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 60 50 2 0 {name=p14 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q1_1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 220 50 2 0 {name=p15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 0 0 0 {name=p16 sig_type=std_logic lab=B}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q1_2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 380 50 2 0 {name=p17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 0 0 0 {name=p18 sig_type=std_logic lab=B}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q1_3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 540 50 2 0 {name=p19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 0 0 0 {name=p20 sig_type=std_logic lab=B}
+C {sg13g2_pr/npn13G2.sym} 760 0 0 0 {name=Q2[0:31]
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 740 0 0 0 {name=p21 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 820 50 2 0 {name=p22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RA[0:9]
+w=1u
+l=4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 410 0 0 {name=p23 sig_type=std_logic lab=E2,r1_noise[1:9]}
+C {devices/lab_pin.sym} 0 470 0 0 {name=p24 sig_type=std_logic lab=r1_noise[1:9],R1M}
+C {sg13g2_pr/rhigh.sym} 0 580 0 0 {name=RB[0:10]
+w=0.5u
+l=34u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 550 0 0 {name=p25 sig_type=std_logic lab=R1M,r1_power[1:10]}
+C {devices/lab_pin.sym} 0 610 0 0 {name=p26 sig_type=std_logic lab=r1_power[1:10],NE}
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RC[0:28]
+w=1u
+l=4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:28]}
+C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:28],re_short}
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:49]
+w=0.5u
+l=34u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:49]}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:49],RE2}
+C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RT0
+w=2u
+l=2.05u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1200 410 0 0 {name=p31 sig_type=std_logic lab=RE2}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=p32 sig_type=std_logic lab=T1}
+C {sg13g2_pr/rppd.sym} 1200 580 0 0 {name=RT1[0:1]
+w=2u
+l=2.05u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=p33 sig_type=std_logic lab=T1,bit1[1]}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=p34 sig_type=std_logic lab=bit1[1],T2}
+C {sg13g2_pr/rppd.sym} 1200 720 0 0 {name=RT2[0:3]
+w=2u
+l=2.05u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1200 690 0 0 {name=p35 sig_type=std_logic lab=T2,bit2[1:3]}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=p36 sig_type=std_logic lab=bit2[1:3],T3}
+C {sg13g2_pr/rppd.sym} 1200 860 0 0 {name=RT3[0:7]
+w=2u
+l=2.05u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=p37 sig_type=std_logic lab=T3,bit3[1:7]}
+C {devices/lab_pin.sym} 1200 890 0 0 {name=p38 sig_type=std_logic lab=bit3[1:7],T4}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RT4[0:15]
+w=2u
+l=2.05u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=p39 sig_type=std_logic lab=T4,bit4[1:15]}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=p40 sig_type=std_logic lab=bit4[1:15],VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1220 0 0 {name=CP1
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 1190 0 0 {name=p41 sig_type=std_logic lab=C1}
+C {devices/lab_pin.sym} 0 1250 0 0 {name=p42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 160 1220 0 0 {name=CP2
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 160 1190 0 0 {name=p43 sig_type=std_logic lab=C2}
+C {devices/lab_pin.sym} 160 1250 0 0 {name=p44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 320 1220 0 0 {name=CP3
+model=cparasitic
+C=50f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1190 0 0 {name=p45 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 320 1250 0 0 {name=p46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 1220 0 0 {name=CP4
+model=cparasitic
+C=30f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 1190 0 0 {name=p47 sig_type=std_logic lab=NE}
+C {devices/lab_pin.sym} 480 1250 0 0 {name=p48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 1220 0 0 {name=CP5
+model=cparasitic
+C=30f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1190 0 0 {name=p49 sig_type=std_logic lab=E2}
+C {devices/lab_pin.sym} 640 1250 0 0 {name=p50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=RCX
+w=1u
+l=1.2u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 830 0 0 {name=p51 sig_type=std_logic lab=re_short}
+C {devices/lab_pin.sym} 0 890 0 0 {name=p52 sig_type=std_logic lab=RE1}

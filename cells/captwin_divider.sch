@@ -1,0 +1,68 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {low-noise divider, 5.2 kohm units
+3 over 20 gives VREF = 1.15 VB
+10 uA at 1.2 V, twice IC} 180 -30 0 0 0.3 0.3 {}
+T {low-power divider, 520 kohm units
+same 3 over 20 ratio at 100 nA} 1180 -30 0 0 0.3 0.3 {}
+T {TAP routing estimate} 100 300 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -60 0 1 {name=p1 lab=VREF}
+C {devices/iopin.sym} 1900 0 0 0 {name=p2 lab=B}
+C {devices/iopin.sym} 1900 40 0 0 {name=p3 lab=TAP}
+C {devices/iopin.sym} 1900 80 0 0 {name=p4 lab=FOOT}
+C {devices/iopin.sym} -400 0 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN[0:2]
+w=0.5u
+l=10u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=VREF,top_noise[1:2]}
+C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=top_noise[1:2],TAP}
+C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RM[0:19]
+w=0.5u
+l=10u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 110 0 0 {name=p8 sig_type=std_logic lab=TAP,bottom_noise[1:19]}
+C {devices/lab_pin.sym} 0 170 0 0 {name=p9 sig_type=std_logic lab=bottom_noise[1:19],FOOT}
+C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RP[0:2]
+w=0.5u
+l=176u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1000 -30 0 0 {name=p10 sig_type=std_logic lab=VREF,top_power[1:2]}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=p11 sig_type=std_logic lab=top_power[1:2],B}
+C {sg13g2_pr/rhigh.sym} 1000 140 0 0 {name=RQ[0:19]
+w=0.5u
+l=176u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1000 110 0 0 {name=p12 sig_type=std_logic lab=B,bottom_power[1:19]}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=p13 sig_type=std_logic lab=bottom_power[1:19],VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=CP1
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 290 0 0 {name=p14 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 0 350 0 0 {name=p15 sig_type=std_logic lab=VSS}

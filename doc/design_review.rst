@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, against the requirements. Each fault below was shown with a failing case. A second reading of the plan added five cases (S1 to S5), which are entered here where they held.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A divider of 0.102 forces the bases to 1.089 V, while npn13G2 has its zero-TC base voltage near 1.04 V; box TC 146 to 153 ppm/C, beyond trim.
+     - serious
+     - Rtop/Rbot = 0.150 and RE sized from a core VBE(T) run at balanced currents (1.0434 V, 4.2 ppm/C box at tt).
+     - ``make ztc``; tc_trim at every corner.
+   * - R2
+     - A one-unit Q1 gives a VREF sigma near 25 mV; three sigma exceeds the trim range.
+     - serious
+     - Q1 of four npn13G2 instances, Q2 of 32, each its own instance.
+     - vref_trim_mismatch over 30 samples; the trim bench prints untrimmed_err_mv and trim_code beside each sample.
+   * - R3
+     - A plain Miller capacitor from ng to the bases has a right-half-plane zero near crossover; phase margin 36 to 57 degrees.
+     - serious
+     - No capacitor reaches the bases. CG (3.75 pF) from ng to VSS sets the dominant pole and Cc (0.2 pF) feeds back through the Q2-side cascode, which has no feedforward path.
+     - stability (loop bench, Tian's probe) in both modes at every corner.
+   * - R4
+     - PSRR at 1 kHz has no margin at ss, 3.0 V, 0 C with a short mirror near triode.
+     - serious
+     - Mirror of L = 5 um at unit density in both modes; VDD - ng is 0.87 V at ss.
+     - psrr at every corner.
+   * - R5
+     - READY from the follower current can stay high through a collapse, and ready_us is zero by construction if READY never falls.
+     - serious
+     - READY forced low while the start-up leg injects; READY needs ng off the supply rail (MCH); ready_us counts to the later of READY's last rise and Q1 passing half its low-noise current.
+     - switch_ready and startup, with the benches' definitions of ready_us.
+   * - R6
+     - Entering low-power mode overshoots VREF by 150 mV or more.
+     - serious
+     - One-unit and 99-unit sections of mirror, cascodes and follower, with fingers equal to the unit, drain-side section switches, dummies on switched nodes, and CG on ng.
+     - modeswitch prints lp_return_mv and fall_error_mv; own row sleep_entry.
+   * - R7
+     - A swap of identical units in the core array cannot be seen by LVS.
+     - serious
+     - The planted layout fault is a connectivity slip (one Q2 emitter on Q1's emitter net).
+     - Not built yet: the core layout and its fault are on the pending list.
+   * - R8
+     - The low-noise divider switched only at its foot pulls low-power VREF down by 110 mV.
+     - serious
+     - A second switch at the low-noise tap.
+     - function and function_tt in low-power mode.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix or reason for none
+     - Test or run
+   * - The plan counted 100 squares of rppd where about 650 are needed.
+     - Area estimate corrected; no circuit change.
+     - None needed.
+   * - ready_us from VDD's 90 % point can be negative.
+     - ready_us counts from the start of the ramp.
+     - powerup.
+   * - Low-power Q2 runs at 0.45 V to 0.58 V VBE, below the fitted range of the npn13G2 card.
+     - None possible; low-power figures are extrapolations and the datasheet says so.
+     - None.
+   * - Noise gains were slightly low (163 nV/rtHz total).
+     - Budget only.
+     - noise at every corner (187 nV/rtHz to 199 nV/rtHz).
+   * - The model's 1.5 mV budget is used up by a constant NF and by a trim law anchored at code 16.
+     - The model carries NF(T); see S2 for the trim law.
+     - Not built yet.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix or status
+     - Test or run
+   * - S1
+     - The plan's trim bench picks and measures at each corner's own VDD, so a part trimmed at 3.3 V and used at 3.0 V or 3.6 V is never measured.
+     - The code is picked once at 27 C and 3.3 V and held; VREF is measured at 3.0, 3.3 and 3.6 V and the value farthest from 1.200 V is vref_27c_v.
+     - vref_trim, vref_trim_mismatch.
+   * - S2
+     - A model that learns its trim law from the whole-circuit sweep agrees with a circuit whose TRIM[3] and TRIM[4] are swapped.
+     - Not built yet. The model must take its trim law from the documented binary weights and block runs of the unit segment and switch, never from the whole-circuit sweep.
+     - model row and the trim-bit fault, both on the pending list.
+   * - S3
+     - READY rises at about a third of the nominal current during power-up, and an upper limit on ready_us cannot see it.
+     - Held: 34 % in low-power mode at tt. Fixed with MCH and a 0.34 threshold ratio.
+     - Own row ready_early (powerup.ready_ic1_pct at least 50 %).
+   * - S4
+     - VREF may leave 1.200 V for a long time when MODE falls, and no row fails.
+     - Held: 298 mV in the first cut. Fixed (see R6). The modeswitch bench withholds settle_us if VREF leaves 1.200 V by more than 45 mV after MODE falls.
+     - switch_settle and own row sleep_entry.
+   * - S5
+     - A model with no supply term can't match transistors at 3.0 V or 3.6 V with one parameter set.
+     - Not built yet. The model needs a supply term from a block run of the mirror, and its bench compares at 3.0 V and 3.6 V with one parameter set.
+     - model row, on the pending list.

@@ -1,0 +1,126 @@
+"""Writes the trim_*.txt and tc_*.txt input files in tests/cases for the pick_trim and box_tc tests."""
+import random
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+HEADER = "# Written by tests/cases/make_cases.py. Edit the script, not this file.\n"
+TRIM_COLUMNS = "# code vref_volts\n"
+TC_COLUMNS = "# temp_c vref_volts\n"
+CODES = list(range(32))
+TEMPS_C = list(range(0, 71, 10))
+
+
+def trim_lines(vref_of_code, order=CODES):
+    return [f"{code} {vref_of_code(code):.6f}" for code in order]
+
+
+def tc_lines(vref_of_temp, order=TEMPS_C):
+    return [f"{temp} {vref_of_temp(temp):.6f}" for temp in order]
+
+
+def replaced(lines, index, text):
+    changed = list(lines)
+    changed[index] = text
+    return changed
+
+
+def text_of(columns, lines):
+    return HEADER + columns + "".join(line + "\n" for line in lines)
+
+
+def trim_cases():
+    shuffle = random.Random(7)
+    shuffled = list(CODES)
+    shuffle.shuffle(shuffled)
+    cases = {}
+
+    # LINEAR SWEEP
+    # Code 16 is 0.3 mV high and code 15 is 2.8 mV low.
+    def linear(code):
+        return 1.1507 + code * 3.1e-3
+
+    ascending = trim_lines(linear)
+    cases["trim_linear_ascending.txt"] = ascending
+    descending = []
+    for line in trim_lines(linear, reversed(CODES)):
+        descending.append(line)
+        if line.startswith("16 "):
+            descending += ["", "# middle of the range", ""]
+    cases["trim_linear_descending.txt"] = descending
+    cases["trim_linear_shuffled.txt"] = trim_lines(linear, shuffled)
+
+    # NEAREST BELOW AND ABOVE
+    # Code 12 is 2.1 mV low and code 13 is 4.4 mV high.
+    def below(code):
+        return 1.2 - 2.1e-3 + (code - 12) * 6.5e-3
+
+    # Code 20 is 1.8 mV high and code 19 is 4.7 mV low.
+    def above(code):
+        return 1.2 + 1.8e-3 + (code - 20) * 6.5e-3
+
+    cases["trim_below_ascending.txt"] = trim_lines(below)
+    cases["trim_below_descending.txt"] = trim_lines(below, reversed(CODES))
+    cases["trim_above_ascending.txt"] = trim_lines(above)
+    cases["trim_above_descending.txt"] = trim_lines(above, reversed(CODES))
+
+    # A 4 mV drop at the major carry puts code 17 (+1.7 mV) first above the target,
+    # while code 15 (-0.5 mV) is nearest.
+    def carry(code):
+        return 1.1530 + code * 3.1e-3 - (4e-3 if code >= 16 else 0.0)
+
+    cases["trim_nonmonotonic.txt"] = trim_lines(carry)
+
+    # Powers of two keep these values exact, so codes 11 and 12 tie at a target of 1.21875 V.
+    def tie(code):
+        return 0.5 + code * 0.0625
+
+    cases["trim_tie_ascending.txt"] = trim_lines(tie)
+    cases["trim_tie_descending.txt"] = trim_lines(tie, reversed(CODES))
+
+    # BROKEN SWEEPS
+    cases["trim_bad_columns.txt"] = replaced(ascending, 9, "9 1.178600 0.1")
+    cases["trim_bad_number.txt"] = replaced(ascending, 9, "9 1.17x")
+    cases["trim_nan.txt"] = replaced(ascending, 9, "9 nan")
+    cases["trim_bad_code.txt"] = replaced(ascending, 31, "32 1.246800")
+    cases["trim_negative_code.txt"] = replaced(ascending, 0, "-1 1.150700")
+    cases["trim_fraction_code.txt"] = replaced(ascending, 9, "9.0 1.178600")
+    cases["trim_duplicate_code.txt"] = replaced(ascending, 8, "7 1.175500")
+    cases["trim_missing_code.txt"] = ascending[:-1]
+    return {name: text_of(TRIM_COLUMNS, lines) for name, lines in cases.items()}
+
+
+def tc_cases():
+    shuffle = random.Random(7)
+    shuffled = list(TEMPS_C)
+    shuffle.shuffle(shuffled)
+    cases = {}
+
+    # PARABOLA
+    # The vertex at 42 C gives a single highest reading (40 C) and a single lowest (0 C).
+    def parabola(temp):
+        return 1.2 - 2e-6 * (temp - 42) ** 2
+
+    ascending = tc_lines(parabola)
+    cases["tc_parabola_ascending.txt"] = ascending
+    cases["tc_parabola_descending.txt"] = tc_lines(parabola, reversed(TEMPS_C))
+
+    # LINES
+    cases["tc_line_rising.txt"] = tc_lines(lambda temp: 1.2 + 50e-6 * (temp - 27), shuffled)
+    cases["tc_line_falling.txt"] = tc_lines(lambda temp: 1.2 - 50e-6 * (temp - 27))
+
+    # BROKEN READINGS
+    cases["tc_bad_columns.txt"] = replaced(ascending, 3, "30")
+    cases["tc_bad_number.txt"] = replaced(ascending, 3, "30 1.2e")
+    cases["tc_duplicate_temp.txt"] = replaced(ascending, 4, "30 1.199992")
+    cases["tc_two_temps.txt"] = ascending[2:4]
+    cases["tc_no_27.txt"] = ascending[3:]
+    return {name: text_of(TC_COLUMNS, lines) for name, lines in cases.items()}
+
+
+def main():
+    for name, text in (trim_cases() | tc_cases()).items():
+        (HERE / name).write_text(text, encoding="utf-8")
+
+
+if __name__ == "__main__":
+    main()
