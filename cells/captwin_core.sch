@@ -10,16 +10,16 @@ T {Q2 32 units
 8:1 emitter area} 870 -60 0 0 0.3 0.3 {}
 T {R1 low noise, 10 x 1.09 kohm
 IC = NF VT ln(8) / R1 = 5 uA at 27 C} 200 410 0 0 0.3 0.3 {}
-T {R1 low power, 11 x 100 kohm
-about 100 x R1 for 50 nA per branch
+T {R1 low power, 11 x 110 kohm
+about 110 x R1 for 45 nA per branch
 shorted in low-noise mode} 200 550 0 0 0.3 0.3 {}
 T {RE low noise, 29 units
 bases at the zero-TC point (about 1.044 V)
 with the trim code at 16} 200 690 0 0 0.3 0.3 {}
 T {RE short unit, l=1.2u
 centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
-T {RE low power, 5.0 Mohm, about 136 x RE
-larger PTAT term offsets the lower VBE at 50 nA} 200 970 0 0 0.3 0.3 {}
+T {RE low power, 5.5 Mohm, about 150 x RE
+larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 300 ohm per unit
 about 3.2 mV per step at VREF
 bit k has 2^k units in series} 1380 410 0 0 0.3 0.3 {}

@@ -7,8 +7,8 @@ E {}
 T {low-noise divider, 5.2 kohm units
 3 over 20 gives VREF = 1.15 VB
 10 uA at 1.2 V, twice IC} 180 -30 0 0 0.3 0.3 {}
-T {low-power divider, 520 kohm units
-same 3 over 20 ratio at 100 nA} 1180 -30 0 0 0.3 0.3 {}
+T {low-power divider, 570 kohm units
+same 3 over 20 ratio at 92 nA} 1180 -30 0 0 0.3 0.3 {}
 T {TAP routing estimate} 100 300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -60 0 1 {name=p1 lab=VREF}
 C {devices/iopin.sym} 1900 0 0 0 {name=p2 lab=B}
