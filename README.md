@@ -2,7 +2,7 @@
 
 captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery radio SoC. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V with under 300 nV/rtHz at 10 kHz for the synthesizer and ADC. In low-power mode (MODE = 0) it keeps the wake-up timer and supply monitors biased on under 600 nA. Five TRIM pins set the output. It runs from 3.0 V to 3.6 V over 0 C to 70 C with sg13_hv MOS and npn13G2.
 
-The core compares collector currents: a PMOS mirror forces equal currents into Q1 (4 npn13G2 units) and Q2 (32 units), and the loop that does it drives the bases through an NMOS follower and a divider. Low-power mode opens switches across rhigh segments in R1 and RE, so the core runs at 50 nA a branch instead of 5 uA, and cuts the 99-unit sections of the mirror, cascodes and follower so that every device keeps its current density.
+The core compares collector currents: a PMOS mirror forces equal currents into Q1 (4 npn13G2 units) and Q2 (32 units), and the loop that does it drives the bases through an NMOS follower and a divider. Low-power mode opens switches across rhigh segments in R1 and RE, so the core runs near 45 nA a branch instead of 5 uA, and cuts the 99-unit sections of the mirror, cascodes and follower so that every device keeps its current density.
 
 ```
  VDD ─┬──────────────┬───────────────┬─────────────┬───────────────┐
