@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all sim check test ztc mismatch clean
+.PHONY: all sim check test ztc resistor-noise mismatch clean
 
 all: $(NETLISTS)
 
@@ -31,16 +31,26 @@ test:
 check: all test
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# ZERO-TC BASE VOLTAGE OF THE CORE
+# BLOCK RUNS AT TT, outside signoff
+# $(1) is the bench and $(2) the figures its log must hold.
+define block_run
+	mkdir -p build/$(1)
+	cp $(KIT_SPICEINIT) build/$(1)/.spiceinit
+	echo "set num_threads=1" >> build/$(1)/.spiceinit
+	printf '%s\n' 'captwin block run $(1) at tt' '.lib cornerMOShv.lib mos_tt' '.lib cornerHBT.lib hbt_typ' \
+		'.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' > build/$(1)/run.sp
+	sed -e '1d' -e 's#build/captwin_core.spice#../captwin_core.spice#' benches/$(1).sp >> build/$(1)/run.sp
+	cd build/$(1) && ngspice -b run.sp > run.log 2>&1
+	@grep -E '^($(2)) = ' build/$(1)/run.log || { cat build/$(1)/run.log; exit 1; }
+endef
+
+# zero-TC base voltage of the core
 ztc: build/captwin_core.spice
-	mkdir -p build/ztc
-	cp $(KIT_SPICEINIT) build/ztc/.spiceinit
-	echo "set num_threads=1" >> build/ztc/.spiceinit
-	printf '%s\n' 'captwin core zero-TC run at tt' '.lib cornerMOShv.lib mos_tt' '.lib cornerHBT.lib hbt_typ' \
-		'.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' > build/ztc/run.sp
-	sed -e '1d' -e 's#build/captwin_core.spice#../captwin_core.spice#' benches/ztc.sp >> build/ztc/run.sp
-	cd build/ztc && ngspice -b run.sp > run.log 2>&1
-	@grep -E '^(vb_27c_v|vb_box_ppm|ic_27c_ua) = ' build/ztc/run.log || { cat build/ztc/run.log; exit 1; }
+	$(call block_run,ztc,vb_27c_v|vb_box_ppm|ic_27c_ua)
+
+# thermal noise of the poly resistors
+resistor-noise:
+	$(call block_run,resistor_noise,rppd_kohm|rppd_4ktr_nv|rppd_noise_nv|rhigh_kohm|rhigh_4ktr_nv|rhigh_noise_nv)
 
 # LONGER SWEEPS
 mismatch: all

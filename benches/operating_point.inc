@@ -1,4 +1,4 @@
-* running state at tt, 3.3 V, 27 C, code 16, for both values of mode
+* running state at tt, 3.3 V, 27 C, code 16, for both values of mode, read off a power-up transient of the first cut; .op needs only a guide near it
 * Without it .op falls into gmin and source stepping and ends in NaN, so every small-signal bench includes it.
 * fd and pg hang from VDD and are set relative to it.
 .nodeset v(vref)={mode*1.2023 + (1-mode)*1.2038}

@@ -8,9 +8,9 @@ T {MB is half a mirror unit
 about 25 nA in both modes} -40 -460 0 0 0.3 0.3 {}
 T {MBK keeps VCG up whenever NG is up, so the
 cascodes cannot sit off with the mirror dead
-VGS is below zero in normal operation} 260 -460 0 0 0.3 0.3 {}
+VGS -0.35 V (ss) to +0.02 V (ff), far below threshold} 260 -460 0 0 0.3 0.3 {}
 T {three diodes in series
-VCG near 2.2 V, collectors near 1.3 V
+VCG 2.0 V (ff) to 2.5 V (ss), collectors 1.16 V to 1.48 V
 independent of VDD} 200 -120 0 0 0.3 0.3 {}
 N -220 -340 20 -340 {}
 N 20 -340 20 -300 {}

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {weak pull-up, fades once NG is up
-tens of nA while the core runs} 160 -270 0 0 0.3 0.3 {}
+2 nA (ss) to 47 nA (ff) while the core runs} 160 -270 0 0 0.3 0.3 {}
 T {pulls X low once
 the bases are up} 150 -30 0 0 0.3 0.3 {}
+T {kick, holds X up while VDD ramps
+before the pull-up can charge it} 230 -150 0 0 0.3 0.3 {}
 T {injector into PG
 long L keeps the kick gentle} 370 -190 0 0 0.3 0.3 {}
 N -220 -280 20 -280 {}
@@ -62,3 +64,12 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 500 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 -170 0 0 {name=CK
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -140 0 1 {name=l5 sig_type=std_logic lab=X}

@@ -18,7 +18,7 @@ Serious findings
    * - R1
      - A divider of 0.102 forces the bases to 1.089 V, while npn13G2 has its zero-TC base voltage near 1.04 V; box TC 146 to 153 ppm/C, beyond trim.
      - serious
-     - Rtop/Rbot = 0.150 and RE sized from a core VBE(T) run at balanced currents (1.0434 V, 4.2 ppm/C box at tt).
+     - Rtop/Rbot = 0.150 and RE sized from a core VBE(T) run at balanced currents (1.0434 V, 4.2 ppm/C box at tt, schematic).
      - ``make ztc``; tc_trim at every corner.
    * - R2
      - A one-unit Q1 gives a VREF sigma near 25 mV; three sigma exceeds the trim range.
@@ -33,12 +33,12 @@ Serious findings
    * - R4
      - PSRR at 1 kHz has no margin at ss, 3.0 V, 0 C with a short mirror near triode.
      - serious
-     - Mirror of L = 5 um at unit density in both modes; VDD - ng is 0.87 V at ss.
+     - Mirror of L = 5 um at unit density in both modes; VDD - ng is 0.86 V at ss in the loop bench's .op (schematic).
      - psrr at every corner.
    * - R5
      - READY from the follower current can stay high through a collapse, and ready_us is zero by construction if READY never falls.
      - serious
-     - READY forced low while the start-up leg injects; READY needs ng off the supply rail (MCH); ready_us counts to the later of READY's last rise and Q1 passing half its low-noise current.
+     - READY forced low while the start-up leg injects, with x held up from the start of the ramp by CK; READY needs ng off the supply rail (MCH); ready_us counts to the later of READY's last rise and Q1 passing half its low-noise current.
      - switch_ready and startup, with the benches' definitions of ready_us.
    * - R6
      - Entering low-power mode overshoots VREF by 150 mV or more.
@@ -77,7 +77,7 @@ Minor findings
      - None.
    * - Noise gains were slightly low (163 nV/rtHz total).
      - Budget only.
-     - noise at every corner (187 nV/rtHz to 199 nV/rtHz).
+     - noise at every corner (193 nV/rtHz to 198 nV/rtHz on the schematic).
    * - The model's 1.5 mV budget is used up by a constant NF and by a trim law anchored at code 16.
      - The model carries NF(T); see S2 for the trim law.
      - Not built yet.

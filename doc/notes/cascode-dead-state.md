@@ -8,6 +8,6 @@ Attempts:
 - Bias from a copy of the follower current (fd). The dead state went away, but the follower current surges while VREF is pulled up, VCG followed to 3 V, and low-power mode fell into a 450 us relaxation oscillation. Reverted.
 - Start-up sense on the Q2 collector. The collector floats up through Cc while the cascode is off, so the leg never injected. Reverted.
 
-Fix: MBK, an NMOS follower from VDD with its gate on ng and its source on VCG, in captwin_bias. Whenever ng is up it holds VCG at least a threshold below ng, so the cascodes conduct. In normal operation VCG is above ng less a threshold and MBK is off. Power-up then reaches the running state at every corner in both modes.
+Fix: MBK, an NMOS follower from VDD with its gate on ng and its source on VCG, in captwin_bias. Whenever ng is up it holds VCG at least a threshold below ng, so the cascodes conduct. In normal operation its VGS runs from -0.35 V at ss to +0.02 V at ff, far below threshold, and the .op of the loop bench puts its current under 1e-18 A at every corner. Power-up then reaches the running state at every corner in both modes.
 
 The failing runs were power-up transients of the powerup stimulus on SPICE netlists of the cells written before the schematics, at tt, ss and ff. The fixed circuit is checked by the powerup bench at every corner.
