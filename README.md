@@ -41,7 +41,7 @@ Figures from `signoff run signoff/captwin.toml`, on the schematic (xschem netlis
 | ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 82 % | ff, low-power | 82 to 100 % | schematic |
 | sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 32.7 mV | ff | 17.4 to 32.7 mV | schematic |
 
-Corners: tt is tt_3v3_27c, ss is ss_3v0_0c, ff is ff_3v6_70c. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V. Over the 30 mismatch samples the untrimmed error at code 16 runs from -33.8 mV to +40.6 mV and the chosen codes from 5 to 27, so the trim keeps at least four codes in hand at each end. The stretch row lp_vref is missed: the low-power VREF at the low-noise code is up to 5.6 mV off at the corners and up to 94 mV off over the mismatch samples, because the trim string has little effect in low-power mode and no low-power trim string is built. Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
+Corners: tt is tt_3v3_27c, ss is ss_3v0_0c, ff is ff_3v6_70c. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V. Over the 30 mismatch samples the untrimmed error at code 16 runs from -33.8 mV to +40.6 mV and the chosen codes from 5 to 27, so the trim keeps at least four codes in hand at each end. The stretch row lp_vref is missed and stands in signoff/pending: the low-power VREF at the low-noise code is up to 5.6 mV off at the corners, because the trim string has little effect in low-power mode and no low-power trim string is built, and up to 94 mV off over the mismatch samples, where the low-power error does not follow the low-noise one (design note "Low-power VREF misses the stretch row lp_vref"). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
 ## Commands
 
