@@ -8,8 +8,8 @@ T {weak pull-up, fades once NG is up
 2 nA (ss) to 47 nA (ff) while the core runs} 160 -270 0 0 0.3 0.3 {}
 T {pulls X low once
 the bases are up} 150 -30 0 0 0.3 0.3 {}
-T {kick, holds X up while VDD ramps
-before the pull-up can charge it} 230 -150 0 0 0.3 0.3 {}
+T {kick, 0.1 pF against 14 fF on X otherwise:
+X rides 87 % of the ramp before MU can charge it} 230 -150 0 0 0.3 0.3 {}
 T {injector into PG
 long L keeps the kick gentle} 370 -190 0 0 0.3 0.3 {}
 N -220 -280 20 -280 {}

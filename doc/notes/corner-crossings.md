@@ -1,6 +1,6 @@
 # Crossings of the corner ranges
 
-We ran the shortest benches once, outside CI, at crossings of the specification's ranges, on the schematic with the kick capacitor CK in place. Supply crossings used `signoff sim --at vdd=...`.
+The shortest benches were run once, outside CI, at crossings of the specification's ranges, on the schematic with the kick capacitor CK in place. Supply crossings used `signoff sim --at vdd=...`.
 
 | run | figures |
 |---|---|
@@ -12,7 +12,7 @@ We ran the shortest benches once, outside CI, at crossings of the specification'
 
 Slow and cold is the ss corner itself (3.0 V, 0 C).
 
-`signoff sim` takes the passive corners from the named corner and reads `--at res=bcs` as a deck parameter. For the crossing of passives against transistors we therefore ran the decks of the last `signoff run` (powerup, modeswitch, psrr, loop) by hand in ngspice with only the cornerRES and cornerCAP lines swapped: ss MOS and HBT at 3.0 V, 0 C with bcs resistors and capacitors, and ff MOS and HBT at 3.6 V, 70 C with wcs ones.
+`signoff sim` takes the passive corners from the named corner and reads `--at res=bcs` as a deck parameter. For the crossing of passives against transistors the decks of the last `signoff run` (powerup, modeswitch, psrr, loop) were therefore run directly in ngspice, outside CI, with only the cornerRES and cornerCAP lines swapped: ss MOS and HBT at 3.0 V, 0 C with bcs resistors and capacitors, and ff MOS and HBT at 3.6 V, 70 C with wcs ones.
 
 | run | ss with bcs passives | ff with wcs passives |
 |---|---|---|
