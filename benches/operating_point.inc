@@ -22,3 +22,6 @@
 .nodeset v(xdut.xopen.vcg)={mode*2.3108 + (1-mode)*2.2385}
 .nodeset v(xdut.xopen.x)={mode*0.01 + (1-mode)*0.0106}
 .nodeset v(xdut.xopen.modei)={vdd*mode} v(xdut.xopen.modeb)={vdd*(1-mode)}
+.nodeset v(xdut.xopen.l0)={mode*0.0446 + (1-mode)*0.062} v(xdut.xopen.l1)={mode*0.0446 + (1-mode)*0.062}
+.nodeset v(xdut.xopen.l2)={mode*0.0446 + (1-mode)*0.062} v(xdut.xopen.l3)={mode*0.0446 + (1-mode)*0.062}
+.nodeset v(xdut.xopen.l4)={mode*0.0445 + (1-mode)*0.061}

@@ -10,7 +10,7 @@ vcollector1 c1_source 0 1.3
 vcollector2 c2_source 0 1.3
 vsense1 c1_source c1 0
 vsense2 c2_source c2 0
-xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 captwin_core
+xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 captwin_core
 
 * MODE SWITCHES AND TRIM CODE 16, as closed switches of 100 ohm where the switch cell puts them
 rr1 r1m ne {100 + (1-mode)*1e12}

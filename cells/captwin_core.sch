@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {low-power trim string, about 42 kohm per unit
+same share of RE as the low-noise unit, so a code
+moves both modes alike; bit k has 2^k units} 1880 410 0 0 0.3 0.3 {}
 T {Q1 in four units, one area error each
 VREF sigma about 12 mV, inside the trim range} 0 -250 0 0 0.3 0.3 {}
 T {Q2 32 units
@@ -18,7 +21,7 @@ bases at the zero-TC point (about 1.044 V)
 with the trim code at 16} 200 690 0 0 0.3 0.3 {}
 T {RE short unit, l=1.2u
 centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
-T {RE low power, 5.5 Mohm, about 150 x RE
+T {RE low power, 4.8 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
 larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 300 ohm per unit
 about 3.2 mV per step at VREF
@@ -136,7 +139,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:28]}
 C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:28],re_short}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:49]
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:43]
 w=0.5u
 l=34u
 model=rhigh
@@ -145,8 +148,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:49]}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:49],RE2}
+C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:43]}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:43],L0}
 C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RT0
 w=2u
 l=2.05u
@@ -248,3 +251,63 @@ m=1
 }
 C {devices/lab_pin.sym} 0 830 0 0 {name=p51 sig_type=std_logic lab=re_short}
 C {devices/lab_pin.sym} 0 890 0 0 {name=p52 sig_type=std_logic lab=RE1}
+C {devices/iopin.sym} 2000 680 0 0 {name=p100 lab=L0}
+C {devices/iopin.sym} 2000 720 0 0 {name=p101 lab=L1}
+C {devices/iopin.sym} 2000 760 0 0 {name=p102 lab=L2}
+C {devices/iopin.sym} 2000 800 0 0 {name=p103 lab=L3}
+C {devices/iopin.sym} 2000 840 0 0 {name=p104 lab=L4}
+C {sg13g2_pr/rhigh.sym} 1700 440 0 0 {name=RL0
+w=0.5u
+l=13u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 410 0 0 {name=p110 sig_type=std_logic lab=L0}
+C {devices/lab_pin.sym} 1700 470 0 0 {name=p111 sig_type=std_logic lab=L1}
+C {sg13g2_pr/rhigh.sym} 1700 580 0 0 {name=RL1[0:1]
+w=0.5u
+l=13u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 550 0 0 {name=p112 sig_type=std_logic lab=L1,lp1[1:1]}
+C {devices/lab_pin.sym} 1700 610 0 0 {name=p113 sig_type=std_logic lab=lp1[1:1],L2}
+C {sg13g2_pr/rhigh.sym} 1700 720 0 0 {name=RL2[0:3]
+w=0.5u
+l=13u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 690 0 0 {name=p114 sig_type=std_logic lab=L2,lp2[1:3]}
+C {devices/lab_pin.sym} 1700 750 0 0 {name=p115 sig_type=std_logic lab=lp2[1:3],L3}
+C {sg13g2_pr/rhigh.sym} 1700 860 0 0 {name=RL3[0:7]
+w=0.5u
+l=13u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 830 0 0 {name=p116 sig_type=std_logic lab=L3,lp3[1:7]}
+C {devices/lab_pin.sym} 1700 890 0 0 {name=p117 sig_type=std_logic lab=lp3[1:7],L4}
+C {sg13g2_pr/rhigh.sym} 1700 1000 0 0 {name=RL4[0:15]
+w=0.5u
+l=13u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1700 970 0 0 {name=p118 sig_type=std_logic lab=L4,lp4[1:15]}
+C {devices/lab_pin.sym} 1700 1030 0 0 {name=p119 sig_type=std_logic lab=lp4[1:15],RE2}

@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+T {low-power trim switches, about 1 kohm at 3.3 V
+under 3 % of a 42 kohm unit, near ground in low-power mode} 2180 1180 0 0 0.3 0.3 {}
 T {minimum hv length
 inputs are static} -20 170 0 0 0.3 0.3 {}
 T {minimum hv length
@@ -521,3 +523,83 @@ C {devices/lab_pin.sym} 1900 720 0 0 {name=p90 sig_type=std_logic lab=FOOT}
 C {devices/lab_pin.sym} 1900 840 0 0 {name=p91 sig_type=std_logic lab=FOOT}
 C {devices/lab_pin.sym} 1860 780 0 0 {name=p92 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 1980 780 2 0 {name=p93 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 2400 520 0 0 {name=p200 lab=L0}
+C {devices/iopin.sym} 2400 560 0 0 {name=p201 lab=L1}
+C {devices/iopin.sym} 2400 600 0 0 {name=p202 lab=L2}
+C {devices/iopin.sym} 2400 640 0 0 {name=p203 lab=L3}
+C {devices/iopin.sym} 2400 680 0 0 {name=p204 lab=L4}
+N 2220 1240 2220 1270 {lab=L0}
+N 2220 1330 2220 1360 {lab=L1}
+N 2220 1300 2300 1300 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1300 0 0 {name=ML0
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 1240 0 0 {name=p210 sig_type=std_logic lab=L0}
+C {devices/lab_pin.sym} 2220 1360 0 0 {name=p211 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 2180 1300 0 0 {name=p212 sig_type=std_logic lab=bypass0}
+C {devices/lab_pin.sym} 2300 1300 2 0 {name=p213 sig_type=std_logic lab=VSS}
+N 2420 1240 2420 1270 {lab=L1}
+N 2420 1330 2420 1360 {lab=L2}
+N 2420 1300 2500 1300 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1300 0 0 {name=ML1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 1240 0 0 {name=p214 sig_type=std_logic lab=L1}
+C {devices/lab_pin.sym} 2420 1360 0 0 {name=p215 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 2380 1300 0 0 {name=p216 sig_type=std_logic lab=bypass1}
+C {devices/lab_pin.sym} 2500 1300 2 0 {name=p217 sig_type=std_logic lab=VSS}
+N 2620 1240 2620 1270 {lab=L2}
+N 2620 1330 2620 1360 {lab=L3}
+N 2620 1300 2700 1300 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1300 0 0 {name=ML2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 1240 0 0 {name=p218 sig_type=std_logic lab=L2}
+C {devices/lab_pin.sym} 2620 1360 0 0 {name=p219 sig_type=std_logic lab=L3}
+C {devices/lab_pin.sym} 2580 1300 0 0 {name=p220 sig_type=std_logic lab=bypass2}
+C {devices/lab_pin.sym} 2700 1300 2 0 {name=p221 sig_type=std_logic lab=VSS}
+N 2820 1240 2820 1270 {lab=L3}
+N 2820 1330 2820 1360 {lab=L4}
+N 2820 1300 2900 1300 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1300 0 0 {name=ML3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 1240 0 0 {name=p222 sig_type=std_logic lab=L3}
+C {devices/lab_pin.sym} 2820 1360 0 0 {name=p223 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 2780 1300 0 0 {name=p224 sig_type=std_logic lab=bypass3}
+C {devices/lab_pin.sym} 2900 1300 2 0 {name=p225 sig_type=std_logic lab=VSS}
+N 3020 1240 3020 1270 {lab=L4}
+N 3020 1330 3020 1360 {lab=RE2}
+N 3020 1300 3100 1300 {lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 1300 0 0 {name=ML4
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 1240 0 0 {name=p226 sig_type=std_logic lab=L4}
+C {devices/lab_pin.sym} 3020 1360 0 0 {name=p227 sig_type=std_logic lab=RE2}
+C {devices/lab_pin.sym} 2980 1300 0 0 {name=p228 sig_type=std_logic lab=bypass4}
+C {devices/lab_pin.sym} 3100 1300 2 0 {name=p229 sig_type=std_logic lab=VSS}
