@@ -6,8 +6,10 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all sim check test ztc resistor-noise mismatch clean
+.PHONY: all layout picture sim check test ztc resistor-noise mismatch clean
 
 all: $(NETLISTS)
 
@@ -20,6 +22,26 @@ build/%.spice: cells/%.sch | build
 build:
 	mkdir -p build
 
+# CORE LAYOUT
+layout: build/layout/captwin_core.gds
+
+build/layout:
+	mkdir -p build/layout
+
+build/layout/captwin_core_map.tcl: layout/captwin_core.map scripts/placement.py | build/layout
+	python3 scripts/placement.py $< --tcl $@
+
+# Magic exits 0 even when the script stops at a Tcl error, so the GDS that the script writes last proves a full run.
+build/layout/captwin_core.gds: layout/captwin_core.tcl build/layout/captwin_core_map.tcl layout/resistor_layers.py
+	rm -f build/layout/captwin_core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/captwin_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/captwin_core_magic.gds || { grep -v '^ ' build/layout/magic.log | tail -20; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py build/layout/captwin_core_magic.gds $@
+
+# picture for the layout note
+picture: build/layout/captwin_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/captwin_core.png
+
 # WHOLE CIRCUIT AT TYPICAL
 sim: all
 	signoff sim signoff/captwin.toml powerup --corner tt_3v3_27c
@@ -28,7 +50,7 @@ sim: all
 test:
 	python3 -m pytest -q tests
 
-check: all test
+check: all layout test
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # BLOCK RUNS AT TT, outside signoff

@@ -26,8 +26,6 @@ larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 300 ohm per unit
 about 3.2 mV per step at VREF
 bit k has 2^k units in series} 1380 410 0 0 0.3 0.3 {}
-T {wiring loads
-routing estimate for the 3 x 3 array} 0 1110 0 0 0.3 0.3 {}
 N 20 -100 20 -30 {lab=C1}
 N 20 30 20 100 {lab=NE}
 N 20 0 60 0 {lab=VSS}
@@ -205,41 +203,6 @@ m=1
 }
 C {devices/lab_pin.sym} 1200 970 0 0 {name=p39 sig_type=std_logic lab=T4,bit4[1:15]}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=p40 sig_type=std_logic lab=bit4[1:15],VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1220 0 0 {name=CP1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 0 1190 0 0 {name=p41 sig_type=std_logic lab=C1}
-C {devices/lab_pin.sym} 0 1250 0 0 {name=p42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 1220 0 0 {name=CP2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 160 1190 0 0 {name=p43 sig_type=std_logic lab=C2}
-C {devices/lab_pin.sym} 160 1250 0 0 {name=p44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1220 0 0 {name=CP3
-model=cparasitic
-C=50f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1190 0 0 {name=p45 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 320 1250 0 0 {name=p46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 1220 0 0 {name=CP4
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 1190 0 0 {name=p47 sig_type=std_logic lab=NE}
-C {devices/lab_pin.sym} 480 1250 0 0 {name=p48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 1220 0 0 {name=CP5
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 1190 0 0 {name=p49 sig_type=std_logic lab=E2}
-C {devices/lab_pin.sym} 640 1250 0 0 {name=p50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=RCX
 w=1u
 l=1.2u

@@ -1,0 +1,132 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from placement import (
+    MapError,
+    main,
+    open_sides,
+    problems,
+    read_map,
+    resistor_offsets,
+    tcl_text,
+    transistor_offsets,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORE_MAP = ROOT / "layout" / "captwin_core.map"
+SCRIPT = ROOT / "scripts" / "placement.py"
+
+
+def run_script(*arguments):
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), *map(str, arguments)],
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+
+
+# THE CORE MAP
+def test_core_map_passes():
+    assert problems(read_map(CORE_MAP)) == []
+
+
+def test_core_map_counts():
+    placement = read_map(CORE_MAP)
+    units = [key for row in placement.array for key in row]
+    assert units.count("1") == 4
+    assert units.count("2") == 32
+    assert units.count("-") == 28
+
+
+def test_core_centroids_coincide():
+    placement = read_map(CORE_MAP)
+    assert transistor_offsets(placement) == {("Q1", "Q2"): pytest.approx(0.0, abs=1e-12)}
+    offsets = resistor_offsets(placement)
+    # R1 and RE share the rppd 1 x 4 um row and the rhigh 0.5 x 34 um row
+    assert sorted(size for _, size in offsets) == [("rhigh", 0.5, 34.0), ("rppd", 1.0, 4.0)]
+    assert all(offset == pytest.approx(0.0, abs=1e-12) for offset in offsets.values())
+
+
+def test_core_map_script_writes_tcl(tmp_path):
+    target = tmp_path / "map.tcl"
+    result = run_script(CORE_MAP, "--tcl", target)
+    assert result.returncode == 0, result.stderr
+    text = target.read_text()
+    assert text == tcl_text(read_map(CORE_MAP))
+    assert "1 {Q1 C1 B NE}" in text
+    assert "x {RCX rppd 1 1.2 re_short RE1 RE}" in text
+
+
+# MISPLACED UNITS
+def test_q1_in_a_corner_fails():
+    placement = read_map(CASES / "map_q1_corner.map")
+    # Q1 centroid at column 1.5, row 1.5; Q2 at 120 / 32 = 3.75 on both axes
+    offset = transistor_offsets(placement)[("Q1", "Q2")]
+    assert offset == pytest.approx(2.25 * math.sqrt(2))
+    assert problems(placement) == ["Q1 and Q2 centroids are 3.18 grid steps apart"]
+
+
+def test_gathered_resistors_fail():
+    placement = read_map(CASES / "map_resistors_apart.map")
+    # R1 at slots 1 and 2, RE at 3 to 6
+    assert resistor_offsets(placement) == {(0, ("rppd", 1.0, 4.0)): pytest.approx(3.0)}
+    assert len(problems(placement)) == 1
+
+
+# OPEN DUMMY RINGS
+def test_missing_array_dummy_fails():
+    placement = read_map(CASES / "map_array_dummy_missing.map")
+    assert open_sides(placement) == ["array right"]
+    assert problems(placement) == ["array right is not closed by dummies"]
+
+
+def test_missing_row_dummy_fails():
+    placement = read_map(CASES / "map_row_dummy_missing.map")
+    assert open_sides(placement) == ["resistor row 0 right"]
+
+
+@pytest.mark.parametrize(
+    "name", ["map_q1_corner.map", "map_resistors_apart.map", "map_array_dummy_missing.map", "map_row_dummy_missing.map"]
+)
+def test_script_refuses_a_bad_placement(name, tmp_path):
+    target = tmp_path / "map.tcl"
+    result = run_script(CASES / name, "--tcl", target)
+    assert result.returncode == 1
+    assert "placement:" in result.stderr
+    assert not target.exists()
+
+
+# MISSING OR GARBLED MAPS
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("map_ragged.map", "7 units, the first array row has 8"),
+        ("map_unknown_key.map", "key 'b' is not in [resistors]"),
+        ("map_bad_length.map", "l '4um' is not a positive length"),
+        ("map_no_rows.map", "section [rows] is missing or empty"),
+        ("map_binary.map", "not a text file"),
+        ("no_such.map", "no such file"),
+    ],
+)
+def test_garbled_map_is_refused(name, message):
+    with pytest.raises(MapError, match=re.escape(message)):
+        read_map(CASES / name)
+
+
+def test_script_fails_on_a_missing_map(tmp_path):
+    result = run_script(CASES / "no_such.map", "--tcl", tmp_path / "map.tcl")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr
+
+
+def test_main_returns_error_codes():
+    assert main([str(CORE_MAP)]) == 0
+    assert main([str(CASES / "map_q1_corner.map")]) == 1
+    assert main([str(CASES / "map_ragged.map")]) == 2
