@@ -32,9 +32,10 @@ build/layout/captwin_core_map.tcl: layout/captwin_core.map scripts/placement.py 
 	python3 scripts/placement.py $< --tcl $@
 
 # Magic exits 0 even when the script stops at a Tcl error, so the GDS that the script writes last proves a full run.
+# It crashes where HOME is unset, so HOME is passed on, empty if need be.
 build/layout/captwin_core.gds: layout/captwin_core.tcl build/layout/captwin_core_map.tcl layout/resistor_layers.py
 	rm -f build/layout/captwin_core_magic.gds $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/captwin_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	HOME="$$HOME" magic -dnull -noconsole -rcfile $(MAGICRC) layout/captwin_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/captwin_core_magic.gds || { grep -v '^ ' build/layout/magic.log | tail -20; exit 1; }
 	$(PYTHON_EXE) layout/resistor_layers.py build/layout/captwin_core_magic.gds $@
 
