@@ -49,7 +49,7 @@ Serious findings
      - A swap of identical units in the core array cannot be seen by LVS.
      - serious
      - The planted layout fault is a connectivity slip (one Q2 emitter on Q1's emitter net).
-     - Not built yet: the core layout and its fault are on the pending list.
+     - The fault layout_emitter in the core's configuration, caught by lvs.
    * - R8
      - The low-noise divider switched only at its foot pulls low-power VREF down by 110 mV.
      - serious

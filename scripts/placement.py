@@ -209,20 +209,34 @@ def transistor_offsets(placement):
     }
 
 
-def resistor_offsets(placement):
-    offsets = {}
+def resistor_groups(placement):
+    groups = {}
     for row, keys in enumerate(placement.rows):
-        groups = {}
         for slot, key in enumerate(keys):
             if key in (DUMMY, EMPTY):
                 continue
             unit = placement.resistors[key]
             size = (unit.device, unit.w_um, unit.l_um)
-            groups.setdefault(size, {}).setdefault(unit.part, []).append((slot, 0))
-        for size, parts in groups.items():
-            if len(parts) == len(PARTS):
-                offsets[(row, size)] = distance(*(centroid(parts[part]) for part in PARTS))
-    return offsets
+            groups.setdefault((row, size), {}).setdefault(unit.part, []).append((slot, 0))
+    return groups
+
+
+def resistor_offsets(placement):
+    return {
+        place: distance(*(centroid(parts[part]) for part in PARTS))
+        for place, parts in resistor_groups(placement).items()
+        if len(parts) == len(PARTS)
+    }
+
+
+# A size that both parts use must have both in every row that holds it, or R1 and RE would not track.
+def lone_parts(placement):
+    groups = resistor_groups(placement)
+    parts_of_size = {}
+    for (_, size), parts in groups.items():
+        parts_of_size.setdefault(size, set()).update(parts)
+    shared = {size for size, parts in parts_of_size.items() if len(parts) == len(PARTS)}
+    return [(row, size) for (row, size), parts in groups.items() if size in shared and len(parts) < len(PARTS)]
 
 
 def open_sides(placement):
@@ -252,6 +266,8 @@ def problems(placement):
             found.append(
                 f"resistor row {row}: R1 and RE centroids of {device} {w_um:g} x {l_um:g} um are {offset:.2f} grid steps apart"
             )
+    for row, (device, w_um, l_um) in lone_parts(placement):
+        found.append(f"resistor row {row}: {device} {w_um:g} x {l_um:g} um units of one part only, not interleaved")
     found += [f"{side} is not closed by dummies" for side in open_sides(placement)]
     return found
 

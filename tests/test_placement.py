@@ -8,6 +8,7 @@ import pytest
 
 from placement import (
     MapError,
+    lone_parts,
     main,
     open_sides,
     problems,
@@ -34,7 +35,9 @@ def run_script(*arguments):
 
 # THE CORE MAP
 def test_core_map_passes():
-    assert problems(read_map(CORE_MAP)) == []
+    placement = read_map(CORE_MAP)
+    assert problems(placement) == []
+    assert lone_parts(placement) == []
 
 
 def test_core_map_counts():
@@ -80,6 +83,13 @@ def test_gathered_resistors_fail():
     assert len(problems(placement)) == 1
 
 
+def test_resistors_in_rows_of_their_own_fail():
+    placement = read_map(CASES / "map_resistors_split.map")
+    assert resistor_offsets(placement) == {}
+    assert lone_parts(placement) == [(0, ("rppd", 1.0, 4.0)), (1, ("rppd", 1.0, 4.0))]
+    assert len(problems(placement)) == 2
+
+
 # OPEN DUMMY RINGS
 def test_missing_array_dummy_fails():
     placement = read_map(CASES / "map_array_dummy_missing.map")
@@ -93,7 +103,14 @@ def test_missing_row_dummy_fails():
 
 
 @pytest.mark.parametrize(
-    "name", ["map_q1_corner.map", "map_resistors_apart.map", "map_array_dummy_missing.map", "map_row_dummy_missing.map"]
+    "name",
+    [
+        "map_q1_corner.map",
+        "map_resistors_apart.map",
+        "map_resistors_split.map",
+        "map_array_dummy_missing.map",
+        "map_row_dummy_missing.map",
+    ],
 )
 def test_script_refuses_a_bad_placement(name, tmp_path):
     target = tmp_path / "map.tcl"

@@ -50,9 +50,9 @@ make          # netlists every leaf cell from cells/*.sch into build/
 make check    # pytest on the product scripts, then signoff run on each configuration in signoff/
 ```
 
-`make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mismatch` runs the trim bench over 300 mismatch samples.
+`make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mismatch` runs the trim bench over 300 mismatch samples. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
 
-The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -61,7 +61,8 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | cells/ | leaf cells as xschem schematics |
 | spice/ | hand-written top level (captwin_open and captwin) |
 | benches/ | ngspice decks and the trim command bench |
-| scripts/ | trim code pick and box temperature coefficient |
-| tests/ | pytest tests, inputs in tests/cases/ |
+| layout/ | core placement map, the Magic script that draws it, and the GDS fix-up and picture scripts |
+| scripts/ | trim code pick, box temperature coefficient and placement map reader |
+| tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | design review and design notes |
