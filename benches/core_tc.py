@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ TARGET_V = 1.2
 DIVIDER_GAIN = 1.15  # VREF over VB, the divider's Rtop / Rbot of 0.150
 TRIM_BITS = 5
 TRIM_TEMP_C = 27
-TC_TEMPS_C = (0, 5, 10, 15, 20, 25, 27, 30, 35, 40, 45, 50, 55, 60, 65, 70)
+TC_STEP_C = 1
+TC_RANGE_C = (0, 70)
 COLLECTOR_V = 1.3
 
 # RUNNING STATE
@@ -25,11 +25,16 @@ BALANCE_LIMIT = 1e-3  # IC1 against IC2, share of IC1
 SHORT_OHM = 1e-3
 OPEN_OHM = 1e12
 SERVO_GAIN = 1e3  # base current per unit of collector current difference
-POINT_LINE = re.compile(r"^point\s+(\S+)\s+vb=(\S+)\s+ic1=(\S+)\s+ic2=(\S+)\s*$", re.MULTILINE)
+COLUMNS = ("vb", "ic1", "ic2")
 
 
 # DECK
-def deck_text(settings, title, points):
+def bit_of_code(bit):
+    # vcode holds a whole code, so a small offset keeps floor() off its steps
+    return f"(floor(v(code)/{2**bit} + 1e-3) - 2*floor(v(code)/{2**(bit + 1)} + 1e-3))"
+
+
+def deck_text(settings, title, analysis, code=0):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [
         f"* core bench {title}, corner {settings.corner}{seed}",
@@ -48,15 +53,16 @@ def deck_text(settings, title, points):
         f"rmode_re re1 re2 {SHORT_OHM}",
         "",
         "* TRIM TAPS, a bit at 0 shorts its segment",
-        ".param " + " ".join(f"bit{bit}=0" for bit in range(TRIM_BITS)),
+        f"vcode code 0 {code}",
     ]
     taps = ["re2", "t1", "t2", "t3", "t4", "0"]
     for bit in range(TRIM_BITS):
-        value = f"'bit{bit} > 0.5 ? {OPEN_OHM:g} : {SHORT_OHM:g}'"
-        lines.append(f"rtrim{bit} {taps[bit]} {taps[bit + 1]} r={value}")
+        lines.append(f"rtrim{bit} {taps[bit]} {taps[bit + 1]} r='{SHORT_OHM:g} + {OPEN_OHM:g} * {bit_of_code(bit)}'")
 
     # The servo pulls the bases down while IC1 exceeds IC2, which is negative feedback because
     # R1 degenerates Q2. Below the working point IC2 leads, so the servo lifts an all-off core.
+    # Each sweep starts from one operating point and steps on from there, because the
+    # zero-bias dummies of the drawn array send every fresh operating point into gmin stepping.
     lines += [
         "",
         "* BASE SERVO",
@@ -65,38 +71,45 @@ def deck_text(settings, title, points):
         ".nodeset v(b)=1.04",
         "",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis,
+        f"wrdata {title}.txt v(b) i(vsense1) i(vsense2)",
+        ".endc",
+        ".end",
     ]
-    for label, code, temp_c in points:
-        for bit in range(TRIM_BITS):
-            lines.append(f"alterparam bit{bit}={code >> bit & 1}")
-        lines += [
-            "reset",
-            f"option temp={temp_c:g}",
-            "op",
-            "let vb = v(b)",
-            "let ic1 = i(vsense1)",
-            "let ic2 = i(vsense2)",
-            f"echo point {label} vb=$&vb ic1=$&ic1 ic2=$&ic2",
-        ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_points(settings, name, points):
-    output, log = run_deck(settings, name, deck_text(settings, name, points), [temp for _, _, temp in points])
-    found = {}
-    for match in POINT_LINE.finditer(output):
+def read_points(path, keys):
+    try:
+        lines = path.read_text(encoding="utf-8").split("\n")
+    except FileNotFoundError:
+        raise BenchError(f"{path} was not written, so the sweep did not finish") from None
+    rows = [line.split() for line in lines if line.strip()]
+    if not rows or len(rows[0]) != 1 + len(COLUMNS):
+        raise BenchError(f"{path}: expected a header of {1 + len(COLUMNS)} columns")
+    points = {}
+    for row in rows[1:]:
         try:
-            found[match.group(1)] = tuple(float(text) for text in match.group(2, 3, 4))
+            values = [float(text) for text in row]
         except ValueError:
-            raise BenchError(f"{log}: cannot read '{match.group(0).strip()}'") from None
-    missing = [label for label, _, _ in points if label not in found]
-    if missing:
-        raise BenchError(f"{len(missing)} points missing from {log}, the first {missing[0]}")
+            raise BenchError(f"{path}: cannot read '{' '.join(row)}'") from None
+        if len(values) != 1 + len(COLUMNS):
+            raise BenchError(f"{path}: '{' '.join(row)}' does not have {1 + len(COLUMNS)} columns")
+        points[round(values[0], 6)] = tuple(values[1:])
+    missing = [key for key in keys if round(key, 6) not in points]
+    if missing or len(points) != len(keys):
+        raise BenchError(f"{path}: holds {len(points)} points, not the {len(keys)} of the sweep")
+    return {key: points[round(key, 6)] for key in keys}
 
-    for label, _, _ in points:
-        check_running(f"{name}, {label}", *found[label])
-    return {label: found[label] for label, _, _ in points}
+
+def run_sweep(settings, title, analysis, keys, code=0):
+    run_deck(settings, title, deck_text(settings, title, analysis, code))
+    points = read_points(settings.run_dir / f"{title}.txt", keys)
+    for key, point in points.items():
+        check_running(f"{title}, point {key:g}", *point)
+    return points
 
 
 def check_running(label, vb, ic1, ic2):
@@ -112,18 +125,25 @@ def check_running(label, vb, ic1, ic2):
 
 # FIGURES
 def run(settings):
-    sweep = run_points(settings, "sweep", [(f"code_{code}", code, TRIM_TEMP_C) for code in range(CODE_COUNT)])
-    vref_by_code = {code: DIVIDER_GAIN * sweep[f"code_{code}"][0] for code in range(CODE_COUNT)}
+    codes = list(range(CODE_COUNT))
+    sweep = run_sweep(settings, "sweep", f"option temp={TRIM_TEMP_C}\ndc vcode 0 {CODE_COUNT - 1} 1", codes)
+    vref_by_code = {code: DIVIDER_GAIN * sweep[code][0] for code in codes}
     sweep_path = settings.run_dir / "core_sweep.txt"
     write_table(sweep_path, f"code vref_volts, 1.15 VB at {TRIM_TEMP_C} C, low-noise mode", vref_by_code)
     code, _ = pick_code(sweep_path, TARGET_V)
 
-    held = run_points(settings, "held", [(f"temp_{temp_c}c", code, temp_c) for temp_c in TC_TEMPS_C])
-    vref_by_temp = {temp_c: DIVIDER_GAIN * held[f"temp_{temp_c}c"][0] for temp_c in TC_TEMPS_C}
+    low, high = TC_RANGE_C
+    temps = list(range(low, high + 1, TC_STEP_C))
+    held = run_sweep(settings, "held", f"dc temp {low} {high} {TC_STEP_C}", temps, code)
+    vref_by_temp = {temp: DIVIDER_GAIN * held[temp][0] for temp in temps}
     tc_path = settings.run_dir / "core_temp.txt"
     write_table(tc_path, f"temp_c vref_volts, 1.15 VB at code {code}", vref_by_temp)
 
-    vb_27c, ic1_27c, _ = held[f"temp_{TRIM_TEMP_C}c"]
+    # The held run must see the code that the sweep picked.
+    if abs(held[TRIM_TEMP_C][0] - sweep[code][0]) > 1e-5:
+        raise BenchError(f"VB at code {code} and {TRIM_TEMP_C} C differs between the sweep and the held run")
+
+    vb_27c, ic1_27c, _ = held[TRIM_TEMP_C]
     balance_ppm = max(abs(ic1 - ic2) / ic1 for _, ic1, ic2 in held.values()) * 1e6
     return {
         "trim_code": f"{code}",

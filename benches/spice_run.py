@@ -87,17 +87,20 @@ def prepare_simulator(settings):
 def run_deck(settings, name, text, temps_c=None):
     deck = settings.run_dir / f"{name}.sp"
     log = settings.run_dir / f"{name}.log"
+    errors = settings.run_dir / f"{name}.err"
     deck.write_text(text, encoding="utf-8")
 
+    # ngspice's notes on standard error can land inside a line of standard output, so the
+    # two go to separate files.
     try:
-        with open(log, "w", encoding="utf-8") as handle:
+        with open(log, "w", encoding="utf-8") as handle, open(errors, "w", encoding="utf-8") as error_handle:
             result = subprocess.run(
                 ["ngspice", "-b", deck.name],
                 cwd=settings.run_dir,
                 env=settings.environment,
                 stdin=subprocess.DEVNULL,
                 stdout=handle,
-                stderr=subprocess.STDOUT,
+                stderr=error_handle,
                 timeout=RUN_TIMEOUT_S,
                 check=False,
             )
@@ -107,12 +110,14 @@ def run_deck(settings, name, text, temps_c=None):
         raise BenchError(f"ngspice ran longer than {RUN_TIMEOUT_S} s on {deck}; see {log}") from None
 
     output = log.read_text(encoding="utf-8", errors="replace")
-    failures = [line.strip() for line in output.splitlines() if FAILURE_LINE.search(line)]
+    error_output = errors.read_text(encoding="utf-8", errors="replace")
+    lines = output.splitlines() + error_output.splitlines()
+    failures = [line.strip() for line in lines if FAILURE_LINE.search(line)]
     if result.returncode != 0:
         cause = f": {failures[0]}" if failures else ""
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck}{cause}; see {log}")
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck}{cause}; see {log} and {errors}")
     if failures:
-        raise BenchError(f"ngspice reported '{failures[0]}' on {deck}; see {log}")
+        raise BenchError(f"ngspice reported '{failures[0]}' on {deck}; see {log} and {errors}")
 
     # A changed temperature that ngspice did not take would flatten a temperature sweep.
     if temps_c is not None:

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -7,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import core_tc  # noqa: E402
 from spice_run import BenchError, Settings  # noqa: E402
+
+SWEEP_HEADER = " v-sweep v(b) i(vsense1) i(vsense2)\n"
 
 
 def settings(tmp_path):
@@ -35,11 +38,45 @@ def test_other_states_fail(vb, ic1, ic2):
 
 # DECK
 def test_servo_pulls_bases_down_when_q1_leads(tmp_path):
-    text = core_tc.deck_text(settings(tmp_path), "sweep", [("code_0", 0, 27)])
+    text = core_tc.deck_text(settings(tmp_path), "sweep", "dc vcode 0 31 1")
     assert "gservo b 0 cur='(i(vsense1) - i(vsense2)) * 1000'" in text
 
 
-def test_code_sets_each_bit(tmp_path):
-    text = core_tc.deck_text(settings(tmp_path), "sweep", [("code_18", 18, 27)])
-    bits = [line for line in text.splitlines() if line.startswith("alterparam")]
-    assert bits == ["alterparam bit0=0", "alterparam bit1=1", "alterparam bit2=0", "alterparam bit3=0", "alterparam bit4=1"]
+@pytest.mark.parametrize("code", range(32))
+def test_tap_ties_follow_the_binary_code(code):
+    for bit in range(core_tc.TRIM_BITS):
+        expression = core_tc.bit_of_code(bit).replace("v(code)", str(code))
+        assert eval(expression, {"floor": math.floor}) == code >> bit & 1
+
+
+def test_held_code_is_set(tmp_path):
+    text = core_tc.deck_text(settings(tmp_path), "held", "dc temp 0 70 1", code=18)
+    assert "vcode code 0 18" in text.splitlines()
+
+
+# SWEEP FILES
+def test_sweep_file_is_read(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP_HEADER + "0 1.0 5e-6 5e-6\n1 1.01 5.1e-6 5.1e-6\n", encoding="utf-8")
+    assert core_tc.read_points(path, [0, 1]) == {0: (1.0, 5e-6, 5e-6), 1: (1.01, 5.1e-6, 5.1e-6)}
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        core_tc.read_points(tmp_path / "sweep.txt", [0, 1])
+
+
+@pytest.mark.parametrize(
+    "body",
+    [
+        "0 1.0 5e-6 5e-6\n",  # a point short
+        "0 1.0 5e-6 5e-6\n1 1.01 5.1e-6\n",  # a column short
+        "0 1.0 5e-6 5e-6\n1 nope 5.1e-6 5.1e-6\n",  # garbled number
+        "0 1.0 5e-6 5e-6\n2 1.01 5.1e-6 5.1e-6\n",  # a point the sweep never asked for
+    ],
+)
+def test_garbled_sweep_file_fails(tmp_path, body):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP_HEADER + body, encoding="utf-8")
+    with pytest.raises(BenchError):
+        core_tc.read_points(path, [0, 1])
