@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all sim check test ztc resistor-noise mismatch clean
+.PHONY: all sim check test ztc resistor-noise mirror switch-on mismatch clean
 
 all: $(NETLISTS)
 
@@ -32,14 +32,15 @@ check: all test
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # BLOCK RUNS AT TT, outside signoff
-# $(1) is the bench and $(2) the figures its log must hold.
+# $(1) is the bench, $(2) the figures its log must hold, and $(3) _mismatch for the
+# kit's mismatch libraries.
 define block_run
 	mkdir -p build/$(1)
 	cp $(KIT_SPICEINIT) build/$(1)/.spiceinit
 	echo "set num_threads=1" >> build/$(1)/.spiceinit
-	printf '%s\n' 'captwin block run $(1) at tt' '.lib cornerMOShv.lib mos_tt' '.lib cornerHBT.lib hbt_typ' \
-		'.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' > build/$(1)/run.sp
-	sed -e '1d' -e 's#build/captwin_core.spice#../captwin_core.spice#' benches/$(1).sp >> build/$(1)/run.sp
+	printf '%s\n' 'captwin block run $(1) at tt' '.lib cornerMOShv.lib mos_tt$(3)' '.lib cornerHBT.lib hbt_typ$(3)' \
+		'.lib cornerRES.lib res_typ$(3)' '.lib cornerCAP.lib cap_typ$(3)' > build/$(1)/run.sp
+	sed -e '1d' -e 's#build/\(captwin_[a-z]*\.spice\)#../\1#' benches/$(1).sp >> build/$(1)/run.sp
 	cd build/$(1) && ngspice -b run.sp > run.log 2>&1
 	@grep -E '^($(2)) = ' build/$(1)/run.log || { cat build/$(1)/run.log; exit 1; }
 endef
@@ -47,6 +48,30 @@ endef
 # zero-TC base voltage of the core
 ztc: build/captwin_core.spice
 	$(call block_run,ztc,vb_27c_v|vb_box_ppm|ic_27c_ua)
+
+# mirror current error between the halves over 30 mismatch samples, and the PG pole
+mirror: build/captwin_amp.spice
+	$(call block_run,mirror,mirror_lp_sigma_pct|mirror_lp_worst_pct|vref_lp_sigma_mv|mirror_ln_sigma_pct|pg_pole_lp_khz|pg_pole_ln_khz,_mismatch)
+
+# BLOCK RUNS AT THE CORNERS, outside signoff
+# $(1) is the bench, $(2) the figures, then the corner's name, MOS, passive and HBT
+# libraries, temperature and supply.
+define corner_run
+	mkdir -p build/$(1)/$(3)
+	cp $(KIT_SPICEINIT) build/$(1)/$(3)/.spiceinit
+	echo "set num_threads=1" >> build/$(1)/$(3)/.spiceinit
+	printf '%s\n' 'captwin block run $(1) at $(3)' '.lib cornerMOShv.lib mos_$(4)' '.lib cornerHBT.lib hbt_$(6)' \
+		'.lib cornerRES.lib res_$(5)' '.lib cornerCAP.lib cap_$(5)' '.temp $(7)' '.param vdd=$(8)' > build/$(1)/$(3)/run.sp
+	sed -e '1d' -e 's#build/\(captwin_[a-z]*\.spice\)#../../\1#' benches/$(1).sp >> build/$(1)/$(3)/run.sp
+	cd build/$(1)/$(3) && ngspice -b run.sp > run.log 2>&1
+	@echo "$(3):"; grep -E '^($(2)) = ' build/$(1)/$(3)/run.log || { cat build/$(1)/$(3)/run.log; exit 1; }
+endef
+
+# on-resistance of the MODE switches in R1 and RE, share of the resistor they serve
+switch-on: build/captwin_core.spice build/captwin_switch.spice
+	$(call corner_run,switch_on,r1_kohm|mr1_ohm|mr1_pct|re_kohm|mre_ohm|mre_pct,tt_3v3_27c,tt,typ,typ,27,3.3)
+	$(call corner_run,switch_on,r1_kohm|mr1_ohm|mr1_pct|re_kohm|mre_ohm|mre_pct,ss_3v0_0c,ss,wcs,wcs,0,3.0)
+	$(call corner_run,switch_on,r1_kohm|mr1_ohm|mr1_pct|re_kohm|mre_ohm|mre_pct,ff_3v6_70c,ff,bcs,bcs,70,3.6)
 
 # thermal noise of the poly resistors
 resistor-noise:

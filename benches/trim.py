@@ -408,6 +408,7 @@ def run(settings):
     vref_27c = farthest(list(supply_vref.values()), TARGET_V)
     tc_ppm = box_tc(tc_path)
     lp_delta_mv = abs(values["low_power"] - temp_vref[TRIM_TEMP_C]) * 1e3
+    lp_err_mv = abs(values["low_power"] - TARGET_V) * 1e3
 
     return {
         "trim_code": f"{code}",
@@ -415,6 +416,7 @@ def run(settings):
         "vref_27c_v": f"{vref_27c:.6f}",
         "tc_ppm": f"{tc_ppm:.3f}",
         "lp_delta_mv": f"{lp_delta_mv:.3f}",
+        "lp_err_mv": f"{lp_err_mv:.3f}",
     }
 
 

@@ -6,7 +6,9 @@ S {}
 E {}
 T {long L sets the output resistance for 40 dB PSRR
 99-unit sections use ng=99, one finger per unit, so the unit
-and the section run at the same VGS and PG holds at a mode change} 0 -720 0 0 0.3 0.3 {}
+and the section run at the same VGS and PG holds at a mode change
+each one-unit section is 4 x 4 of the same finger, the W/L of one
+finger with 16 times its area, for matching in low-power mode} 0 -720 0 0 0.3 0.3 {}
 T {cascodes hold both collectors near 1.3 V at every corner
 section switches sit in the drains and open in low-power mode
 a switch in the source would leave a floating node that
@@ -29,18 +31,14 @@ N 220 -520 480 -520 {}
 N 480 -520 620 -520 {}
 N 620 -520 880 -520 {}
 N 880 -520 1020 -520 {}
-N 80 -520 80 -470 {}
 N 220 -520 220 -470 {}
-N 120 -440 150 -440 {}
 N 150 -440 180 -440 {}
 N 150 -440 150 -400 {}
-N 80 -440 0 -440 {}
 N 220 -440 300 -440 {}
 N 220 -410 220 -390 {}
 N 220 -390 220 -370 {}
 N 220 -390 260 -390 {}
 N 220 -340 300 -340 {}
-N 80 -410 80 -270 {}
 N 80 -270 80 -120 {}
 N 220 -310 220 -270 {}
 N 220 -270 220 -220 {}
@@ -59,18 +57,14 @@ N 80 -60 80 0 {}
 N 80 0 220 0 {}
 N 220 0 220 -60 {}
 N 80 0 40 0 {}
-N 480 -520 480 -470 {}
 N 620 -520 620 -470 {}
-N 520 -440 550 -440 {}
 N 550 -440 580 -440 {}
 N 550 -440 550 -400 {}
-N 480 -440 400 -440 {}
 N 620 -440 700 -440 {}
 N 620 -410 620 -390 {}
 N 620 -390 620 -370 {}
 N 620 -390 660 -390 {}
 N 620 -340 700 -340 {}
-N 480 -410 480 -270 {}
 N 480 -270 480 -120 {}
 N 620 -310 620 -270 {}
 N 620 -270 620 -220 {}
@@ -138,14 +132,6 @@ C {opin.sym} 1300 -20 0 0 {name=p8 lab=VREF}
 C {opin.sym} 1300 -360 0 0 {name=p9 lab=FD}
 C {ipin.sym} -160 -190 0 0 {name=p10 lab=MODEI}
 C {ipin.sym} -160 -340 0 0 {name=p11 lab=MODEB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -440 0 1 {name=MD1
-l=5u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -440 0 0 {name=MD99
 l=5u
 w=29.7u
@@ -187,7 +173,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 150 -400 0 1 {name=l1 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 0 -440 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 -440 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 260 -390 0 1 {name=l4 sig_type=std_logic lab=DD}
 C {lab_pin.sym} 180 -340 0 0 {name=l5 sig_type=std_logic lab=MODEB}
@@ -200,14 +185,6 @@ C {lab_pin.sym} 150 -50 0 1 {name=l11 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 0 -90 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 -90 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=C2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -440 0 1 {name=MO1
-l=5u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -440 0 0 {name=MO99
 l=5u
 w=29.7u
@@ -249,7 +226,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 550 -400 0 1 {name=l15 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 400 -440 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 -440 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -390 0 1 {name=l18 sig_type=std_logic lab=DO}
 C {lab_pin.sym} 580 -340 0 0 {name=l19 sig_type=std_logic lab=MODEB}
@@ -370,3 +346,99 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1300 70 0 1 {name=l55 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1300 170 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -900 0 0 {name=MD1A[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -930 0 1 {name=l100 sig_type=std_logic lab=VDD,md1a[1:3]}
+C {lab_pin.sym} 20 -870 0 1 {name=l101 sig_type=std_logic lab=md1a[1:3],PG}
+C {lab_pin.sym} -20 -900 0 0 {name=l102 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 -900 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 130 -900 0 0 {name=MD1B[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 150 -930 0 1 {name=l104 sig_type=std_logic lab=VDD,md1b[1:3]}
+C {lab_pin.sym} 150 -870 0 1 {name=l105 sig_type=std_logic lab=md1b[1:3],PG}
+C {lab_pin.sym} 110 -900 0 0 {name=l106 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 150 -900 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -900 0 0 {name=MD1C[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -930 0 1 {name=l108 sig_type=std_logic lab=VDD,md1c[1:3]}
+C {lab_pin.sym} 280 -870 0 1 {name=l109 sig_type=std_logic lab=md1c[1:3],PG}
+C {lab_pin.sym} 240 -900 0 0 {name=l110 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 280 -900 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 390 -900 0 0 {name=MD1D[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 410 -930 0 1 {name=l112 sig_type=std_logic lab=VDD,md1d[1:3]}
+C {lab_pin.sym} 410 -870 0 1 {name=l113 sig_type=std_logic lab=md1d[1:3],PG}
+C {lab_pin.sym} 370 -900 0 0 {name=l114 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 410 -900 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -900 0 0 {name=MO1A[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -930 0 1 {name=l116 sig_type=std_logic lab=VDD,mo1a[1:3]}
+C {lab_pin.sym} 580 -870 0 1 {name=l117 sig_type=std_logic lab=mo1a[1:3],NG}
+C {lab_pin.sym} 540 -900 0 0 {name=l118 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 -900 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 690 -900 0 0 {name=MO1B[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 710 -930 0 1 {name=l120 sig_type=std_logic lab=VDD,mo1b[1:3]}
+C {lab_pin.sym} 710 -870 0 1 {name=l121 sig_type=std_logic lab=mo1b[1:3],NG}
+C {lab_pin.sym} 670 -900 0 0 {name=l122 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 710 -900 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -900 0 0 {name=MO1C[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 840 -930 0 1 {name=l124 sig_type=std_logic lab=VDD,mo1c[1:3]}
+C {lab_pin.sym} 840 -870 0 1 {name=l125 sig_type=std_logic lab=mo1c[1:3],NG}
+C {lab_pin.sym} 800 -900 0 0 {name=l126 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 840 -900 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 -900 0 0 {name=MO1D[0:3]
+l=5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 970 -930 0 1 {name=l128 sig_type=std_logic lab=VDD,mo1d[1:3]}
+C {lab_pin.sym} 970 -870 0 1 {name=l129 sig_type=std_logic lab=mo1d[1:3],NG}
+C {lab_pin.sym} 930 -900 0 0 {name=l130 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 970 -900 0 1 {name=l131 sig_type=std_logic lab=VDD}

@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {low-power trim string, about 42 kohm per unit
-same share of RE as the low-noise unit, so a code
-moves both modes alike; bit k has 2^k units} 1880 410 0 0 0.3 0.3 {}
+T {low-power trim string, about 25 kohm per unit
+about 2.5 mV per step, 0.77 of the low-noise step
+a step that follows the HBT area error (1.28) would
+double the mode gap at ss and ff; bit k has 2^k units} 1880 410 0 0 0.3 0.3 {}
 T {Q1 in four units, one area error each
 VREF sigma about 12 mV, inside the trim range} 0 -250 0 0 0.3 0.3 {}
 T {Q2 32 units
@@ -19,9 +20,9 @@ shorted in low-noise mode} 200 550 0 0 0.3 0.3 {}
 T {RE low noise, 29 units
 bases at the zero-TC point (about 1.044 V)
 with the trim code at 16} 200 690 0 0 0.3 0.3 {}
-T {RE short unit, l=1.2u
+T {RE short unit, l=1.9u
 centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
-T {RE low power, 4.8 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
+T {RE low power, 5.1 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
 larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 300 ohm per unit
 about 3.2 mV per step at VREF
@@ -139,7 +140,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:28]}
 C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:28],re_short}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:43]
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:45]
 w=0.5u
 l=34u
 model=rhigh
@@ -148,8 +149,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:43]}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:43],L0}
+C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:45]}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:45],L0}
 C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RT0
 w=2u
 l=2.05u
@@ -242,7 +243,7 @@ C {devices/lab_pin.sym} 640 1190 0 0 {name=p49 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 640 1250 0 0 {name=p50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=RCX
 w=1u
-l=1.2u
+l=1.9u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -258,7 +259,7 @@ C {devices/iopin.sym} 2000 800 0 0 {name=p103 lab=L3}
 C {devices/iopin.sym} 2000 840 0 0 {name=p104 lab=L4}
 C {sg13g2_pr/rhigh.sym} 1700 440 0 0 {name=RL0
 w=0.5u
-l=13u
+l=7.6u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -269,7 +270,7 @@ C {devices/lab_pin.sym} 1700 410 0 0 {name=p110 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 1700 470 0 0 {name=p111 sig_type=std_logic lab=L1}
 C {sg13g2_pr/rhigh.sym} 1700 580 0 0 {name=RL1[0:1]
 w=0.5u
-l=13u
+l=7.6u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -280,7 +281,7 @@ C {devices/lab_pin.sym} 1700 550 0 0 {name=p112 sig_type=std_logic lab=L1,lp1[1:
 C {devices/lab_pin.sym} 1700 610 0 0 {name=p113 sig_type=std_logic lab=lp1[1:1],L2}
 C {sg13g2_pr/rhigh.sym} 1700 720 0 0 {name=RL2[0:3]
 w=0.5u
-l=13u
+l=7.6u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -291,7 +292,7 @@ C {devices/lab_pin.sym} 1700 690 0 0 {name=p114 sig_type=std_logic lab=L2,lp2[1:
 C {devices/lab_pin.sym} 1700 750 0 0 {name=p115 sig_type=std_logic lab=lp2[1:3],L3}
 C {sg13g2_pr/rhigh.sym} 1700 860 0 0 {name=RL3[0:7]
 w=0.5u
-l=13u
+l=7.6u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -302,7 +303,7 @@ C {devices/lab_pin.sym} 1700 830 0 0 {name=p116 sig_type=std_logic lab=L3,lp3[1:
 C {devices/lab_pin.sym} 1700 890 0 0 {name=p117 sig_type=std_logic lab=lp3[1:7],L4}
 C {sg13g2_pr/rhigh.sym} 1700 1000 0 0 {name=RL4[0:15]
 w=0.5u
-l=13u
+l=7.6u
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {low-power trim switches, about 1 kohm at 3.3 V
-under 3 % of a 42 kohm unit, near ground in low-power mode} 2180 1180 0 0 0.3 0.3 {}
+under 5 % of a 25 kohm unit, near ground in low-power mode} 2180 1180 0 0 0.3 0.3 {}
 T {minimum hv length
 inputs are static} -20 170 0 0 0.3 0.3 {}
 T {minimum hv length
@@ -15,9 +15,8 @@ code 15 to 16 step near 1.25 LSB} 220 490 0 0 0.3 0.3 {}
 T {R1 low-power bypass, about 75 ohm
 under 1 % of R1 (10.9 kohm)
 small gate charge at a mode change} 740 620 0 0 0.3 0.3 {}
-T {RE low-power bypass, about 360 ohm
-near 1 % of RE (37 kohm at code 16)
-small gate charge at a mode change} 1100 620 0 0 0.3 0.3 {}
+T {RE low-power bypass, about 90 ohm
+0.3 % of RE at ff, where the share is largest} 1100 620 0 0 0.3 0.3 {}
 T {divider tap
 base current only} 1460 620 0 0 0.3 0.3 {}
 T {divider foot
@@ -405,8 +404,8 @@ C {devices/lab_pin.sym} 780 520 0 0 {name=p52 sig_type=std_logic lab=MODEI}
 C {devices/lab_pin.sym} 900 520 2 0 {name=p53 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 520 0 0 {name=MRE
 l=0.45u
-w=4u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -465,7 +464,7 @@ C {devices/lab_pin.sym} 780 960 0 0 {name=p72 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 900 960 2 0 {name=p73 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 780 0 0 {name=DREA
 l=0.45u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -477,7 +476,7 @@ C {devices/lab_pin.sym} 1140 780 0 0 {name=p76 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 1260 780 2 0 {name=p77 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 960 0 0 {name=DREB
 l=0.45u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -1,7 +1,45 @@
-# Low-power VREF misses the stretch row lp_vref
+# Low-power VREF at the low-noise trim code
 
-Seen: the trim bench's lp_delta_mv (low-power VREF at the code picked in low-noise mode, distance from the low-noise VREF at 27 C) is 2.0 mV at tt, 3.9 mV at ff and 5.55 mV at ss, against the stretch limit of 4 mV. Over the 30 fixed-seed mismatch samples at tt it runs from 0.8 mV to 94 mV. Figures from `signoff run signoff/captwin.toml` on the schematic (the trim bench's command logs under build/signoff/captwin/spec/trim/).
+The low-power part of RE holds a second trim string, switched by the same TRIM bits as the rppd string. RD (46 rhigh units of 0.5 um by 34 um, 5.1 Mohm) runs from RE1 to L0, and RL0 to RL4 (1, 2, 4, 8 and 16 rhigh units of 0.5 um by 7.6 um, about 25 kohm each) run from L0 to RE2, each section shorted by its ML switch when its bit is 0. In low-noise mode MRE shorts RE1 to RE2, so the string acts in low-power mode alone. One code step moves the low-power VREF by about 2.5 mV, against 3.24 mV in low-noise mode.
 
-Cause: the only trim string is the rppd string at the ground end of RE's low-noise part. In low-power mode RE is about 150 times larger (5.5 Mohm in the core cell), so the string moves the low-power VREF by a small fraction of its low-noise step, and the low-noise code leaves the low-power VREF at its own untrimmed value. At the corners that leaves the systematic gap between the two modes. Over the samples the low-power error does not follow the low-noise error (sample 22 is 10 mV high in low-noise mode and 0.8 mV off in low-power mode; sample 25 is 28 mV high and 94 mV off), which points at mismatch in devices that only low-power mode leans on, such as the one-unit sections of the mirror and cascodes and the rhigh sections of R1 and RE. No run has separated those shares yet.
+## Results
 
-Fix, not built yet: a second rhigh string in RE's low-power part, switched by the same TRIM bits, as the plan's section on trim and switches says. It would correct the part of the low-power error that tracks the low-noise one; the sample spread would also need the low-power devices sized for matching. The row stays in signoff/pending with its best figure (2.0 to 5.55 mV at the corners). No attempt at the fix has been run yet.
+Trim bench (`signoff sim signoff/captwin.toml trim`), schematic. lp_delta_mv is the low-power VREF at the picked code less the low-noise VREF, lp_err_mv its distance from 1.200 V.
+
+| corner | code | vref_27c_v | lp_delta_mv | lp_err_mv |
+|---|---|---|---|---|
+| tt | 16 | 1.2005 | 1.50 | 1.38 |
+| ss | 14 | 1.1986 | 2.88 | 4.31 |
+| ff | 17 | 1.1991 | 2.72 | 2.80 |
+| tt, 30 samples | 6 to 29 | 1.1979 to 1.2021 | 0.33 to 18.6 | 0.24 to 19.7 |
+
+The stretch row lp_vref (4 mV) is met at all three corners, and the own row lp_vref_mismatch (45 mV over the 30 samples) has 25 mV in hand. Without the string the same bench gave 2.0, 5.55 and 3.9 mV at the corners and up to 94 mV over the samples. The first cut of the string (RD 44 units, RL units of 13 um, the same share of RE as the low-noise unit) gave 4.0 mV at tt and 0.17 to 51.7 mV over the samples.
+
+## What the low-power error is made of
+
+We ran the whole circuit by .op at code 16 and tt over the 30 fixed seeds, with mismatch on in one group of devices at a time (scratch decks on the schematic netlists, seeds as in signoff). Standard deviations at VREF, in mV:
+
+| group | low-noise | low-power, first cut | low-power, now |
+|---|---|---|---|
+| all devices | 15.0 | 28.7 | 18.8 |
+| one-unit mirror sections | 0.2 | 22.7 | 5.8 |
+| HBT array | 15.2 | 19.5 | 19.3 |
+| rhigh in R1 and RE | 0 | 1.9 | 1.8 |
+| 99-unit sections | 2.1 | 0 | 0 |
+| rppd in R1 and RE | 1.1 | 0 | 0 |
+| divider | 0.9 | 0.5 | 0.5 |
+| one-unit cascodes and follower | below 0.05 | below 0.05 | below 0.05 |
+
+Only the HBT share tracks the low-noise error, with a slope of 1.28 (the residual after the fit is 0.16 mV). The mirror share does not track at all, and it set the spread of the first cut. Its sizing is in the design note "Low-power mirror sizing".
+
+## Choice of the low-power step
+
+A low-power step of 1.28 low-noise steps would remove the HBT share exactly. The corners ask for much less. At code 16 the low-power VREF less the low-noise VREF is -1.5 mV at tt, -4.8 mV at ss and +3.5 mV at ff, while the low-noise error that the code corrects runs from -3.2 mV (ff) to +5.8 mV (ss). A steep string then widens the gap between the modes. With the first cut (1.34 steps) and the wider RE switch, scratch runs gave gaps after trim of +5.0 mV (tt), -0.4 mV (ss) and +11.3 mV (ff), so no offset could bring all three corners within 4 mV.
+
+We set the step to 0.77 low-noise steps (RL of 7.6 um) and RD to 46 units, which puts the three corner gaps between -2.9 mV and +2.7 mV. Over the samples this costs little, because the mirror share dominates: in the scratch runs the low-power error after trim has a sigma of 10.0 mV at 0.77 steps against 8.7 mV at the best slope (about 1.1 steps).
+
+RD and RL are the only knobs here, and a whole RD unit moves the low-power VREF by about 11 mV, so the unit length of RL sets both the step and the fine offset at code 16.
+
+## Remaining corner gap
+
+The gap at code 16 swings by 8 mV between ss and ff because the core current ratio between the modes is set by rhigh (R1's low-power part) against rppd (R1). With bcs passives rhigh falls 25 % and rppd 10 %, so the low-power current rises about 20 % against the low-noise one and VBE1 rises about 4.7 mV. An rppd share of about 6 % in R1's low-power part would cancel this through the low-power PTAT gain, but that changes R1's structure and is not part of this change.
