@@ -21,7 +21,7 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 .save v(vref) v(ready) i(vsupply)
 
 .control
-tran 1u 2m uic
+tran 1u 2m 0 0.1u uic
 meas tran vref_lp avg v(vref) from=1.4m to=1.6m
 meas tran vref_ln avg v(vref) from=1.9m to=2m
 meas tran idd_lp avg i(vsupply) from=1.4m to=1.6m

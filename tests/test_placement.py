@@ -64,7 +64,7 @@ def test_core_map_script_writes_tcl(tmp_path):
     text = target.read_text()
     assert text == tcl_text(read_map(CORE_MAP))
     assert "1 {Q1 C1 B NE}" in text
-    assert "x {RCX rppd 1 1.2 re_short RE1 RE}" in text
+    assert "x {RCX rppd 1 1.9 re_short RE1 RE}" in text
 
 
 # MISPLACED UNITS

@@ -4,4 +4,4 @@ Seen: the supply bench stops with 'Timestep too small' at 1.6 ms, where MODE ris
 
 Cause: the bench's `tran 1u 2m uic` lets ngspice take steps of about 160 us through the low-power steady state, and it then meets the 10 ns MODE edge from a step that large.
 
-Fix, not applied here because the bench is not part of this change: a maximum step of 0.1 us, `tran 1u 2m 0 0.1u uic`. With it the four failing points ran and gave idle currents in line with their neighbours (scratch copies of the bench's decks on the schematic).
+Fix: a maximum step of 0.1 us, `tran 1u 2m 0 0.1u uic`. With it the four failing points ran and gave idle currents in line with their neighbours (scratch copies of the bench's decks on the schematic).
