@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from box_tc import TcError, box_tc  # noqa: E402
 from pick_trim import CODE_COUNT, TrimError, farthest, pick_code  # noqa: E402
+from spice_run import BenchError, read_settings, run_deck, write_table  # noqa: E402
 
 TOP = ROOT / "spice" / "captwin.spice"
 TARGET_V = 1.2
@@ -37,36 +36,13 @@ STEP_S = 1e-6
 # LIMITS
 SETTLE_LIMIT_V = 50e-6  # VREF peak to peak inside a reading's window
 AGREEMENT_LIMIT_V = 0.2e-3  # same code, temperature and supply in both runs
-RUN_TIMEOUT_S = 900
 
 VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
 READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
-REQUIRED_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 
 MEASURE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)", re.IGNORECASE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
-TEMP_LINE = re.compile(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
-FAILURE_LINE = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|too (few|many) parameters|unable to open|could not find|no such (device|vector|command)",
-    re.IGNORECASE,
-)
-
-
-class BenchError(Exception):
-    pass
-
-
-@dataclass
-class Settings:
-    run_dir: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    seed: str
-    environment: dict
 
 
 @dataclass
@@ -79,35 +55,9 @@ class Analysis:
 
 
 # SETTINGS
-def read_settings():
-    missing = [name for name in REQUIRED_VARIABLES if not os.environ.get(name, "").strip()]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set, so the bench was not started by signoff")
-
-    text = os.environ["SIGNOFF_VDD"]
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD {text!r} is not a number") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD {text!r} is not a supply voltage")
-
-    settings = Settings(
-        run_dir=Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        corner=os.environ["SIGNOFF_CORNER"].strip(),
-        vdd=vdd,
-        seed=os.environ.get("SIGNOFF_SEED", "").strip(),
-        environment=dict(os.environ),
-    )
-    for label, path in (("header", settings.header), ("netlist", settings.netlist), ("top level", TOP)):
-        if not path.is_file():
-            raise BenchError(f"{label} {path} does not exist")
-    if not settings.run_dir.is_dir():
-        raise BenchError(f"run folder {settings.run_dir} does not exist")
+def captwin_settings():
+    settings = read_settings(extra_files=(("top level", TOP),))
     check_cells(settings.netlist)
-    prepare_simulator(settings)
     return settings
 
 
@@ -123,24 +73,6 @@ def check_cells(netlist):
     if missing:
         listed = ", ".join(missing)
         raise BenchError(f"{netlist} does not define {listed}, so the bench must list every leaf cell that captwin uses")
-
-
-def prepare_simulator(settings):
-    environment = settings.environment
-    environment["PDK"] = "ihp-sg13g2"
-    if environment.get("SPICE_USERINIT_DIR"):
-        return
-
-    # Outside sign-off nothing loads the kit's OSDI models, so the kit's start-up file is
-    # copied beside the decks with one thread added.
-    pdk_root = environment.get("PDK_ROOT", "").strip()
-    if not pdk_root:
-        raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so ngspice cannot load the kit")
-    kit_init = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not kit_init.is_file():
-        raise BenchError(f"{kit_init} does not exist")
-    text = "set num_threads=1\n" + kit_init.read_text(encoding="utf-8")
-    (settings.run_dir / ".spiceinit").write_text(text, encoding="utf-8")
 
 
 # SOURCES
@@ -235,41 +167,10 @@ def deck_text(settings, title, sources, analyses):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(settings, name, text, analyses):
-    deck = settings.run_dir / f"{name}.sp"
-    log = settings.run_dir / f"{name}.log"
-    deck.write_text(text, encoding="utf-8")
-
-    try:
-        with open(log, "w", encoding="utf-8") as handle:
-            result = subprocess.run(
-                ["ngspice", "-b", deck.name],
-                cwd=settings.run_dir,
-                env=settings.environment,
-                stdin=subprocess.DEVNULL,
-                stdout=handle,
-                stderr=subprocess.STDOUT,
-                timeout=RUN_TIMEOUT_S,
-                check=False,
-            )
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {RUN_TIMEOUT_S} s on {deck}; see {log}") from None
-
-    output = log.read_text(encoding="utf-8", errors="replace")
-    failures = [line.strip() for line in output.splitlines() if FAILURE_LINE.search(line)]
-    if result.returncode != 0:
-        cause = f": {failures[0]}" if failures else ""
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck}{cause}; see {log}")
-    if failures:
-        raise BenchError(f"ngspice reported '{failures[0]}' on {deck}; see {log}")
-
-    # A changed temperature that ngspice did not take would flatten the box TC.
-    temps = [float(match.group(1)) for match in map(TEMP_LINE.match, output.splitlines()) if match]
-    wanted_temps = [float(analysis.temp_c) for analysis in analyses]
-    if len(temps) != len(wanted_temps) or any(abs(temp - wanted) > 1e-6 for temp, wanted in zip(temps, wanted_temps)):
-        raise BenchError(f"{log} shows analyses at {temps} C, not at {wanted_temps} C")
+def measure_deck(settings, name, text, analyses):
+    # A changed temperature that ngspice did not take would flatten the box TC, so the
+    # runner checks the temperature of every analysis.
+    output, log = run_deck(settings, name, text, [analysis.temp_c for analysis in analyses])
 
     windows = {}
     for analysis in analyses:
@@ -320,11 +221,6 @@ def check_agreement(label, first, second, meaning):
         raise BenchError(f"{label}: {first:.6f} V and {second:.6f} V differ by more than {limit_mv:g} mV, so {meaning}")
 
 
-def write_table(path, title, rows):
-    lines = [f"# {title}"] + [f"{key:g} {vref:.6f}" for key, vref in rows.items()]
-    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
-
-
 # CODE SWEEP
 def sweep_codes(settings):
     readings = {}
@@ -336,7 +232,7 @@ def sweep_codes(settings):
     sources = {"VSUP": ramp(TRIM_VDD_V), "VMODE": ramp(TRIM_VDD_V)}
     sources |= {f"VTRIM{bit}": swept_bit(bit, TRIM_VDD_V) for bit in range(TRIM_BITS)}
     text = deck_text(settings, "code sweep", sources, [sweep])
-    values = run_deck(settings, "sweep", text, [sweep])
+    values = measure_deck(settings, "sweep", text, [sweep])
 
     vref_by_code = {code: values[f"code_{code}"] for code in range(CODE_COUNT)}
     path = settings.run_dir / "trim_sweep.txt"
@@ -367,7 +263,7 @@ def held_code(settings, code):
     analyses.append(Analysis("low power", TRIM_TEMP_C, LOW_POWER_STOP_S, {"low_power": window}, low_power))
 
     text = deck_text(settings, f"at code {code}", sources, analyses)
-    return run_deck(settings, "held", text, analyses)
+    return measure_deck(settings, "held", text, analyses)
 
 
 def supply_name(level):
@@ -422,7 +318,7 @@ def run(settings):
 
 def main():
     try:
-        figures = run(read_settings())
+        figures = run(captwin_settings())
     except (BenchError, TrimError, TcError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
