@@ -29,6 +29,8 @@ meas tran vref_end avg v(vref) from=1.4m to=1.5m
 meas tran ic1_end avg ic1 from=1.4m to=1.5m
 let half = v(vdd)[length(v(vdd))-1] / 2
 meas tran ready_s when v(ready)=$&half rise=last
+meas tran ready_first when v(ready)=$&half rise=1
+meas tran ready_vdd_v find v(vdd) at=ready_first
 meas tran ready_end avg v(ready) from=1.4m to=1.5m
 meas tran ic1_at_ready find ic1 at=ready_s
 let vref_err_mv = abs(vref_end - 1.2) * 1000
@@ -37,7 +39,7 @@ let ready_ic1_pct = 100 * ic1_at_ready / ic1_end
 print vref_err_mv
 * READY that ends low has no rise time
 if ready_end > half
-  print ready_us ready_ic1_pct
+  print ready_us ready_ic1_pct ready_vdd_v
 end
 .endc
 .end

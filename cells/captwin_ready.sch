@@ -5,94 +5,33 @@ V {}
 S {}
 E {}
 T {copy of the one-unit follower
-100 nA in both modes} -40 -350 0 0 0.3 0.3 {}
-T {one mirror unit, copy of IC
-50 nA in both modes
-MCH keeps READY from rising while NG
-is still pinned near VDD in the supply
-ramp, when IC2 runs ahead of IC1} 240 -410 0 0 0.3 0.3 {}
-T {READY held low while
-the start-up leg injects} 740 -350 0 0 0.3 0.3 {}
-T {MTS sinks 0.34 of the follower copy
+100 nA in both modes} -60 -400 0 0 0.3 0.3 {}
+T {a third of one mirror unit, copy of IC
+about 15 nA in both modes at tt
+MCH keeps the copy off while NG is pinned
+near VDD in the supply ramp, when IC2 runs
+ahead of IC1; 10 um wide so that READY
+still works at 2.7 V at ss and 0 C} 220 -470 0 0 0.3 0.3 {}
+T {MTS sinks a third of 0.34 of the follower copy
 READY trips near half the nominal IC
-while VREF is still rising} -40 150 0 0 0.3 0.3 {}
-T {long L limits crowbar current
-on the slow comparator node} 440 150 0 0 0.3 0.3 {}
-N -200 -280 20 -280 {}
-N 20 -280 280 -280 {}
-N 280 -280 540 -280 {}
-N 540 -280 800 -280 {}
-N -200 120 20 120 {}
-N 20 120 280 120 {}
-N 280 120 540 120 {}
-N 540 120 800 120 {}
-N 800 120 1040 120 {}
-N -200 -200 -20 -200 {}
-N 20 -280 20 -230 {}
-N 20 -200 100 -200 {}
-N 20 -170 20 -40 {}
-N 20 -40 20 10 {}
-N 20 40 -60 40 {}
-N 20 70 20 120 {}
-N 60 40 100 40 {}
-N 100 40 180 40 {}
-N 100 40 100 -40 {}
-N 100 -40 20 -40 {}
-N 240 -200 200 -200 {}
-N 240 -110 200 -110 {}
-N 280 -280 280 -230 {}
-N 280 -170 280 -155 {}
-N 280 -155 280 -140 {}
-N 280 -155 320 -155 {}
-N 280 -200 360 -200 {}
-N 280 -110 360 -110 {}
-N 280 -80 280 -60 {}
-N 280 -60 280 -20 {}
-N 280 -20 280 10 {}
-N 180 40 240 40 {}
-N 280 40 360 40 {}
-N 280 70 280 120 {}
-N 280 -60 460 -60 {}
-N 500 -200 460 -200 {}
-N 460 -200 460 -60 {}
-N 460 -60 460 40 {}
-N 460 40 500 40 {}
-N 280 -20 320 -20 {}
-N 540 -280 540 -230 {}
-N 540 70 540 120 {}
-N 540 -170 540 -100 {}
-N 540 -100 540 -60 {}
-N 540 -60 540 10 {}
-N 540 -100 580 -100 {}
-N 540 -200 620 -200 {}
-N 540 40 620 40 {}
-N 540 -60 680 -60 {}
-N 760 -200 680 -200 {}
-N 680 -200 680 -60 {}
-N 680 -60 680 40 {}
-N 680 40 760 40 {}
-N 800 -280 800 -230 {}
-N 800 -170 800 -150 {}
-N 800 -150 800 -130 {}
-N 800 -150 840 -150 {}
-N 800 -70 800 -30 {}
-N 800 -30 800 10 {}
-N 800 -30 1040 -30 {}
-N 1040 -30 1160 -30 {}
-N 1040 -30 1040 10 {}
-N 800 70 800 120 {}
-N 1040 70 1040 120 {}
-N 800 -200 880 -200 {}
-N 800 -100 880 -100 {}
-N 800 40 880 40 {}
-N 1040 40 1120 40 {}
-C {iopin.sym} -200 -280 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -200 120 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -200 -120 0 0 {name=p3 lab=PG}
-C {ipin.sym} -200 -160 0 0 {name=p4 lab=NG}
-C {ipin.sym} -200 -200 0 0 {name=p5 lab=FD}
-C {ipin.sym} -200 -40 0 0 {name=p6 lab=X}
-C {opin.sym} 1160 -30 0 0 {name=p7 lab=READY}
+while VREF is still rising} -60 170 0 0 0.3 0.3 {}
+T {CR integrates the surplus of the IC copy, so
+READY waits out the low-power loop's approach
+from below after a start (64 us time constant)
+MRX empties CR while the start-up leg injects} 220 170 0 0 0.3 0.3 {}
+T {trips near 0.65 VDD, so an R held up
+through a supply dip reads low on return
+long L limits crowbar current
+on the slow comparator node} 540 170 0 0 0.3 0.3 {}
+T {READY held low while
+the start-up leg injects} 800 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -220 -340 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -220 300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -220 -120 0 0 {name=p3 lab=PG}
+C {ipin.sym} -220 -160 0 0 {name=p4 lab=NG}
+C {ipin.sym} -220 -200 0 0 {name=p5 lab=FD}
+C {ipin.sym} -220 -40 0 0 {name=p6 lab=X}
+C {opin.sym} 1180 -30 0 0 {name=p7 lab=READY}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MTP
 l=2u
 w=1u
@@ -101,7 +40,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 40 0 1 {name=MTD
+C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -170 0 1 {name=l4 sig_type=std_logic lab=TD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 40 0 0 {name=MTD
 l=10u
 w=1.2u
 ng=1
@@ -109,60 +52,92 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 -200 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -60 40 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 -40 0 1 {name=l3 sig_type=std_logic lab=TD}
+C {lab_pin.sym} -20 40 0 0 {name=l5 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 20 10 0 1 {name=l6 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 20 40 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 70 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -200 0 0 {name=MCH
 l=0.45u
-w=1u
+w=10u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -110 0 0 {name=MCP
-l=5u
+C {lab_pin.sym} 240 -200 0 0 {name=l9 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 280 -230 0 1 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -200 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -170 0 1 {name=l12 sig_type=std_logic lab=H}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -80 0 0 {name=MCP
+l=15u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {lab_pin.sym} 240 -80 0 0 {name=l13 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 280 -110 0 1 {name=l14 sig_type=std_logic lab=H}
+C {lab_pin.sym} 280 -80 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 -50 0 1 {name=l16 sig_type=std_logic lab=R}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 40 0 0 {name=MTS
-l=10u
+l=30u
 w=0.41u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 200 -200 0 0 {name=l4 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 200 -110 0 0 {name=l5 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 320 -155 0 1 {name=l6 sig_type=std_logic lab=H}
-C {lab_pin.sym} 360 -200 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 360 -110 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 360 40 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 -200 0 0 {name=MI1P
-l=10u
-w=0.3u
+C {lab_pin.sym} 240 40 0 0 {name=l17 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 280 10 0 1 {name=l18 sig_type=std_logic lab=R}
+C {lab_pin.sym} 280 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 70 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 40 0 0 {name=MRX
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 40 0 0 {name=l21 sig_type=std_logic lab=X}
+C {lab_pin.sym} 420 10 0 1 {name=l22 sig_type=std_logic lab=R}
+C {lab_pin.sym} 420 40 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 70 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 500 40 0 0 {name=CR
+model=cap_cmim
+w=23u
+l=23u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 500 10 0 1 {name=l25 sig_type=std_logic lab=R}
+C {lab_pin.sym} 500 70 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MI1P
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 40 0 0 {name=MI1N
-l=10u
+C {lab_pin.sym} 580 -200 0 0 {name=l27 sig_type=std_logic lab=R}
+C {lab_pin.sym} 620 -230 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -200 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -170 0 1 {name=l30 sig_type=std_logic lab=RB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 40 0 0 {name=MI1N
+l=20u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -20 0 1 {name=l10 sig_type=std_logic lab=R}
-C {lab_pin.sym} 580 -100 0 1 {name=l11 sig_type=std_logic lab=RB}
-C {lab_pin.sym} 620 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 40 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -200 0 0 {name=MNA
+C {lab_pin.sym} 580 40 0 0 {name=l31 sig_type=std_logic lab=R}
+C {lab_pin.sym} 620 10 0 1 {name=l32 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 620 40 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 70 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -200 0 0 {name=MNA
 l=0.45u
 w=1u
 ng=1
@@ -170,7 +145,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=MNB
+C {lab_pin.sym} 820 -200 0 0 {name=l35 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 860 -230 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -200 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -170 0 1 {name=l38 sig_type=std_logic lab=NOR1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -100 0 0 {name=MNB
 l=0.45u
 w=1u
 ng=1
@@ -178,7 +157,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 40 0 0 {name=MNC
+C {lab_pin.sym} 820 -100 0 0 {name=l39 sig_type=std_logic lab=X}
+C {lab_pin.sym} 860 -130 0 1 {name=l40 sig_type=std_logic lab=NOR1}
+C {lab_pin.sym} 860 -100 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 -70 0 1 {name=l42 sig_type=std_logic lab=READY}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 40 0 0 {name=MNC
 l=0.45u
 w=0.5u
 ng=1
@@ -186,7 +169,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 40 0 0 {name=MND
+C {lab_pin.sym} 820 40 0 0 {name=l43 sig_type=std_logic lab=RB}
+C {lab_pin.sym} 860 10 0 1 {name=l44 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 860 40 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 70 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 40 0 0 {name=MND
 l=0.45u
 w=0.5u
 ng=1
@@ -194,10 +181,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 840 -150 0 1 {name=l14 sig_type=std_logic lab=NOR1}
-C {lab_pin.sym} 760 -100 0 0 {name=l15 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1000 40 0 0 {name=l16 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 -200 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -100 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 40 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 40 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 40 0 0 {name=l47 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1060 10 0 1 {name=l48 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1060 40 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 70 0 1 {name=l50 sig_type=std_logic lab=VSS}

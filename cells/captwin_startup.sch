@@ -5,57 +5,50 @@ V {}
 S {}
 E {}
 T {weak pull-up, fades once NG is up
-2 nA (ss) to 47 nA (ff) while the core runs} 160 -270 0 0 0.3 0.3 {}
-T {pulls X low once
-the bases are up} 150 -30 0 0 0.3 0.3 {}
-T {kick, 0.1 pF against 14 fF on X otherwise:
-X rides 87 % of the ramp before MU can charge it} 230 -150 0 0 0.3 0.3 {}
-T {injector into PG
-long L keeps the kick gentle} 370 -190 0 0 0.3 0.3 {}
-N -220 -280 20 -280 {}
-N 20 -280 20 -230 {}
-N -220 -200 -20 -200 {}
-N -220 -40 -20 -40 {}
-N 20 -170 20 -110 {}
-N 20 -110 20 -70 {}
-N 20 -200 100 -200 {}
-N 20 -40 100 -40 {}
-N 20 -10 20 80 {}
-N 20 -110 340 -110 {}
-N 340 -110 600 -110 {}
-N 340 -110 340 0 {}
-N 340 0 380 0 {}
-N 420 -30 420 -60 {}
-N 420 -60 600 -60 {}
-N 420 0 500 0 {}
-N 420 30 420 80 {}
-N 420 80 20 80 {}
-N 20 80 -220 80 {}
-C {iopin.sym} -220 -280 0 1 {name=p1 lab=VDD}
-C {iopin.sym} -220 80 0 1 {name=p2 lab=VSS}
-C {iopin.sym} 600 -60 0 0 {name=p3 lab=PG}
+0.7 nA (ss) to 14 nA (ff) while the core runs
+narrow gate couples less of a supply step into NG} -200 -330 0 0 0.3 0.3 {}
+T {takes MU's current once the bases are up
+hands over near 0.82 V on B in low-power mode,
+and carries 5 times MU's current while running
+even at sf, 0 C, 3.6 V (X under 35 mV)} -200 110 0 0 0.3 0.3 {}
+T {X is a mirror gate, not a logic node
+MI injects 6 times what MU gives and MK leaves,
+so the injection fades as the bases come up
+and NG is never charged past its working value} 260 110 0 0 0.3 0.3 {}
+T {0.1 pF lifts X at a supply step, against the
+channel charge MU draws from X as it turns on,
+so READY is forced low within the edge} 260 -330 0 0 0.3 0.3 {}
+C {iopin.sym} -220 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -220 200 0 1 {name=p2 lab=VSS}
+C {iopin.sym} 620 -60 0 0 {name=p3 lab=PG}
 C {ipin.sym} -220 -200 0 0 {name=p4 lab=NG}
 C {ipin.sym} -220 -40 0 0 {name=p5 lab=B}
-C {opin.sym} 600 -110 0 0 {name=p6 lab=X}
+C {opin.sym} 620 -110 0 0 {name=p6 lab=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MU
-l=100u
-w=0.3u
+l=200u
+w=0.15u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -170 0 1 {name=l4 sig_type=std_logic lab=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MK
-l=10u
+l=30u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 100 -200 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 -40 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MI
+C {lab_pin.sym} -20 -40 0 0 {name=l5 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 -70 0 1 {name=l6 sig_type=std_logic lab=X}
+C {lab_pin.sym} 20 -40 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -10 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -40 0 0 {name=MX
 l=20u
 w=0.3u
 ng=1
@@ -63,13 +56,28 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 500 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -170 0 0 {name=CK
+C {lab_pin.sym} 240 -40 0 0 {name=l9 sig_type=std_logic lab=X}
+C {lab_pin.sym} 280 -70 0 1 {name=l10 sig_type=std_logic lab=X}
+C {lab_pin.sym} 280 -40 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 -10 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -40 0 0 {name=MI
+l=20u
+w=1.8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 440 -40 0 0 {name=l13 sig_type=std_logic lab=X}
+C {lab_pin.sym} 480 -70 0 1 {name=l14 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 480 -40 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CK
 model=cap_cmim
 w=8u
 l=8u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 200 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 200 -140 0 1 {name=l5 sig_type=std_logic lab=X}
+C {lab_pin.sym} 300 -230 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 -170 0 1 {name=l18 sig_type=std_logic lab=X}

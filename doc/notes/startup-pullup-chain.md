@@ -7,3 +7,5 @@ Power-up transients stopped at 30 us to 70 us with "timestep too small", always 
 Fix: a single PMOS, W/L 0.3/100 um, with its gate on ng pulls x up. It is fully on while the core is off (ng near 0 V) and fades to tens of nA once ng is up. The transient then ran at all three corners in both modes.
 
 The failing runs were power-up transients of the powerup stimulus on SPICE netlists of the cells written before the schematics, at tt, ss and ff. The fixed circuit is checked by the powerup bench at every corner.
+
+MU was later made 0.15/200 um, with the same single-device form, to keep the running draw under 20 nA at ff (note "VREF overshoot after a fast supply edge").
