@@ -26,12 +26,13 @@ xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 
 .save v(vref) v(ready) v(vdd)
-.save @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic]
-.save @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+* Q1's collector current is the drain current of its two cascode sections, which keep their
+* names when the core is extracted.
+.save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 
 .control
 tran 0.1u $&stop_s uic
-let ic1 = @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+let ic1 = @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 let stop = stop_s
 let edge = edge_s
 let vdd_end = v(vdd)[length(v(vdd))-1]
