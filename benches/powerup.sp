@@ -19,16 +19,19 @@ xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 
 .save v(vref) v(ready) v(vdd) i(vsupply)
-.save @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic]
-.save @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+* Q1's collector current is the drain current of its two cascode sections, because the
+* extracted core merges the four parallel Q1 units and their device names are lost.
+.save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 
 .control
 tran 1u 1.5m uic
-let ic1 = @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_1.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_2.qnpn13g2[ic] + @q.xdut.xopen.xcore.xq1_3.qnpn13g2[ic]
+let ic1 = @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 meas tran vref_end avg v(vref) from=1.4m to=1.5m
 meas tran ic1_end avg ic1 from=1.4m to=1.5m
 let half = v(vdd)[length(v(vdd))-1] / 2
 meas tran ready_s when v(ready)=$&half rise=last
+meas tran ready_first when v(ready)=$&half rise=1
+meas tran ready_vdd_v find v(vdd) at=ready_first
 meas tran ready_end avg v(ready) from=1.4m to=1.5m
 meas tran ic1_at_ready find ic1 at=ready_s
 let vref_err_mv = abs(vref_end - 1.2) * 1000
@@ -37,7 +40,7 @@ let ready_ic1_pct = 100 * ic1_at_ready / ic1_end
 print vref_err_mv
 * READY that ends low has no rise time
 if ready_end > half
-  print ready_us ready_ic1_pct
+  print ready_us ready_ic1_pct ready_vdd_v
 end
 .endc
 .end
