@@ -38,7 +38,7 @@ Serious findings
    * - R5
      - READY from the follower current can stay high through a collapse, and ready_us is zero by construction if READY never falls.
      - serious
-     - READY forced low while the start-up leg injects, with x held up from the start of the ramp by CK; READY needs ng off the supply rail (MCH); ready_us counts to the later of READY's last rise and Q1 passing half its low-noise current.
+     - READY forced low while the start-up leg injects (x high, CK lifts it within a supply edge), and held until the comparator node CR has integrated the IC copy's surplus; READY needs ng off the supply rail (MCH); ready_us counts to the later of READY's last rise and Q1 passing half its low-noise current.
      - switch_ready and startup, with the benches' definitions of ready_us.
    * - R6
      - Entering low-power mode overshoots VREF by 150 mV or more.
@@ -113,3 +113,59 @@ Second reading
      - A model with no supply term can't match transistors at 3.0 V or 3.6 V with one parameter set.
      - Not built yet. The model needs a supply term from a block run of the mirror, and its bench compares at 3.0 V and 3.6 V with one parameter set.
      - model row, on the pending list.
+
+Landed circuit, layout and model
+--------------------------------
+
+The landed schematic was run outside its benches, with supply edges faster than the powerup bench's and at corners beyond the locked three, and the changed sections of the plan were read again by a reviewer with no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - H1
+     - Low-power mode, VDD from 0 V in 1 us: VREF peaks 631 mV (ss) to 966 mV (ff) above 1.200 V and takes hundreds of microseconds to return, with READY high. A 1 us return from a dip to 1.0 V gives 607 mV to 865 mV; low-noise mode 45 mV to 167 mV.
+     - serious
+     - The start-up leg injects in proportion to the bases' distance from their working value (x is a mirror gate: MU into the diode MX, MK takes it back, MI pulls six times the rest out of pg), so ng is never charged past its value and VREF comes up from below. READY waits on CR, which integrates the IC copy's surplus. Peaks are now 2.6 mV to 14.6 mV (schematic).
+     - Own rows edge_peak, edge_settle and edge_ready on the edges bench: 1 us ramp and 1 us dip return, both modes, every corner.
+   * - H2
+     - The low-power VREF at the low-noise code runs from 0.8 mV to 94 mV off over the 30 mismatch samples.
+     - serious
+     - The one-unit mirror sections are 4 x 4 arrays of the 99-unit sections' finger (error sigma 1.07 % against 3.82 %), and a low-power rhigh trim string in RE follows the TRIM bits at 0.77 low-noise steps. Now 0.24 mV to 19.7 mV over the samples (schematic).
+     - Own row lp_vref_mismatch (30 samples, at most 45 mV); ``make mirror``; stretch row lp_vref.
+   * - H3
+     - In low-noise mode at ss and 0 C READY first rises at VDD = 2.91 V, 90 mV inside the range.
+     - minor
+     - MCH is 10 um wide and the IC copy a third of a mirror unit. READY now works down to 2.70 V at ss and 0 C in low-noise mode and 2.65 V in low-power mode (fixed-supply powerup runs, schematic).
+     - powerup prints ready_vdd_v; the fixed-supply runs are in the design note on READY at the bottom of the supply range.
+   * - T1
+     - A supply-edge requirement of VREF within 45 mV as soon as VDD is in range cannot be met in low-power mode, whose loop time constant is near 64 us.
+     - serious
+     - VREF may approach from below. It never rises more than 45 mV above 1.200 V, is back within 45 mV inside the start-up row's 1000 us, and READY is low while it is farther away with VDD in range.
+     - edge_peak, edge_settle and edge_ready.
+   * - T2
+     - The RE switch (4 um) is 359 ohm to 367 ohm, 1.08 % of RE at ff, against the 1 % rule; a model fed from ideal stand-ins misses the switches by about 3.5 mV.
+     - serious
+     - MRE is 16 um (88 ohm to 90 ohm, 0.22 % to 0.27 %) with 8 um charge dummies, and RCX re-centres code 16. MR1 is 0.68 % to 0.77 % of R1. The model's block runs must use the real captwin_switch; the model is not built yet.
+     - ``make switch-on``; the model row, on the pending list.
+   * - T3
+     - No compensation slip can fail the stability row, since the loop keeps over 90 degrees with CG removed.
+     - serious
+     - Not built yet: the second circuit fault is to be the divider's tap switch gated by MODEB, aimed at the function row. fault_compensation and fault_trim_swap stand on the pending list.
+     - None yet.
+   * - T4
+     - Ten times the mirror area alone leaves 54 mV to 78 mV of low-power spread, since the HBT ratio and the rhigh ratio act through low-power mode's own gain.
+     - serious
+     - The mirror was sized from a mismatch run of the mirror alone, the low-power trim string takes the share that tracks the low-noise error, and the PG pole stays at least 15 times above the low-power crossover (39 kHz against 1.5 kHz at ss).
+     - ``make mirror``; lp_vref_mismatch; stability in both modes.
+   * - T5
+     - Extraction is capacitance only and core_tc is a DC sweep, so a core with Q1 in a corner site passes every check; the zero-TC servo is positive feedback at the working point.
+     - serious
+     - The array is drawn from a placement map that a pytest checks (centroids, Q1 in the centre site, dummies on every side). The core bench servos the bases with negative feedback and refuses an operating point whose currents are not those of the running state.
+     - tests/test_placement.py; core_tc in signoff/captwin_core.toml; tests/test_core_bench.py.
+
