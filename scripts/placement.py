@@ -4,13 +4,15 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 
 SECTIONS = ("transistors", "array", "units", "resistors", "rows")
 DUMMY = "-"
 EMPTY = "."  # a place left open
 DEVICES = ("rppd", "rhigh")
 PARTS = ("R1", "RE")
-STEP_LIMIT = 1.0  # centroid offsets allowed, in grid steps
+STEP_LIMIT = 1.0  # resistor centroid offsets allowed, in grid steps
+SITE = 2  # a transistor site is SITE x SITE units
 TOKEN = re.compile(r"[A-Za-z0-9_.]+")
 NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)")
 HEADER = re.compile(r"\[(\w+)\]")
@@ -183,7 +185,10 @@ def read_map(path):
 # CHECKS
 def centroid(points):
     points = list(points)
-    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+    return (
+        Fraction(sum(x for x, _ in points), len(points)),
+        Fraction(sum(y for _, y in points), len(points)),
+    )
 
 
 def distance(first, second):
@@ -207,6 +212,44 @@ def transistor_offsets(placement):
         for index, first in enumerate(strings)
         for second in strings[index + 1 :]
     }
+
+
+# The active array inside the dummy ring is cut into sites. The smallest string must fill the
+# centre site alone, and every other site must hold one string only.
+def site_problems(placement):
+    rows = [keys[1:-1] for keys in placement.array[1:-1]]
+    height, width = len(rows), len(rows[0]) if rows else 0
+    across, down = width // SITE, height // SITE
+    if height % SITE or width % SITE or across % 2 == 0 or down % 2 == 0:
+        return [f"the active array is {height} x {width} units, not an odd number of {SITE} x {SITE} sites each way"]
+
+    found = []
+    owner = {}
+    for site_row in range(down):
+        for site_column in range(across):
+            top, left = 1 + site_row * SITE, 1 + site_column * SITE
+            keys = {rows[top - 1 + i][left - 1 + j] for i in range(SITE) for j in range(SITE)}
+            where = f"site at rows {top}-{top + SITE - 1}, columns {left}-{left + SITE - 1}"
+            if keys & {DUMMY, EMPTY}:
+                found.append(f"{where} holds a dummy or an open place")
+                continue
+            names = sorted({placement.transistors[key].string for key in keys})
+            if len(names) > 1:
+                found.append(f"{where} mixes {' and '.join(names)}")
+            else:
+                owner[(site_row, site_column)] = names[0]
+
+    sizes = {string: len(points) for string, points in transistor_positions(placement).items()}
+    if not sizes:
+        return found
+    smallest = min(sizes, key=sizes.get)
+    centre = (down // 2, across // 2)
+    if owner.get(centre) != smallest or sizes[smallest] != SITE * SITE:
+        top, left = 1 + centre[0] * SITE, 1 + centre[1] * SITE
+        found.append(
+            f"{smallest} is not exactly the centre site (rows {top}-{top + SITE - 1}, columns {left}-{left + SITE - 1})"
+        )
+    return found
 
 
 def resistor_groups(placement):
@@ -256,9 +299,10 @@ def open_sides(placement):
 
 
 def problems(placement):
-    found = []
+    found = site_problems(placement)
+    positions = transistor_positions(placement)
     for (first, second), offset in transistor_offsets(placement).items():
-        if offset > STEP_LIMIT:
+        if centroid(positions[first]) != centroid(positions[second]):
             found.append(f"{first} and {second} centroids are {offset:.2f} grid steps apart")
     for (row, size), offset in resistor_offsets(placement).items():
         if offset > STEP_LIMIT:

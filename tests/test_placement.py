@@ -14,6 +14,7 @@ from placement import (
     problems,
     read_map,
     resistor_offsets,
+    site_problems,
     tcl_text,
     transistor_offsets,
 )
@@ -50,7 +51,8 @@ def test_core_map_counts():
 
 def test_core_centroids_coincide():
     placement = read_map(CORE_MAP)
-    assert transistor_offsets(placement) == {("Q1", "Q2"): pytest.approx(0.0, abs=1e-12)}
+    assert transistor_offsets(placement) == {("Q1", "Q2"): 0.0}
+    assert site_problems(placement) == []
     offsets = resistor_offsets(placement)
     # R1 and RE share the rppd 1 x 4 um row and the rhigh 0.5 x 34 um row
     assert sorted(size for _, size in offsets) == [("rhigh", 0.5, 34.0), ("rppd", 1.0, 4.0)]
@@ -73,7 +75,36 @@ def test_q1_in_a_corner_fails():
     # Q1 centroid at column 1.5, row 1.5; Q2 at 120 / 32 = 3.75 on both axes
     offset = transistor_offsets(placement)[("Q1", "Q2")]
     assert offset == pytest.approx(2.25 * math.sqrt(2))
-    assert problems(placement) == ["Q1 and Q2 centroids are 3.18 grid steps apart"]
+    assert problems(placement) == [
+        "Q1 is not exactly the centre site (rows 3-4, columns 3-4)",
+        "Q1 and Q2 centroids are 3.18 grid steps apart",
+    ]
+
+
+def test_one_q1_unit_swapped_fails():
+    placement = read_map(CASES / "map_q1_swapped.map")
+    # Q1 centroid at 4, 4; Q2 at 110 / 32 = 3.4375 on both axes, under one grid step
+    offset = transistor_offsets(placement)[("Q1", "Q2")]
+    assert offset == pytest.approx(0.5625 * math.sqrt(2))
+    assert problems(placement) == [
+        "site at rows 3-4, columns 3-4 mixes Q1 and Q2",
+        "site at rows 5-6, columns 5-6 mixes Q1 and Q2",
+        "Q1 is not exactly the centre site (rows 3-4, columns 3-4)",
+        "Q1 and Q2 centroids are 0.80 grid steps apart",
+    ]
+
+
+def test_q1_on_the_corners_fails():
+    placement = read_map(CASES / "map_q1_corners.map")
+    # the centroids meet, so only the sites show the fault
+    assert transistor_offsets(placement) == {("Q1", "Q2"): 0.0}
+    assert problems(placement) == [
+        "site at rows 1-2, columns 1-2 mixes Q1 and Q2",
+        "site at rows 1-2, columns 5-6 mixes Q1 and Q2",
+        "site at rows 5-6, columns 1-2 mixes Q1 and Q2",
+        "site at rows 5-6, columns 5-6 mixes Q1 and Q2",
+        "Q1 is not exactly the centre site (rows 3-4, columns 3-4)",
+    ]
 
 
 def test_gathered_resistors_fail():
@@ -106,6 +137,8 @@ def test_missing_row_dummy_fails():
     "name",
     [
         "map_q1_corner.map",
+        "map_q1_swapped.map",
+        "map_q1_corners.map",
         "map_resistors_apart.map",
         "map_resistors_split.map",
         "map_array_dummy_missing.map",
