@@ -169,3 +169,53 @@ The landed schematic was run outside its benches, with supply edges faster than 
      - The array is drawn from a placement map that a pytest checks (centroids, Q1 in the centre site, dummies on every side). The core bench servos the bases with negative feedback and refuses an operating point whose currents are not those of the running state.
      - tests/test_placement.py; core_tc in signoff/captwin_core.toml; tests/test_core_bench.py.
 
+
+Review of the drawn core
+------------------------
+
+The core's layout was reviewed by a reviewer with no part in it, from the script, the placement map, its check, the planted fault, the GDS and the core bench run on capacitance-only and wire-resistance extractions. Each finding came with a failing case and was closed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Single-cut via2 and via3 pads and long Metal4 taps put 28 ohm to 67 ohm into every link between trim units and 66 ohm to 73 ohm into every trim tap. With wire resistance extracted the core bench's steps ran from 2.00 mV to 4.86 mV against 3.46 mV, an INL of 1.37 mV at tt. Capacitance-only extraction hides it.
+     - serious
+     - Neighbouring units joined in Metal1, via arrays everywhere, wide string-end tracks, the trim and VSS pins beside the trim rows. Steps now 3.36 mV to 3.53 mV, INL 0.09 mV to 0.11 mV at the three corners (least-squares line), and both configurations extract wire resistance on the core.
+     - core_tc with ``parasitics = "rc"``; every whole-circuit row on the same extraction.
+   * - L2
+     - Metal added 365 ohm (3.3 %) to R1 and 1,452 ohm (3.9 %) to RE at code 16, and the picked code moved by one at every corner.
+     - minor
+     - Shorter straps: now 65 ohm (0.59 %) and 127 ohm (0.34 %).
+     - Same as L1.
+   * - L3
+     - The map check passed a map with one Q1 unit swapped with a Q2 unit (centroids 0.80 steps apart) and one with Q1 spread over the four corners (0.00 steps).
+     - minor
+     - Q1 must fill exactly the centre site, every other site holds one string, and the centroids agree exactly.
+     - tests/test_placement.py with both maps in tests/cases/.
+   * - L4
+     - The Q1 columns carried five Metal4 tracks and the others three, so every Q1 unit but only 8 of 32 Q2 units lay under the C1 and NE tracks.
+     - minor
+     - The same five tracks over every column and the same bars on every unit.
+     - Layout note; no simulation sees metal coverage.
+   * - L5
+     - The 28 zero-bias dummy HBTs stay in the extracted netlist, and every fresh operating point of the core alone goes through gmin stepping ("The temperature limiting function received NaN").
+     - minor
+     - None in the layout, since dummies tied to VSS are the usual practice. The core bench steps its dc sweeps on from one operating point, and the small-signal benches of the whole circuit converge from their node guides.
+     - core_tc, noise, psrr and loop at every corner.
+   * - L6
+     - The estimated wire loads were removed from the core's schematic while captwin.toml still simulated that schematic, so the whole circuit saw no core wiring.
+     - minor
+     - captwin_core has its layout key in captwin.toml, so every whole-circuit row runs on the extraction.
+     - Every row of captwin.toml.
+   * - L7
+     - The layout note's figures were stale against the drawn core.
+     - minor
+     - Rewritten from the runs of the mended layout.
+     - None needed.
