@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -131,3 +132,17 @@ def run_deck(settings, name, text, temps_c=None):
 def write_table(path, title, rows):
     lines = [f"# {title}"] + [f"{key:g} {value:.7f}" for key, value in rows.items()]
     path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+# FIGURES
+def print_figures(label, run, settings):
+    # The scripts' own errors (trim pick, box TC) derive from ValueError.
+    try:
+        figures = run(settings())
+    except (BenchError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from box_tc import TcError, box_tc  # noqa: E402
-from pick_trim import CODE_COUNT, TrimError, farthest, pick_code  # noqa: E402
-from spice_run import BenchError, read_settings, run_deck, write_table  # noqa: E402
+from box_tc import box_tc  # noqa: E402
+from pick_trim import CODE_COUNT, farthest, pick_code  # noqa: E402
+from spice_run import BenchError, print_figures, read_settings, run_deck, write_table  # noqa: E402
 
 TOP = ROOT / "spice" / "captwin.spice"
 TARGET_V = 1.2
@@ -316,17 +316,5 @@ def run(settings):
     }
 
 
-def main():
-    try:
-        figures = run(captwin_settings())
-    except (BenchError, TrimError, TcError) as error:
-        print(f"trim bench: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(print_figures("trim bench", run, captwin_settings))

@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from fractions import Fraction
 
+from columns import text_lines
+
 SECTIONS = ("transistors", "array", "units", "resistors", "rows")
 DUMMY = "-"
 EMPTY = "."  # a place left open
@@ -51,15 +53,7 @@ class PlacementMap:
 
 # READING
 def section_lines(path):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.readlines()
-    except FileNotFoundError:
-        raise MapError(f"{path}: no such file") from None
-    except OSError as failure:
-        raise MapError(f"{path}: cannot read it ({failure.strerror})") from None
-    except UnicodeDecodeError:
-        raise MapError(f"{path}: not a text file") from None
+    lines = text_lines(path, MapError)
 
     sections = {}
     current = None

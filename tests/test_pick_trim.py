@@ -1,23 +1,17 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 import make_cases
 from pick_trim import TrimError, farthest, nearest_code, pick_code, read_sweep
+from script_run import run_python
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pick_trim.py"
 
 
 def run_script(*arguments):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        check=False,
-    )
+    return run_python(SCRIPT, *arguments)
 
 
 # KNOWN SWEEPS

@@ -1,7 +1,5 @@
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -18,6 +16,7 @@ from placement import (
     tcl_text,
     transistor_offsets,
 )
+from script_run import run_python
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,12 +25,7 @@ SCRIPT = ROOT / "scripts" / "placement.py"
 
 
 def run_script(*arguments):
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *map(str, arguments)],
-        capture_output=True,
-        text=True,
-        check=False,
-    )
+    return run_python(SCRIPT, *arguments)
 
 
 # THE CORE MAP
