@@ -43,3 +43,7 @@ RD and RL are the only knobs here, and a whole RD unit moves the low-power VREF 
 ## Remaining corner gap
 
 The gap at code 16 swings by 8 mV between ss and ff because the core current ratio between the modes is set by rhigh (R1's low-power part) against rppd (R1). With bcs passives rhigh falls 25 % and rppd 10 %, so the low-power current rises about 20 % against the low-noise one and VBE1 rises about 4.7 mV. An rppd share of about 6 % in R1's low-power part would cancel this through the low-power PTAT gain, but that changes R1's structure and is not part of this change.
+
+## On the extracted core
+
+With the drawn core and its wire resistance in every whole-circuit run (`signoff run signoff/captwin.toml` in the CI run of commit 81b7dcf), lp_vref is 0.30 mV at tt, 2.49 mV at ss and 4.001 mV at ff, so the stretch row misses by 1 uV at ff and stands in signoff/pending. Over the 30 samples lp_err_mv runs from 0.15 mV to 34.7 mV and lp_delta_mv from 0.24 mV to 35.7 mV, within the own row's 45 mV. Attempts so far: the first string (13 um units, 4.0 mV at tt, schematic), the tuned string (7.6 um units, 2.9 mV worst, schematic), and the same string on the extracted core (4.001 mV at ff). The fix that analysis points at is an rppd share in R1's low-power part, which has not been built.
