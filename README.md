@@ -7,7 +7,7 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
 ```
  VDD ─┬──────────────┬───────────────┬─────────────┬───────────────┐
   captwin_startup  captwin_amp     captwin_bias   captwin_ready ─── READY
-  (b low: pull pg)  mirror pg/ng,   (vcg from pg,  (IC copy against
+  (pulls pg by b's shortfall)  mirror pg/ng,   (vcg from pg,  (IC copy against
       │             cascodes, CG,    kept up by ng)  follower copy)
       └──── pg ─────┤ follower       │                 │
                     │  ◄─ c1, c2 ── vcg                │
@@ -18,30 +18,39 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
 
 ## Results
 
-Figures from `signoff run signoff/captwin.toml`, on the schematic (xschem netlists with estimated wire loads), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. No figure comes from the model or an extracted layout yet.
+Figures from the CI run of commit 81b7dcf (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. No figure comes from the model yet. That run took about 32 minutes for captwin.toml on 8 cores, beyond the 30 minutes CI aims at.
 
 | Row | Figure | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|---|
-| function_tt | powerup.vref_err_mv | at most 45 mV | 3.2 mV | tt, low-power | 1.2 to 3.2 mV | schematic |
-| function | powerup.vref_err_mv | at most 45 mV | 9.1 mV | ff, low-power | 1.2 to 9.1 mV | schematic |
-| startup | powerup.ready_us | at most 1000 us | 97 us | ss, low-noise | 67 to 97 us | schematic |
-| stability | loop.pm_deg | at least 45 deg | 90.7 deg | ss, low-power | 90.7 to 92.0 deg | schematic |
-| vref_trim | trim.vref_27c_v | 1.196 to 1.204 V | 1.2014 V | tt | 1.2004 to 1.2014 V | schematic |
-| vref_trim_mismatch | trim.vref_27c_v | 1.196 to 1.204 V | 1.2021 V | tt, 30 samples | 1.1981 to 1.2021 V | schematic |
-| tc_trim | trim.tc_ppm | at most 60 ppm/C | 9.2 ppm/C | tt | 6.1 to 9.2 ppm/C | schematic |
-| noise | noise.vn_10k_nv | at most 300 nV/rtHz | 198 nV/rtHz | ff | 193 to 198 nV/rtHz | schematic |
-| psrr | psrr.psrr_1k_db | at least 40 dB | 57.1 dB | ss | 57.1 to 60.7 dB | schematic |
-| switch_settle | modeswitch.settle_us | at most 50 us | 1.75 us | ss | 0.70 to 1.75 us | schematic |
-| switch_ready | modeswitch.ready_us | at most 50 us | 0.014 us | ss | 0.012 to 0.014 us | schematic |
-| idd_lp | supply.idd_lp_na | at most 600 nA | 342 nA | tt | tt only | schematic |
-| idd_ln | supply.idd_ln_ua | at most 35 uA | 20.2 uA | tt | tt only | schematic |
+| function_tt | powerup.vref_err_mv | at most 45 mV | 1.41 mV | tt, low-power | 1.11 to 1.41 mV | extracted core |
+| function | powerup.vref_err_mv | at most 45 mV | 5.74 mV | ff, low-noise | 1.11 to 5.74 mV | extracted core |
+| startup | powerup.ready_us | at most 1000 us | 676 us | ss, low-power | 304 to 676 us | extracted core |
+| stability | loop.pm_deg | at least 45 deg | 91.2 deg | ss, low-power | 91.2 to 92.6 deg | extracted core |
+| vref_trim | trim.vref_27c_v | 1.196 to 1.204 V | 1.1978 V | ff | 1.1978 to 1.2017 V | extracted core |
+| vref_trim_mismatch | trim.vref_27c_v | 1.196 to 1.204 V | 1.1976 V | tt, 30 samples | 1.1976 to 1.2021 V | extracted core |
+| tc_trim | trim.tc_ppm | at most 60 ppm/C | 8.8 ppm/C | ff | 5.7 to 8.8 ppm/C | extracted core |
+| noise | noise.vn_10k_nv | at most 300 nV/rtHz | 197 nV/rtHz | ff | 192 to 197 nV/rtHz | extracted core |
+| psrr | psrr.psrr_1k_db | at least 40 dB | 54.6 dB | ss | 54.6 to 56.7 dB | extracted core |
+| switch_settle | modeswitch.settle_us | at most 50 us | 1.81 us | ss | 0.74 to 1.81 us | extracted core |
+| switch_ready | modeswitch.ready_us | at most 50 us | 0.017 us | ss | 0.014 to 0.017 us | extracted core |
+| idd_lp | supply.idd_lp_na | at most 600 nA | 309 nA | tt | tt only | extracted core |
+| idd_ln | supply.idd_ln_ua | at most 35 uA | 20.1 uA | tt | tt only | extracted core |
 | model | model.vref_err_mv | at most 1.5 mV | none | | not built, pending | |
-| tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 20.4 ppm/C | tt, 30 samples | 3.3 to 20.4 ppm/C | schematic |
-| lp_vref (stretch) | trim.lp_delta_mv | at most 4 mV | 5.6 mV, missed | ss | 2.0 to 5.6 mV; 0.8 to 94 mV over the samples | schematic |
-| ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 82 % | ff, low-power | 82 to 100 % | schematic |
-| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 32.7 mV | ff | 17.4 to 32.7 mV | schematic |
+| core_tc (core alone) | core.tc_ppm | at most 60 ppm/C | 5.3 ppm/C | ss | 4.3 to 5.3 ppm/C | extracted layout |
+| tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 13.7 ppm/C | tt, 30 samples | 4.2 to 13.7 ppm/C | extracted core |
+| lp_vref (stretch) | trim.lp_delta_mv | at most 4 mV | 4.001 mV, missed | ff | 0.30 to 4.001 mV | extracted core |
+| ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 99.1 % | ff, low-power | 99.1 to 100 % | extracted core |
+| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 41.0 mV | ff | 19.9 to 41.0 mV | extracted core |
+| edge_peak (own) | edges.peak_mv | at most 45 mV | 13.6 mV | ss, low-noise ramp | 0 to 13.6 mV | extracted core |
+| edge_settle (own) | edges.settle_us | at most 1000 us | 309 us | ss, low-power ramp | 3.6 to 309 us | extracted core |
+| edge_ready (own) | edges.ready_pct | at most 50 % | 0.0005 % | ff | 0.0003 to 0.0005 % | extracted core |
+| lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 34.7 mV | tt, 30 samples | 0.15 to 34.7 mV | extracted core |
 
-Corners: tt is tt_3v3_27c, ss is ss_3v0_0c, ff is ff_3v6_70c. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V. Over the 30 mismatch samples the untrimmed error at code 16 runs from -33.8 mV to +40.6 mV and the chosen codes from 5 to 27, so the trim keeps at least four codes in hand at each end. The stretch row lp_vref is missed and stands in signoff/pending: the low-power VREF at the low-noise code is up to 5.6 mV off at the corners, because the trim string has little effect in low-power mode and no low-power trim string is built, and up to 94 mV off over the mismatch samples, where the low-power error does not follow the low-noise one (design note "Low-power VREF misses the stretch row lp_vref"). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
+The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Over the 30 mismatch samples the untrimmed error at code 16 runs from -24.4 mV to +27.8 mV and the chosen codes from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V.
+
+The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). The stretch row lp_vref misses by 1 uV at ff and stands in signoff/pending. Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
+
+![captwin_core, drawn by layout/captwin_core.tcl (`make picture`)](doc/captwin_core.png)
 
 ## Commands
 
