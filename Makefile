@@ -9,7 +9,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture sim check test ztc resistor-noise mirror switch-on mismatch clean
+.PHONY: all layout picture sim check test plots ztc resistor-noise mirror switch-on mismatch clean
 
 all: $(NETLISTS)
 
@@ -53,6 +53,16 @@ test:
 
 check: all layout test
 	@for config in $(RUNS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# TYPICAL CURVES AND THE DATASHEET TABLE
+# Reads a finished signoff run of both configurations; PLOTS_RUN names that run in the captions.
+MATPLOTLIB := matplotlib==3.11.2
+PLOTS_FROM ?= build/signoff
+PLOTS_RUN ?=
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check $(MATPLOTLIB)
+	python3 scripts/plots.py $(PLOTS_FROM) $(if $(PLOTS_RUN),--run "$(PLOTS_RUN)")
 
 # BLOCK RUNS AT TT, outside signoff
 # $(1) is the bench, $(2) the figures its log must hold, and $(3) _mismatch for the

@@ -18,7 +18,7 @@ xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready captwin
 xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 
-.save v(vref) v(ready) v(vdd)
+.save v(vref) v(ready) v(vdd) v(mode)
 * Q1's collector current is the drain current of its two cascode sections, because the
 * extracted core merges the four parallel Q1 units and their device names are lost.
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
@@ -64,5 +64,26 @@ if abs(vref_lp - 1.2) < 0.045
   end
   print ready_us
 end
+
+* WAVEFORMS
+* Resampled in a plot of their own, the whole run on a 5 us grid and the change to
+* low-noise mode on a 50 ns grid, to keep the text files small.
+set run_plot = $curplot
+set wr_singlescale
+set wr_vecnames
+setplot new
+compose time start=0 stop=3m step=5u
+setscale time
+let mode = interpolate({$run_plot}.v(mode))
+let vref = interpolate({$run_plot}.v(vref))
+let ready = interpolate({$run_plot}.v(ready))
+wrdata modeswitch.txt mode vref ready
+setplot new
+compose time start=1.498m stop=1.51m step=50n
+setscale time
+let mode = interpolate({$run_plot}.v(mode))
+let vref = interpolate({$run_plot}.v(vref))
+let ready = interpolate({$run_plot}.v(ready))
+wrdata modeswitch_rise.txt mode vref ready
 .endc
 .end

@@ -13,6 +13,8 @@ if abs(vref_op - 1.2) < 0.05
   let at_10k = abs(frequency - 10k) lt 1
   let vn_10k_nv = vecmax(at_10k * onoise_spectrum) * 1e9
   print vn_10k_nv
+  set wr_vecnames
+  wrdata noise.txt onoise_spectrum
 end
 .endc
 .end

@@ -42,5 +42,18 @@ print vref_err_mv
 if ready_end > half
   print ready_us ready_ic1_pct ready_vdd_v
 end
+
+* WAVEFORMS
+* Resampled onto a 2 us grid in a plot of their own, to keep the text file small.
+set run_plot = $curplot
+setplot new
+compose time start=0 stop=1.5m step=2u
+setscale time
+let vdd = interpolate({$run_plot}.v(vdd))
+let vref = interpolate({$run_plot}.v(vref))
+let ready = interpolate({$run_plot}.v(ready))
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt vdd vref ready
 .endc
 .end

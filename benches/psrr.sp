@@ -13,6 +13,9 @@ if abs(vref_op - 1.2) < 0.05
   let gain_1k = vecmax(at_1k * mag(v(vref)))
   let psrr_1k_db = -20 * log10(gain_1k)
   print psrr_1k_db
+  let psrr_db = -20 * log10(mag(v(vref)))
+  set wr_vecnames
+  wrdata psrr.txt psrr_db
 end
 .endc
 .end

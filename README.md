@@ -59,6 +59,8 @@ make          # netlists every leaf cell from cells/*.sch into build/
 make check    # pytest on the product scripts, then signoff run on each configuration in signoff/
 ```
 
+`make plots` redraws the typical curves in doc/plots/ and the generated tables of doc/datasheet.md from the folders that `make check` leaves in build/signoff (PLOTS_FROM=folder reads another run, PLOTS_RUN=words names it). It needs matplotlib, which it installs with `python3 -m pip install matplotlib==3.11.2`, and it stops with the name of any file that is missing or garbled.
+
 `make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mirror` prints the current error between the mirror's halves over 30 mismatch samples and the PG pole, and `make switch-on` prints the on-resistance of the MODE switches in R1 and RE at the three corners, as a share of the resistor each serves. `make mismatch` runs the trim bench over 300 mismatch samples. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
 
 The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
@@ -71,7 +73,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | spice/ | hand-written top level (captwin_open and captwin) |
 | benches/ | ngspice decks and the trim command bench |
 | layout/ | core placement map, the Magic script that draws it, and the GDS fix-up and picture scripts |
-| scripts/ | trim code pick, box temperature coefficient and placement map reader |
+| scripts/ | trim code pick, box temperature coefficient, placement map reader and the datasheet's curves |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet and its curves, design review and design notes |
