@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all layout picture sim check test plots ztc resistor-noise mirror switch-on mismatch clean
 
-all: $(NETLISTS)
+all: $(NETLISTS) build/captwin.osdi
 
 # xschem needs its folder in HOME, and many runs at once want the undo buffer in memory
 build/%.spice: cells/%.sch | build
@@ -21,6 +21,10 @@ build/%.spice: cells/%.sch | build
 
 build:
 	mkdir -p build
+
+# BEHAVIOURAL MODEL
+build/captwin.osdi: model/captwin.va | build
+	openvaf $< -o $@
 
 # CORE LAYOUT
 layout: build/layout/captwin_core.gds

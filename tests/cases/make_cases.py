@@ -1,4 +1,4 @@
-"""Writes the trim_*.txt and tc_*.txt input files in tests/cases for the pick_trim and box_tc tests."""
+"""Writes the input files in tests/cases for the pick_trim, box_tc and model bench tests."""
 import random
 from pathlib import Path
 
@@ -117,8 +117,50 @@ def tc_cases():
     return {name: text_of(TC_COLUMNS, lines) for name, lines in cases.items()}
 
 
+def model_cases():
+    cases = {}
+
+    # MODEL AGAINST CIRCUIT, in the model bench's wrdata layout
+    def comparison(difference_of_temp, order=TEMPS_C):
+        lines = [" temp-sweep v(model) v(circuit)"]
+        for temp in order:
+            circuit = 1.2 + 20e-6 * (temp - 35)
+            lines.append(f" {temp:.10e} {circuit + difference_of_temp(temp):.10e} {circuit:.10e}")
+        return lines
+
+    # 0.75 mV high at 70 C, 0.30 mV elsewhere
+    def high_at_end(temp):
+        return 0.75e-3 if temp == 70 else 0.30e-3
+
+    cases["model_high_ascending.txt"] = comparison(high_at_end)
+    cases["model_high_descending.txt"] = comparison(high_at_end, list(reversed(TEMPS_C)))
+
+    # 1.10 mV low at 40 C, 0.40 mV high elsewhere
+    def low_in_middle(temp):
+        return -1.10e-3 if temp == 40 else 0.40e-3
+
+    cases["model_low_middle.txt"] = comparison(low_in_middle)
+    garbled = comparison(high_at_end)
+    cases["model_garbled.txt"] = replaced(garbled, 3, " 2.0000000000e+01 1.2e- 1.1997000000e+00")
+    cases["model_short_line.txt"] = replaced(garbled, 3, " 2.0000000000e+01 1.1997000000e+00")
+    cases["model_nan.txt"] = replaced(garbled, 3, " 2.0000000000e+01 nan 1.1997000000e+00")
+
+    # MIRROR BLOCK, VREF crossing 1.200 V at NG = 2.046 V where the output is 5.02 uA
+    def mirror(order):
+        lines = [" v-sweep v(vref) i(vsense1)"]
+        for step in order:
+            ng = 1.9 + 0.02 * step
+            lines.append(f" {ng:.10e} {1.2 + 0.95 * (ng - 2.046):.10e} {5.02e-6 + 1e-8 * (ng - 2.046):.10e}")
+        return lines
+
+    cases["mirror_rising.txt"] = mirror(range(16))
+    cases["mirror_falling.txt"] = mirror(reversed(range(16)))
+    cases["mirror_no_crossing.txt"] = mirror(range(5))
+    return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
+
+
 def main():
-    for name, text in (trim_cases() | tc_cases()).items():
+    for name, text in (trim_cases() | tc_cases() | model_cases()).items():
         (HERE / name).write_text(text, encoding="utf-8")
 
 

@@ -1,0 +1,695 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import trim  # noqa: E402
+from pick_trim import CODE_COUNT, pick_code  # noqa: E402
+from spice_run import BenchError, print_figures, run_deck  # noqa: E402
+
+TEMPS_C = trim.TC_TEMPS_C
+SUPPLIES_V = trim.SUPPLIES_V
+NOMINAL_TEMP_C = 27
+NOMINAL_VDD_V = 3.3
+LOW_POWER_TEMPS_C = (0, 27, 70)
+MIRROR_TEMPS_C = (0, 27, 70)
+NOISE_HZ = 10e3
+NOISE_CODE = 16
+MODES = ("ln", "lp")
+MODE_NAMES = {"ln": "low-noise", "lp": "low-power"}
+TRIM_BITS = 5
+AREA_RATIO = 8
+
+# BLOCK STIMULI
+COLLECTOR_V = 1.3
+SERVO_GAIN = 1e3  # base current per unit of collector current difference
+TIE_OHM = 1e9  # holds the switch cell's channel nodes that no resistor reaches in a block run
+SEGMENT_CURRENT_A = {"ln": 20e-6, "lp": 0.5e-6}
+BASE_TEST_CURRENT_A = {"ln": 100e-9, "lp": 1e-9}
+NG_SWEEP_V = (1.3, 2.7, 0.002)
+NOISE_SWEEP = "dec 10 10 100k"
+TEMP_SWEEP = "dc temp 0 70 5"  # the extracted core makes each point slow
+
+# RUNNING STATE
+IC_RANGE_A = {"ln": (1e-6, 20e-6), "lp": (5e-9, 0.3e-6)}
+VB_RANGE_V = (0.8, 1.3)
+BALANCE_LIMIT = 1e-3
+MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
+
+
+# TEXT FILES
+def read_columns(path, names):
+    """Reads a wrdata file with one scale column and the named vectors, as a list of rows."""
+    try:
+        text = path.read_text(encoding="utf-8")
+        lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    except FileNotFoundError:
+        raise BenchError(f"{path} was not written, so its analysis did not finish") from None
+    except UnicodeDecodeError:
+        raise BenchError(f"{path} is not a text file") from None
+    if not lines or len(lines[0]) != 1 + len(names):
+        raise BenchError(f"{path}: expected a header of {1 + len(names)} columns for {', '.join(names)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 1 + len(names):
+            raise BenchError(f"{path}:{number}: expected {1 + len(names)} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read '{' '.join(fields)}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: holds a value that is not finite")
+        rows.append(values)
+    if not rows:
+        raise BenchError(f"{path}: no data lines")
+    return rows
+
+
+def at_scale(rows, scale, path):
+    for row in rows:
+        if abs(row[0] - scale) < 1e-6:
+            return row[1:]
+    raise BenchError(f"{path}: no point at {scale:g}")
+
+
+# COMPARISON
+def worst_difference(model, circuit):
+    """Largest model minus circuit difference over the keys both hold, with its key."""
+    if not model or set(model) != set(circuit):
+        raise BenchError(f"model and circuit hold different points: {sorted(model)} and {sorted(circuit)}")
+    key = max(model, key=lambda point: abs(model[point] - circuit[point]))
+    return key, model[key] - circuit[key]
+
+
+def error_mv(model, circuit):
+    """Worst distance between the model and the circuit, in mV."""
+    _, difference = worst_difference(model, circuit)
+    return abs(difference) * 1e3
+
+
+# DECKS
+def deck(settings, title, body, control, osdi=False):
+    seed = f", sample {settings.seed}" if settings.seed else ""
+    lines = [f"* model bench {title}, corner {settings.corner}{seed}", f'.include "{settings.header}"']
+    if not osdi:
+        lines.append(f'.include "{settings.netlist}"')
+    lines += ["", *body, "", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mode_level(mode, vdd):
+    return vdd if mode == "ln" else 0.0
+
+
+def switch_cell(prefix, mode_node, trim_nodes, ties=True):
+    """captwin_switch with its channel nodes named after prefix; trim_nodes run TRIM4 to TRIM0."""
+    nodes = [f"{prefix}{name}" for name in ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")]
+    lower = [f"{prefix}l{index}" for index in range(5)]
+    line = (
+        f"x{prefix}switch vdd 0 {mode_node} {' '.join(trim_nodes)} {prefix}modei {prefix}modeb "
+        f"{' '.join(nodes)} {prefix}tap {prefix}b {prefix}foot {' '.join(lower)} captwin_switch"
+    )
+    if not ties:
+        return [line]
+    return [line] + [f"r{node}_tie {node} 0 {TIE_OHM:g}" for node in nodes + lower]
+
+
+def core_block(mode, vdd, code):
+    trims = ["vdd" if code >> bit & 1 else "0" for bit in reversed(range(TRIM_BITS))]
+    body = [
+        f"vsupply vdd 0 {vdd}",
+        f"vmode mode 0 {mode_level(mode, vdd)}",
+        *switch_cell("", "mode", trims, ties=False),
+        f"rtap_tie tap 0 {TIE_OHM:g}",
+        f"rfoot_tie foot 0 {TIE_OHM:g}",
+        "xcore c1 c2 b e2 r1m q1e re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 captwin_core",
+        "",
+        "* COLLECTORS AT THE CASCODES' LEVEL",
+        f"vcollector1 c1_source 0 {COLLECTOR_V}",
+        f"vcollector2 c2_source 0 {COLLECTOR_V}",
+        "vsense1 c1_source c1 0",
+        "vsense2 c2_source c2 0",
+        "",
+        # Negative feedback, as in the core bench: the bases fall while IC1 leads.
+        "* BASE SERVO",
+        f"gservo bdrive 0 cur='(i(vsense1) - i(vsense2)) * {SERVO_GAIN:g}'",
+        "rpull bdrive c1_source 1g",
+        "vbase bdrive b 0",
+        ".nodeset v(b)=1.04",
+    ]
+    return body
+
+
+CORE_VECTORS = ("v(b)", "v(q1e)", "v(e2)", "i(vsense1)", "i(vsense2)", "i(vbase)")
+
+
+def check_running(label, mode, vb, ic1, ic2):
+    low, high = IC_RANGE_A[mode]
+    if not low <= ic1 <= high:
+        raise BenchError(f"{label}: IC1 is {ic1:.4g} A, outside {low:g} to {high:g} A, so the core is not running")
+    low, high = VB_RANGE_V
+    if not low <= vb <= high:
+        raise BenchError(f"{label}: VB is {vb:.5f} V, outside {low} to {high} V, so the core is not running")
+    if abs(ic1 - ic2) > BALANCE_LIMIT * ic1:
+        raise BenchError(f"{label}: IC1 {ic1:.5g} A and IC2 {ic2:.5g} A differ, so the servo did not balance them")
+
+
+# BLOCK RUNS
+def run_core(settings, mode):
+    """VB, VBE1, R1, RE and the base current at code 0 over temperature, at each supply."""
+    control = []
+    for index, vdd in enumerate(SUPPLIES_V):
+        control += [
+            f"alter vsupply dc = {vdd}",
+            f"alter vmode dc = {mode_level(mode, vdd)}",
+            TEMP_SWEEP,
+            f"wrdata core_{mode}_{index}.txt {' '.join(CORE_VECTORS)}",
+            "destroy all",
+        ]
+    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control)
+    run_deck(settings, f"core_{mode}", text)
+
+    points = {}
+    for index, vdd in enumerate(SUPPLIES_V):
+        path = settings.run_dir / f"core_{mode}_{index}.txt"
+        for temp_c, vb, ne, e2, ic1, ic2, ib in read_columns(path, CORE_VECTORS):
+            check_running(f"{path.name}, {temp_c:g} C", mode, vb, ic1, ic2)
+            emitters = ic1 + ic2 + ib
+            points[(round(temp_c), vdd)] = {
+                "vbe1": vb - ne,
+                "dvbe": e2 - ne,
+                "ic1": ic1,
+                "ic2": ic2,
+                "ib": ib,
+                "r1": (e2 - ne) / (ic2 + ib / 2),
+                "re": ne / emitters,
+                "vb": vb,
+            }
+    return points
+
+
+def run_segments(settings):
+    """One unit segment and one bypass switch of each trim string, over temperature and supply."""
+    body = ["vsupply vdd 0 3.3"]
+    cases = {
+        # prefix: mode, TRIM0, node driven, node grounded, string
+        "a": ("ln", "vdd", "re2", "t1"),
+        "s": ("ln", "0", "re2", "t1"),
+        "c": ("lp", "vdd", "l0", "l1"),
+        "d": ("lp", "0", "l0", "l1"),
+    }
+    for prefix, (mode, bit0, driven, grounded) in cases.items():
+        trims = ["0", "0", "0", "0", bit0]
+        mode_node = "vdd" if mode == "ln" else "0"
+        names = [f"{prefix}{name}" for name in ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")]
+        lower = [f"{prefix}l{index}" for index in range(5)]
+        body += [
+            f"* {prefix.upper()}: {MODE_NAMES[mode]} string, TRIM0 at {bit0}",
+            *switch_cell(prefix, mode_node, trims, ties=False),
+            f"r{prefix}tap_tie {prefix}tap 0 {TIE_OHM:g}",
+            f"r{prefix}foot_tie {prefix}foot 0 {TIE_OHM:g}",
+            f"r{prefix}b_tie {prefix}b 0 {TIE_OHM:g}",
+            f"x{prefix}core 0 0 0 {prefix}e2 {' '.join(names[:8])} 0 {' '.join(lower)} captwin_core",
+            f"i{prefix} 0 {prefix}{driven} dc {SEGMENT_CURRENT_A[mode]:g}",
+            f"v{prefix}ground {prefix}{grounded} 0 0",
+        ]
+    control = []
+    for index, vdd in enumerate(SUPPLIES_V):
+        control += [
+            f"alter vsupply dc = {vdd}",
+            TEMP_SWEEP,
+            f"wrdata segments_{index}.txt v(are2) v(sre2) v(cl0) v(dl0)",
+            "destroy all",
+        ]
+    run_deck(settings, "segments", deck(settings, "trim segments and switches", body, control))
+
+    points = {}
+    for index, vdd in enumerate(SUPPLIES_V):
+        path = settings.run_dir / f"segments_{index}.txt"
+        for temp_c, unit_ln, both_ln, unit_lp, both_lp in read_columns(path, ("v(are2)", "v(sre2)", "v(cl0)", "v(dl0)")):
+            unit_ln, both_ln = unit_ln / SEGMENT_CURRENT_A["ln"], both_ln / SEGMENT_CURRENT_A["ln"]
+            unit_lp, both_lp = unit_lp / SEGMENT_CURRENT_A["lp"], both_lp / SEGMENT_CURRENT_A["lp"]
+            points[(round(temp_c), vdd)] = {
+                "unit_ln": unit_ln,
+                "switch_ln": parallel_part(both_ln, unit_ln, path),
+                "unit_lp": unit_lp,
+                "switch_lp": parallel_part(both_lp, unit_lp, path),
+            }
+    return points
+
+
+def parallel_part(both, known, path):
+    if not 0 < both < known:
+        raise BenchError(f"{path}: {both:.6g} ohm with the switch on is not below the segment's {known:.6g} ohm")
+    return 1 / (1 / both - 1 / known)
+
+
+def run_divider(settings):
+    """The divider's gain and its resistance seen from the bases, in each mode."""
+    body = ["vsupply vdd 0 3.3", "vref_source vref 0 1.2"]
+    for mode in MODES:
+        mode_node = "vdd" if mode == "ln" else "0"
+        for prefix, current in ((f"{mode}o", 0.0), (f"{mode}i", BASE_TEST_CURRENT_A[mode])):
+            body += [
+                *switch_cell(prefix, mode_node, ["0"] * TRIM_BITS),
+                f"x{prefix}divider vref {prefix}b {prefix}tap {prefix}foot 0 captwin_divider",
+                f"i{prefix}base {prefix}b 0 dc {current:g}",
+            ]
+    vectors = ("v(lnob)", "v(lnib)", "v(lpob)", "v(lpib)")
+    control = []
+    for index, vdd in enumerate(SUPPLIES_V):
+        control += [f"alter vsupply dc = {vdd}", TEMP_SWEEP, f"wrdata divider_{index}.txt {' '.join(vectors)}", "destroy all"]
+    run_deck(settings, "divider", deck(settings, "divider", body, control))
+
+    points = {}
+    for index, vdd in enumerate(SUPPLIES_V):
+        path = settings.run_dir / f"divider_{index}.txt"
+        for temp_c, open_ln, loaded_ln, open_lp, loaded_lp in read_columns(path, vectors):
+            points[(round(temp_c), vdd)] = {
+                "gain_ln": 1.2 / open_ln,
+                "rth_ln": (open_ln - loaded_ln) / BASE_TEST_CURRENT_A["ln"],
+                "gain_lp": 1.2 / open_lp,
+                "rth_lp": (open_lp - loaded_lp) / BASE_TEST_CURRENT_A["lp"],
+            }
+    return points
+
+
+def loop_cells(mode_node):
+    return [
+        *switch_cell("", mode_node, ["0"] * TRIM_BITS),
+        "xdivider vref b tap foot 0 captwin_divider",
+        "xamp vdd 0 pg ng vcg c1 c2 vref fd modei modeb captwin_amp",
+        "xbias vdd 0 pg ng vcg captwin_bias",
+        "xstartup vdd 0 pg ng b x captwin_startup",
+        "xready vdd 0 pg ng fd x ready captwin_ready",
+    ]
+
+
+def mirror_body(mode, vdd, ic2, ng):
+    return [
+        f"vsupply vdd 0 {vdd}",
+        f"vmode mode 0 {mode_level(mode, vdd)}",
+        *loop_cells("mode"),
+        "",
+        # Both collectors sink IC2, and NG is held, so the current that the source at NG
+        # takes is the mirror's output less IC2.
+        "* CORE STAND-IN",
+        f"isink1 c1 0 dc {ic2:.6g}",
+        f"isink2 c2 0 dc {ic2:.6g}",
+        f"vng ng 0 {ng:.6g}",
+        "hcurrent mirror_out 0 vng 1",
+    ]
+
+
+def run_mirror(settings, mode, core):
+    """IC1 over IC2 that the mirror sets with VREF at 1.200 V, over temperature and supply."""
+    low, high, step = NG_SWEEP_V
+    control = []
+    cases = [(temp_c, vdd) for temp_c in MIRROR_TEMPS_C for vdd in SUPPLIES_V]
+    for index, (temp_c, vdd) in enumerate(cases):
+        control += [
+            f"option temp={temp_c}",
+            f"alter vsupply dc = {vdd}",
+            f"alter vmode dc = {mode_level(mode, vdd)}",
+            f"alter isink1 dc = {at_temp(core, temp_c, vdd, 'ic2'):.6g}",
+            f"alter isink2 dc = {at_temp(core, temp_c, vdd, 'ic2'):.6g}",
+            f"dc vng {low} {high} {step}",
+            f"wrdata mirror_{mode}_{index}.txt v(vref) i(vng)",
+            "destroy all",
+        ]
+    body = mirror_body(mode, NOMINAL_VDD_V, at_temp(core, NOMINAL_TEMP_C, NOMINAL_VDD_V, "ic2"), 2.0)
+    run_deck(settings, f"mirror_{mode}", deck(settings, f"mirror, {MODE_NAMES[mode]} mode", body, control), [c[0] for c in cases])
+
+    points = {}
+    for index, (temp_c, vdd) in enumerate(cases):
+        path = settings.run_dir / f"mirror_{mode}_{index}.txt"
+        ng, current = crossing(read_columns(path, ("v(vref)", "i(vng)")), trim.TARGET_V, path)
+        ratio = current / at_temp(core, temp_c, vdd, "ic2")
+        if abs(ratio) > MIRROR_LIMIT:
+            raise BenchError(f"{path}: IC1 over IC2 is {1 + ratio:.4f}, so the mirror block did not run as the loop does")
+        points[(temp_c, vdd)] = {"mirror": ratio, "ng": ng}
+    return points
+
+
+def at_temp(points, temp_c, vdd, name):
+    """A block figure at any temperature, by linear interpolation over the sweep's grid"""
+    temps = sorted(temp for temp, level in points if level == vdd)
+    if not temps or not temps[0] <= temp_c <= temps[-1]:
+        raise BenchError(f"{name} was not swept at {temp_c:g} C and {vdd:g} V")
+    return float(np.interp(temp_c, temps, [points[(temp, vdd)][name] for temp in temps]))
+
+
+def crossing(rows, level, path):
+    """Scale and second vector where the first vector crosses level, by linear interpolation."""
+    for (scale_a, first_a, second_a), (scale_b, first_b, second_b) in zip(rows, rows[1:]):
+        if (first_a - level) * (first_b - level) <= 0 and first_a != first_b:
+            share = (level - first_a) / (first_b - first_a)
+            return scale_a + share * (scale_b - scale_a), second_a + share * (second_b - second_a)
+    raise BenchError(f"{path}: VREF never crosses {level} V in the sweep")
+
+
+# FITS
+def kelvin(temp_c):
+    return temp_c + 273.15
+
+
+def thermal_voltage(temp_c):
+    return 1.380649e-23 * kelvin(temp_c) / 1.602176634e-19
+
+
+def least_squares(columns, target):
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, np.asarray(target), rcond=None)
+    return solution
+
+
+def temp_fit(temps, values):
+    """value = value0 (1 + tc1 dT + tc2 dT^2) about 27 C"""
+    dtemp = np.asarray(temps, dtype=float) - NOMINAL_TEMP_C
+    base, linear, square = least_squares([np.ones_like(dtemp), dtemp, dtemp**2], values)
+    return base, linear / base, square / base
+
+
+def supply_slope(values_by_vdd):
+    """relative change per volt about 3.3 V, from the ends of the supply range"""
+    low, high = SUPPLIES_V[0], SUPPLIES_V[-1]
+    return (values_by_vdd[high] - values_by_vdd[low]) / ((high - low) * values_by_vdd[NOMINAL_VDD_V])
+
+
+def fit_segments(segments):
+    temps = sorted({temp for temp, _ in segments})
+    nominal = [segments[(temp, NOMINAL_VDD_V)] for temp in temps]
+    parameters = {}
+    for name, stem in (("ln", "trim"), ("lp", "lp_trim")):
+        unit, unit_tc1, unit_tc2 = temp_fit(temps, [point[f"unit_{name}"] for point in nominal])
+        switch, switch_tc1, _ = temp_fit(temps, [point[f"switch_{name}"] for point in nominal])
+        at_27c = {vdd: at_temp(segments, NOMINAL_TEMP_C, vdd, f"switch_{name}") for vdd in SUPPLIES_V}
+        parameters |= {
+            f"{stem}_unit": unit,
+            f"{stem}_unit_tc1": unit_tc1,
+            f"{stem}_unit_tc2": unit_tc2,
+            f"{stem}_switch": switch,
+            f"{stem}_switch_tc1": switch_tc1,
+            f"{stem}_switch_kv": supply_slope(at_27c),
+        }
+    return parameters
+
+
+def switch_law(parameters, stem, temp_c, vdd):
+    dtemp = temp_c - NOMINAL_TEMP_C
+    return (
+        parameters[f"{stem}_switch"]
+        * (1 + parameters[f"{stem}_switch_tc1"] * dtemp)
+        * (1 + parameters[f"{stem}_switch_kv"] * (vdd - NOMINAL_VDD_V))
+    )
+
+
+def fit_core(mode, core, segments_fit):
+    """Q1's saturation current law, NF(T), beta(T), R1 and RE at code 0 from the core block."""
+    temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
+    points = [core[(temp, NOMINAL_VDD_V)] for temp in temps]
+    temp_k = np.array([kelvin(temp) for temp in temps])
+    ratio_t = temp_k / kelvin(NOMINAL_TEMP_C)
+    vt = np.array([thermal_voltage(temp) for temp in temps])
+    dtemp = np.array(temps, dtype=float) - NOMINAL_TEMP_C
+
+    # NF(T) from dVBE = NF VT ln(area IC1/IC2)
+    nf_t = np.array([p["dvbe"] for p in points]) / (vt * np.log([AREA_RATIO * p["ic1"] / p["ic2"] for p in points]))
+    nf, slope = least_squares([np.ones_like(dtemp), dtemp], nf_t)
+
+    # VBE1 = NF VT ln IC1 - NF VT ln IS - XTI VT ln(T/T0) - EG (T/T0 - 1)
+    nf_law = nf + slope * dtemp
+    target = nf_law * vt * np.log([p["ic1"] for p in points]) - np.array([p["vbe1"] for p in points])
+    log_is, xti, eg = least_squares([nf_law * vt, vt * np.log(ratio_t), ratio_t - 1], target)
+
+    # beta(T) = beta (T/T0)^XTB
+    beta_t = np.array([(p["ic1"] + p["ic2"]) / p["ib"] for p in points])
+    log_beta, xtb = least_squares([np.ones_like(dtemp), np.log(ratio_t)], np.log(beta_t))
+
+    # RE at code 0 less its five closed bypass switches
+    strings = ("trim",) if mode == "ln" else ("trim", "lp_trim")
+
+    def fixed_re(temp_c, vdd):
+        return at_temp(core, temp_c, vdd, "re") - 5 * sum(switch_law(segments_fit, stem, temp_c, vdd) for stem in strings)
+
+    r1, r1_tc1, r1_tc2 = temp_fit(temps, [p["r1"] for p in points])
+    re, re_tc1, re_tc2 = temp_fit(temps, [fixed_re(temp, NOMINAL_VDD_V) for temp in temps])
+    return {
+        f"{mode}_is": math.exp(log_is),
+        f"{mode}_eg": eg,
+        f"{mode}_xti": xti,
+        f"{mode}_nf": nf,
+        f"{mode}_tnf": slope / nf,
+        f"{mode}_beta": math.exp(log_beta),
+        f"{mode}_xtb": xtb,
+        f"{mode}_r1": r1,
+        f"{mode}_r1_tc1": r1_tc1,
+        f"{mode}_r1_tc2": r1_tc2,
+        f"{mode}_r1_kv": supply_slope({vdd: at_temp(core, NOMINAL_TEMP_C, vdd, "r1") for vdd in SUPPLIES_V}),
+        f"{mode}_re": re,
+        f"{mode}_re_tc1": re_tc1,
+        f"{mode}_re_tc2": re_tc2,
+        f"{mode}_re_kv": supply_slope({vdd: fixed_re(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
+    }
+
+
+def fit_divider(divider):
+    temps = sorted({temp for temp, _ in divider})
+    parameters = {}
+    for mode in MODES:
+        gain, gain_tc1, _ = temp_fit(temps, [divider[(temp, NOMINAL_VDD_V)][f"gain_{mode}"] for temp in temps])
+        rth, rth_tc1, _ = temp_fit(temps, [divider[(temp, NOMINAL_VDD_V)][f"rth_{mode}"] for temp in temps])
+        parameters |= {f"{mode}_gain": gain, f"{mode}_gain_tc1": gain_tc1, f"{mode}_rth": rth, f"{mode}_rth_tc1": rth_tc1}
+    return parameters
+
+
+def fit_mirror(mode, mirror):
+    keys = sorted(mirror)
+    dtemp = np.array([temp - NOMINAL_TEMP_C for temp, _ in keys], dtype=float)
+    supply = np.array([vdd - NOMINAL_VDD_V for _, vdd in keys])
+    base, kv, tc1 = least_squares([np.ones_like(dtemp), supply, dtemp], [mirror[key]["mirror"] for key in keys])
+    return {f"{mode}_mirror": base, f"{mode}_mirror_kv": kv, f"{mode}_mirror_tc1": tc1}
+
+
+# NOISE
+def run_noise(settings, code, mirror_ln, core_ln, model_gain):
+    """Noise at VREF from the block runs: the core at the bases, the divider, and the mirror's ratio."""
+    temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
+    vdd = settings.vdd
+    nearest_temp = min(MIRROR_TEMPS_C, key=lambda temp: abs(temp - temp_c))
+    ng = mirror_ln[(nearest_temp, nearest_supply(vdd))]["ng"]
+    ic2 = at_temp(core_ln, temp_c, nearest_supply(vdd), "ic2")
+    spectra = {}
+    for name, body, output in (
+        ("core", core_block("ln", vdd, code), "v(b)"),
+        ("divider", ["vsupply vdd 0 %g" % vdd, *switch_cell("d", "vdd", ["0"] * TRIM_BITS),
+                     "xddivider vref db dtap dfoot 0 captwin_divider", "vref_source vref 0 1.2"], "v(db)"),
+        ("mirror", mirror_body("ln", vdd, ic2, ng), "v(mirror_out)"),
+    ):
+        control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
+                   f"wrdata noise_{name}.txt onoise_spectrum"]
+        run_deck(settings, f"noise_{name}", deck(settings, f"{name} noise, low-noise mode", body, control), [temp_c, temp_c])
+        spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
+    return spectra, ic2
+
+
+def nearest_supply(vdd):
+    return min(SUPPLIES_V, key=lambda level: abs(level - vdd))
+
+
+def fit_noise(spectra, ic1, gain, vref_per_ratio):
+    """white + flicker / f at VREF, from the three block spectra"""
+    frequencies = np.array([row[0] for row in spectra["core"]])
+    density = np.zeros_like(frequencies)
+    for name, scale in (("core", gain), ("divider", gain), ("mirror", vref_per_ratio / ic1)):
+        rows = spectra[name]
+        if [row[0] for row in rows] != list(frequencies):
+            raise BenchError(f"the {name} noise run used other frequencies")
+        density += (scale * np.array([row[1] for row in rows])) ** 2
+    weights = 1 / density
+    white, flicker = least_squares([weights, weights / frequencies], density * weights)
+    return max(white, 0.0), max(flicker, 0.0), dict(zip(frequencies, np.sqrt(density)))
+
+
+# MODEL RUNS
+def model_card(parameters):
+    lines = [".model captwin_fit captwin_model"]
+    lines += [f"+ {name}={value:.10g}" for name, value in sorted(parameters.items())]
+    return lines
+
+
+def model_instance(name, vdd_node, mode, code):
+    bits = [(f"{vdd_node}" if code >> bit & 1 else "0") for bit in reversed(range(TRIM_BITS))]
+    mode_node = vdd_node if mode == "ln" else "0"
+    return f"n{name} {vdd_node} 0 vref_{name} {mode_node} {' '.join(bits)} captwin_fit"
+
+
+def run_model(settings, parameters, code):
+    """The model at every point that the whole circuit is run at."""
+    body = model_card(parameters)
+    vectors = []
+    for index, vdd in enumerate(SUPPLIES_V):
+        body += [f"vsupply{index} supply{index} 0 {vdd}", model_instance(f"ln{index}", f"supply{index}", "ln", code)]
+        body.append(model_instance(f"lp{index}", f"supply{index}", "lp", code))
+        vectors += [f"v(vref_ln{index})", f"v(vref_lp{index})"]
+    nominal = SUPPLIES_V.index(NOMINAL_VDD_V)
+    for each in range(CODE_COUNT):
+        body.append(model_instance(f"code{each}", f"supply{nominal}", "ln", each))
+        vectors.append(f"v(vref_code{each})")
+    control = ["dc temp 0 70 1", f"wrdata model_points.txt {' '.join(vectors)}"]
+    run_deck(settings, "model", deck(settings, "model points", body, control, osdi=True))
+    rows = read_columns(settings.run_dir / "model_points.txt", vectors)
+
+    points = {}
+    for temp_c in range(0, 71):
+        values = dict(zip(vectors, at_scale(rows, temp_c, "model_points.txt")))
+        for index, vdd in enumerate(SUPPLIES_V):
+            points[("ln", temp_c, vdd, code)] = values[f"v(vref_ln{index})"]
+            points[("lp", temp_c, vdd, code)] = values[f"v(vref_lp{index})"]
+        for each in range(CODE_COUNT):
+            points[("ln", temp_c, NOMINAL_VDD_V, each)] = values[f"v(vref_code{each})"]
+    return points
+
+
+def model_sensitivity(settings, parameters, code):
+    """dVREF over the mirror ratio, low-noise mode, from two model runs"""
+    step = 1e-3
+    body = model_card(parameters)
+    shifted = dict(parameters, ln_mirror=parameters["ln_mirror"] + step)
+    body += [line.replace("captwin_fit", "captwin_shift", 1) for line in model_card(shifted)]
+    body += [f"vsupply supply 0 {settings.vdd}", model_instance("base", "supply", "ln", code)]
+    body.append(model_instance("shift", "supply", "ln", code).replace("captwin_fit", "captwin_shift"))
+    temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
+    control = [f"option temp={temp_c:g}", "op", "print v(vref_base) v(vref_shift)"]
+    output, _ = run_deck(settings, "sensitivity", deck(settings, "mirror sensitivity", body, control, osdi=True))
+    values = {}
+    for line in output.splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("v(vref_base)", "v(vref_shift)"):
+            values[name.strip()] = float(value)
+    if len(values) != 2:
+        raise BenchError("the sensitivity run printed no VREF")
+    return (values["v(vref_shift)"] - values["v(vref_base)"]) / step
+
+
+def model_noise(settings, parameters):
+    temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
+    body = model_card(parameters) + [f"vsupply supply 0 dc {settings.vdd} ac 1", model_instance("noise", "supply", "ln", NOISE_CODE)]
+    control = [f"option temp={temp_c:g}", "op", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
+               "wrdata model_noise.txt onoise_spectrum"]
+    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True))
+    return at_scale(read_columns(settings.run_dir / "model_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "model_noise.txt")[0]
+
+
+# WHOLE CIRCUIT
+def circuit_points(settings, code):
+    """The whole circuit at the picked code: supply steps at each temperature, and low-power mode."""
+    vdd = settings.vdd
+    steps, ends = trim.supply_steps(SUPPLIES_V)
+    analyses = []
+    for temp_c in TEMPS_C:
+        sources = {"VSUP": steps, "VMODE": steps}
+        sources |= {f"VTRIM{bit}": steps if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
+        readings = {f"ln_{temp_c}c_{index}": (end - trim.WINDOW_S, end) for index, end in enumerate(ends)}
+        analyses.append(trim.Analysis(f"low noise {temp_c} C", temp_c, ends[-1], readings, sources))
+    for temp_c in LOW_POWER_TEMPS_C:
+        sources = {"VSUP": trim.ramp(vdd), "VMODE": trim.low()}
+        sources |= {f"VTRIM{bit}": trim.ramp(vdd) if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
+        window = (trim.LOW_POWER_STOP_S - trim.LOW_POWER_WINDOW_S, trim.LOW_POWER_STOP_S)
+        analyses.append(trim.Analysis(f"low power {temp_c} C", temp_c, trim.LOW_POWER_STOP_S, {f"lp_{temp_c}c": window}, sources))
+
+    initial = {"VSUP": trim.ramp(vdd), "VMODE": trim.ramp(vdd)} | {f"VTRIM{bit}": trim.low() for bit in range(TRIM_BITS)}
+    text = trim.deck_text(settings, f"model comparison at code {code}", initial, analyses)
+    values = trim.measure_deck(settings, "circuit", text, analyses)
+
+    points = {}
+    for temp_c in TEMPS_C:
+        for index, level in enumerate(SUPPLIES_V):
+            points[("ln", temp_c, level, code)] = values[f"ln_{temp_c}c_{index}"]
+    for temp_c in LOW_POWER_TEMPS_C:
+        points[("lp", temp_c, vdd, code)] = values[f"lp_{temp_c}c"]
+    return points
+
+
+def circuit_noise(settings):
+    # The fixture's own includes name files from the project's root.
+    fixture = (ROOT / "benches" / "low_noise_fixture.inc").read_text(encoding="utf-8")
+    fixture = fixture.replace(".include spice/", f".include {ROOT}/spice/").replace(".include benches/", f".include {ROOT}/benches/")
+    text = "\n".join(
+        [
+            f"* model bench whole-circuit noise, corner {settings.corner}",
+            f'.include "{settings.header}"',
+            f'.include "{settings.netlist}"',
+            fixture,
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "op",
+            f"noise v(vref) vsupply {NOISE_SWEEP}",
+            "setplot noise1",
+            "wrdata circuit_noise.txt onoise_spectrum",
+            ".endc",
+            ".end",
+        ]
+    )
+    run_deck(settings, "circuit_noise", text + "\n")
+    return at_scale(read_columns(settings.run_dir / "circuit_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "circuit_noise.txt")[0]
+
+
+# FIGURES
+def fit_parameters(settings):
+    segments = run_segments(settings)
+    parameters = fit_segments(segments)
+    core = {mode: run_core(settings, mode) for mode in MODES}
+    for mode in MODES:
+        parameters |= fit_core(mode, core[mode], parameters)
+    parameters |= fit_divider(run_divider(settings))
+    mirror = {mode: run_mirror(settings, mode, core[mode]) for mode in MODES}
+    for mode in MODES:
+        parameters |= fit_mirror(mode, mirror[mode])
+    return parameters, core, mirror
+
+
+def run(settings):
+    sweep_path, vref_by_code = trim.sweep_codes(settings)
+    code, _ = pick_code(sweep_path, trim.TARGET_V)
+
+    parameters, core, mirror = fit_parameters(settings)
+    sensitivity = model_sensitivity(settings, parameters, code)
+    spectra, ic = run_noise(settings, NOISE_CODE, mirror["ln"], core["ln"], parameters["ln_gain"])
+    white, flicker, _ = fit_noise(spectra, ic, parameters["ln_gain"], sensitivity)
+    parameters |= {"ln_white": white, "ln_flicker": flicker}
+    card = settings.run_dir / "captwin_model.lib"
+    card.write_text(f"* fitted at {settings.corner}, trim code {code}\n" + "\n".join(model_card(parameters)) + "\n", encoding="utf-8")
+
+    model = run_model(settings, parameters, code)
+    circuit = circuit_points(settings, code)
+    low_noise = {key: value for key, value in circuit.items() if key[0] == "ln"}
+    low_power = {key: value for key, value in circuit.items() if key[0] == "lp"}
+    codes = {("ln", NOMINAL_TEMP_C, NOMINAL_VDD_V, each): vref for each, vref in vref_by_code.items()}
+    ends = {key: codes[key] for key in codes if key[3] in (0, CODE_COUNT - 1)}
+
+    def against(points):
+        return error_mv({key: model[key] for key in points}, points)
+
+    noise_model = model_noise(settings, parameters)
+    noise_circuit = circuit_noise(settings)
+    return {
+        "trim_code": f"{code}",
+        "vref_err_mv": f"{against(low_noise):.4f}",
+        "lp_err_mv": f"{against(low_power):.4f}",
+        "code_err_mv": f"{against(codes):.4f}",
+        "code_end_err_mv": f"{against(ends):.4f}",
+        "noise_model_nv": f"{noise_model * 1e9:.2f}",
+        "noise_circuit_nv": f"{noise_circuit * 1e9:.2f}",
+        "noise_err_pct": f"{abs(noise_model / noise_circuit - 1) * 100:.2f}",
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(print_figures("model bench", run, trim.captwin_settings))
