@@ -119,10 +119,10 @@ def switch_cell(prefix, mode_node, trim_nodes, ties=True):
     return [line] + [f"r{node}_tie {node} 0 {TIE_OHM:g}" for node in nodes + lower]
 
 
-def core_block(mode, vdd, code):
+def core_block(mode, vdd, code, guide=None):
     trims = ["vdd" if code >> bit & 1 else "0" for bit in reversed(range(TRIM_BITS))]
     body = [
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 dc {vdd} ac 1",
         f"vmode mode 0 {mode_level(mode, vdd)}",
         *switch_cell("", "mode", trims, ties=False),
         f"rtap_tie tap 0 {TIE_OHM:g}",
@@ -140,8 +140,14 @@ def core_block(mode, vdd, code):
         f"gservo bdrive 0 cur='(i(vsense1) - i(vsense2)) * {SERVO_GAIN:g}'",
         "rpull bdrive c1_source 1g",
         "vbase bdrive b 0",
-        ".nodeset v(b)=1.04",
     ]
+
+    # A lone operating point of the drawn core needs every emitter guided, or gmin
+    # stepping can leave the self-heating nodes at NaN.
+    if guide:
+        body.append(".nodeset " + " ".join(f"v({node})={level:.4f}" for node, level in guide.items()))
+    else:
+        body.append(".nodeset v(b)=1.04")
     return body
 
 
@@ -292,7 +298,7 @@ def loop_cells(mode_node):
 
 def mirror_body(mode, vdd, ic2, ng):
     return [
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 dc {vdd} ac 1",
         f"vmode mode 0 {mode_level(mode, vdd)}",
         *loop_cells("mode"),
         "",
@@ -477,17 +483,25 @@ def fit_mirror(mode, mirror):
 
 
 # NOISE
-def run_noise(settings, code, mirror_ln, core_ln, model_gain):
+def run_noise(settings, code, mirror_ln, core_ln, parameters):
     """Noise at VREF from the block runs: the core at the bases, the divider, and the mirror's ratio."""
     temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
     vdd = settings.vdd
     nearest_temp = min(MIRROR_TEMPS_C, key=lambda temp: abs(temp - temp_c))
     ng = mirror_ln[(nearest_temp, nearest_supply(vdd))]["ng"]
     ic2 = at_temp(core_ln, temp_c, nearest_supply(vdd), "ic2")
+    supply = nearest_supply(vdd)
+    vb = at_temp(core_ln, temp_c, supply, "vb")
+    q1e = vb - at_temp(core_ln, temp_c, supply, "vbe1")
+    emitters = at_temp(core_ln, temp_c, supply, "ic1") + at_temp(core_ln, temp_c, supply, "ic2")
+    inserted = sum(2**bit for bit in range(TRIM_BITS) if code >> bit & 1)
+    string = emitters * (inserted * parameters["trim_unit"] + (TRIM_BITS - bin(code).count("1")) * parameters["trim_switch"])
+    guide = {"b": vb, "bdrive": vb, "q1e": q1e, "r1m": q1e, "e2": q1e + at_temp(core_ln, temp_c, supply, "dvbe")}
+    guide |= {node: string for node in ("re1", "re2", "t1", "t2", "t3", "t4", "l0", "l1", "l2", "l3", "l4")}
     spectra = {}
     for name, body, output in (
-        ("core", core_block("ln", vdd, code), "v(b)"),
-        ("divider", ["vsupply vdd 0 %g" % vdd, *switch_cell("d", "vdd", ["0"] * TRIM_BITS),
+        ("core", core_block("ln", vdd, code, guide), "v(b)"),
+        ("divider", [f"vsupply vdd 0 dc {vdd} ac 1", *switch_cell("d", "vdd", ["0"] * TRIM_BITS),
                      "xddivider vref db dtap dfoot 0 captwin_divider", "vref_source vref 0 1.2"], "v(db)"),
         ("mirror", mirror_body("ln", vdd, ic2, ng), "v(mirror_out)"),
     ):
@@ -661,7 +675,7 @@ def run(settings):
 
     parameters, core, mirror = fit_parameters(settings)
     sensitivity = model_sensitivity(settings, parameters, code)
-    spectra, ic = run_noise(settings, NOISE_CODE, mirror["ln"], core["ln"], parameters["ln_gain"])
+    spectra, ic = run_noise(settings, NOISE_CODE, mirror["ln"], core["ln"], parameters)
     white, flicker, _ = fit_noise(spectra, ic, parameters["ln_gain"], sensitivity)
     parameters |= {"ln_white": white, "ln_flicker": flicker}
     card = settings.run_dir / "captwin_model.lib"

@@ -12,7 +12,7 @@ RUN_TIMEOUT_S = 900
 
 FAILURE_LINE = re.compile(
     r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|syntax error|too (few|many) parameters|unable to open|could not find|no such (device|vector|command)",
+    r"|syntax error|unrecognized parameter|too (few|many) parameters|unable to open|could not find|no such (device|vector|command)",
     re.IGNORECASE,
 )
 TEMP_LINE = re.compile(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
