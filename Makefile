@@ -9,7 +9,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture sim check test plots ztc resistor-noise mirror switch-on mismatch clean
+.PHONY: all layout picture sim check test plots records ztc resistor-noise mirror switch-on mismatch clean
 
 all: $(NETLISTS) build/captwin.osdi
 
@@ -67,6 +67,13 @@ PLOTS_RUN ?=
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check $(MATPLOTLIB)
 	python3 scripts/plots.py $(PLOTS_FROM) $(if $(PLOTS_RUN),--run "$(PLOTS_RUN)")
+
+# MODEL RECORDS
+# Trim codes and noise spectrum from the model card of a signoff run, written to doc/records/.
+MODEL_CARD ?= build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib
+
+records: build/captwin.osdi
+	python3 scripts/model_records.py $(MODEL_CARD) --osdi build/captwin.osdi --command "make records MODEL_CARD=$(MODEL_CARD)"
 
 # BLOCK RUNS AT TT, outside signoff
 # $(1) is the bench, $(2) the figures its log must hold, and $(3) _mismatch for the

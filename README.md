@@ -63,6 +63,8 @@ make check    # pytest on the product scripts, then signoff run on each configur
 
 `make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mirror` prints the current error between the mirror's halves over 30 mismatch samples and the PG pole, and `make switch-on` prints the on-resistance of the MODE switches in R1 and RE at the three corners, as a share of the resistor each serves. `make mismatch` runs the trim bench over 300 mismatch samples. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
 
+`make records` runs the model over every trim code and over the noise spectrum with the card of a finished signoff run (MODEL_CARD=file reads another card) and writes doc/records/, whose README says how.
+
 The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
