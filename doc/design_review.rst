@@ -100,7 +100,7 @@ Second reading
    * - S2
      - A model that learns its trim law from the whole-circuit sweep agrees with a circuit whose TRIM[3] and TRIM[4] are swapped.
      - Not built yet. The model must take its trim law from the documented binary weights and block runs of the unit segment and switch, never from the whole-circuit sweep.
-     - model row and the trim-bit fault, both on the pending list.
+     - model row and the fault trim_swap, which waits for the model.
    * - S3
      - READY rises at about a third of the nominal current during power-up, and an upper limit on ready_us cannot see it.
      - Held: 34 % in low-power mode at tt. Fixed with MCH and a 0.34 threshold ratio.
@@ -156,8 +156,8 @@ The landed schematic was run outside its benches, with supply edges faster than 
    * - T3
      - No compensation slip can fail the stability row, since the loop keeps over 90 degrees with CG removed.
      - serious
-     - Not built yet: the second circuit fault is to be the divider's tap switch gated by MODEB, aimed at the function row. fault_compensation and fault_trim_swap stand on the pending list.
-     - None yet.
+     - The second circuit fault is the divider's tap switch gated by MODEB, aimed at the function row. At tt it puts low-power VREF 156.5 mV low (extracted core, schematic cells).
+     - The fault tap_polarity, caught by function.
    * - T4
      - Ten times the mirror area alone leaves 54 mV to 78 mV of low-power spread, since the HBT ratio and the rhigh ratio act through low-power mode's own gain.
      - serious
