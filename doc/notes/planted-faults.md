@@ -41,3 +41,5 @@ The trim bench gives:
 | lp_delta_mv | 0.3 | 0.3 |
 
 Code 8 on the patched circuit inserts the same 16 units that code 16 inserts on the clean one, so the trimmed figures agree to the last digit and the code moves by eight steps. Only a model whose trim law follows the documented binary code sees the difference.
+
+The model row was not run on the patched circuit, so the size of its miss is not measured. At code 8 a model that follows the binary code inserts 8 units where the transistors insert 16, which is about 27 mV at VREF. The patched sweep of the trim bench gives 1.1715 V with 8 units inserted (code 16) and 1.1989 V with 16 (code 8).
