@@ -200,17 +200,21 @@ def run_core(settings, mode):
 
 
 def run_segments(settings):
-    """One unit segment and one bypass switch of each trim string, over temperature and supply."""
+    """Unit segment and bypass switch of each trim string, over temperature and supply.
+
+    The first segment carries its own end straps, 1.7 % of a unit on the drawn core, so the
+    unit is the whole string's resistance over 31 with every switch open, and the switch is
+    read across the first segment."""
     body = ["vsupply vdd 0 3.3"]
     cases = {
-        # prefix: mode, TRIM0, node driven, node grounded, string
-        "a": ("ln", "vdd", "re2", "t1"),
-        "s": ("ln", "0", "re2", "t1"),
-        "c": ("lp", "vdd", "l0", "l1"),
-        "d": ("lp", "0", "l0", "l1"),
+        # prefix: mode, TRIM0, node driven, node grounded
+        "a": ("ln", "vdd", "re2", None),
+        "s": ("ln", "0", "re2", None),
+        "c": ("lp", "vdd", "l0", "re2"),
+        "d": ("lp", "0", "l0", "re2"),
     }
     for prefix, (mode, bit0, driven, grounded) in cases.items():
-        trims = ["0", "0", "0", "0", bit0]
+        trims = ["vdd", "vdd", "vdd", "vdd", bit0]
         mode_node = "vdd" if mode == "ln" else "0"
         names = [f"{prefix}{name}" for name in ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")]
         lower = [f"{prefix}l{index}" for index in range(5)]
@@ -220,31 +224,31 @@ def run_segments(settings):
             f"r{prefix}tap_tie {prefix}tap 0 {TIE_OHM:g}",
             f"r{prefix}foot_tie {prefix}foot 0 {TIE_OHM:g}",
             f"r{prefix}b_tie {prefix}b 0 {TIE_OHM:g}",
-            f"x{prefix}core 0 0 0 {prefix}e2 {' '.join(names[:8])} 0 {' '.join(lower)} captwin_core",
+            f"x{prefix}core 0 0 0 {prefix}e2 {' '.join(names)} 0 {' '.join(lower)} captwin_core",
             f"i{prefix} 0 {prefix}{driven} dc {SEGMENT_CURRENT_A[mode]:g}",
-            f"v{prefix}ground {prefix}{grounded} 0 0",
         ]
+        if grounded:
+            body.append(f"v{prefix}ground {prefix}{grounded} 0 0")
+    vectors = ("v(are2)", "v(at1)", "v(sre2)", "v(st1)", "v(cl0)", "v(cl1)", "v(dl0)", "v(dl1)")
     control = []
     for index, vdd in enumerate(SUPPLIES_V):
-        control += [
-            f"alter vsupply dc = {vdd}",
-            TEMP_SWEEP,
-            f"wrdata segments_{index}.txt v(are2) v(sre2) v(cl0) v(dl0)",
-            "destroy all",
-        ]
+        control += [f"alter vsupply dc = {vdd}", TEMP_SWEEP, f"wrdata segments_{index}.txt {' '.join(vectors)}", "destroy all"]
     run_deck(settings, "segments", deck(settings, "trim segments and switches", body, control))
 
     points = {}
     for index, vdd in enumerate(SUPPLIES_V):
         path = settings.run_dir / f"segments_{index}.txt"
-        for temp_c, unit_ln, both_ln, unit_lp, both_lp in read_columns(path, ("v(are2)", "v(sre2)", "v(cl0)", "v(dl0)")):
-            unit_ln, both_ln = unit_ln / SEGMENT_CURRENT_A["ln"], both_ln / SEGMENT_CURRENT_A["ln"]
-            unit_lp, both_lp = unit_lp / SEGMENT_CURRENT_A["lp"], both_lp / SEGMENT_CURRENT_A["lp"]
+        for temp_c, *levels in read_columns(path, vectors):
+            string_ln, first_ln, both_ln, string_lp, first_lp, both_lp = (
+                level / SEGMENT_CURRENT_A[mode] for level, mode in
+                ((levels[0], "ln"), (levels[0] - levels[1], "ln"), (levels[2] - levels[3], "ln"),
+                 (levels[4], "lp"), (levels[4] - levels[5], "lp"), (levels[6] - levels[7], "lp"))
+            )
             points[(round(temp_c), vdd)] = {
-                "unit_ln": unit_ln,
-                "switch_ln": parallel_part(both_ln, unit_ln, path),
-                "unit_lp": unit_lp,
-                "switch_lp": parallel_part(both_lp, unit_lp, path),
+                "unit_ln": string_ln / (2**TRIM_BITS - 1),
+                "switch_ln": parallel_part(both_ln, first_ln, path),
+                "unit_lp": string_lp / (2**TRIM_BITS - 1),
+                "switch_lp": parallel_part(both_lp, first_lp, path),
             }
     return points
 
