@@ -99,8 +99,8 @@ Second reading
      - vref_trim, vref_trim_mismatch.
    * - S2
      - A model that learns its trim law from the whole-circuit sweep agrees with a circuit whose TRIM[3] and TRIM[4] are swapped.
-     - Not built yet. The model must take its trim law from the documented binary weights and block runs of the unit segment and switch, never from the whole-circuit sweep.
-     - model row and the fault trim_swap, which waits for the model.
+     - The model's trim law follows the documented binary weights (bit k inserts 2^k units and opens one bypass switch), with the unit and the switch from block runs of each trim string. The whole-circuit sweep is only compared with it.
+     - model row and the fault trim_swap, aimed at it.
    * - S3
      - READY rises at about a third of the nominal current during power-up, and an upper limit on ready_us cannot see it.
      - Held: 34 % in low-power mode at tt. Fixed with MCH and a 0.34 threshold ratio.
@@ -111,8 +111,8 @@ Second reading
      - switch_settle and own row sleep_entry.
    * - S5
      - A model with no supply term can't match transistors at 3.0 V or 3.6 V with one parameter set.
-     - Not built yet. The model needs a supply term from a block run of the mirror, and its bench compares at 3.0 V and 3.6 V with one parameter set.
-     - model row, on the pending list.
+     - The model carries the mirror's ratio against supply and temperature from a block run of the amplifier with the core replaced by two current sinks, and the switches' supply terms from the core and segment runs. Its bench compares 3.0 V, 3.3 V and 3.6 V with one parameter set.
+     - model row.
 
 Landed circuit, layout and model
 --------------------------------
@@ -151,8 +151,8 @@ The landed schematic was run outside its benches, with supply edges faster than 
    * - T2
      - The RE switch (4 um) is 359 ohm to 367 ohm, 1.08 % of RE at ff, against the 1 % rule; a model fed from ideal stand-ins misses the switches by about 3.5 mV.
      - serious
-     - MRE is 16 um (88 ohm to 90 ohm, 0.22 % to 0.27 %) with 8 um charge dummies, and RCX re-centres code 16. MR1 is 0.68 % to 0.77 % of R1. The model's block runs must use the real captwin_switch; the model is not built yet.
-     - ``make switch-on``; the model row, on the pending list.
+     - MRE is 16 um (88 ohm to 90 ohm, 0.22 % to 0.27 %) with 8 um charge dummies, and RCX re-centres code 16. MR1 is 0.68 % to 0.77 % of R1. The model's block runs use the real captwin_switch in each mode.
+     - ``make switch-on``; the model row.
    * - T3
      - No compensation slip can fail the stability row, since the loop keeps over 90 degrees with CG removed.
      - serious

@@ -77,7 +77,7 @@ def bench_of(spec):
 
 def source_label(config, bench, netlists):
     if bench == "model":
-        return "model"
+        return "model against the extracted core, other cells schematic"
     if netlists == {"layout"}:
         return "extracted layout"
     if netlists == {"schematic"} and config.drawn == ["captwin_core"]:

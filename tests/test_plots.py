@@ -42,7 +42,7 @@ def test_samples_give_their_mean():
 def test_row_without_values_is_not_run():
     cells = row_line(table_rows(read_config("captwin"), {}), "model")
     assert cells[3:6] == ["not run", "not run", "not run"]
-    assert cells[8] == "model"
+    assert cells[8] == "model against the extracted core, other cells schematic"
 
 
 def test_corner_without_values_is_named():

@@ -65,7 +65,7 @@ make check    # pytest on the product scripts, then signoff run on each configur
 
 `make records` runs the model over every trim code and over the noise spectrum with the card of a finished signoff run (MODEL_CARD=file reads another card) and writes doc/records/, whose README says how.
 
-The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, OpenVAF, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -73,9 +73,10 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | cells/ | leaf cells as xschem schematics |
 | spice/ | hand-written top level (captwin_open and captwin) |
-| benches/ | ngspice decks and the trim command bench |
+| model/ | Verilog-A model of VREF, compiled by OpenVAF into build/captwin.osdi |
+| benches/ | ngspice decks and the trim and model command benches |
 | layout/ | core placement map, the Magic script that draws it, and the GDS fix-up and picture scripts |
 | scripts/ | trim code pick, box temperature coefficient, placement map reader and the datasheet's curves |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | datasheet and its curves, design review and design notes |
+| doc/ | datasheet and its curves, design review, design notes and the model's long records |
