@@ -52,8 +52,8 @@ def read_columns(path, names):
         raise BenchError(f"{path} was not written, so its analysis did not finish") from None
     except UnicodeDecodeError:
         raise BenchError(f"{path} is not a text file") from None
-    if not lines or len(lines[0]) != 1 + len(names):
-        raise BenchError(f"{path}: expected a header of {1 + len(names)} columns for {', '.join(names)}")
+    if not lines or [name.lower() for name in lines[0][1:]] != [name.lower() for name in names]:
+        raise BenchError(f"{path}: expected a header naming {', '.join(names)} after the scale")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != 1 + len(names):

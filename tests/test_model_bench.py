@@ -59,9 +59,10 @@ def test_missing_file_fails(tmp_path):
         model.read_columns(tmp_path / "model_points.txt", COMPARED)
 
 
-def test_other_vectors_fail():
+@pytest.mark.parametrize("names", [("v(model)",), ("v(circuit)", "v(model)"), ("v(model)", "v(other)")])
+def test_other_vectors_fail(names):
     with pytest.raises(BenchError):
-        model.read_columns(CASES / "model_high_ascending.txt", ("v(model)",))
+        model.read_columns(CASES / "model_high_ascending.txt", names)
 
 
 def test_missing_temperature_fails():

@@ -42,4 +42,4 @@ The trim bench gives:
 
 Code 8 on the patched circuit inserts the same 16 units that code 16 inserts on the clean one, so the trimmed figures agree to the last digit and the code moves by eight steps. Only a model whose trim law follows the documented binary code sees the difference.
 
-The model row was not run on the patched circuit, so the size of its miss is not measured. At code 8 a model that follows the binary code inserts 8 units where the transistors insert 16, which is about 27 mV at VREF. The patched sweep of the trim bench gives 1.1715 V with 8 units inserted (code 16) and 1.1989 V with 16 (code 8).
+At code 8 the model, which follows the binary code, inserts 8 units where the transistors insert 16. `signoff sim signoff/captwin.toml model --corner tt_3v3_27c` on a patched copy picked code 8 and gave vref_err_mv = 31.6 mV against the row's 1.5 mV (0.09 mV to 0.19 mV on the clean circuit at ss and ff), and code_err_mv = 27.6 mV over the 32 codes. Codes 0 and 31 set bits 3 and 4 alike, so they agree within 0.08 mV and cannot show the swap.
