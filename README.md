@@ -18,7 +18,7 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
 
 ## Results
 
-Figures from the CI run of commit 81b7dcf (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. No figure comes from the model yet. That run took about 32 minutes for captwin.toml on 8 cores, beyond the 30 minutes CI aims at.
+Figures from the CI run of commit 2157346 (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS. The whole of .ci/run took about 50 minutes on 8 cores (35 minutes for the benches of captwin.toml and 10 for its two planted faults), beyond the 30 minutes CI aims at. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
 
 | Row | Figure | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Figures from the CI run of commit 81b7dcf (`signoff run signoff/captwin.toml` an
 | switch_ready | modeswitch.ready_us | at most 50 us | 0.017 us | ss | 0.014 to 0.017 us | extracted core |
 | idd_lp | supply.idd_lp_na | at most 600 nA | 309 nA | tt | tt only | extracted core |
 | idd_ln | supply.idd_ln_ua | at most 35 uA | 20.1 uA | tt | tt only | extracted core |
-| model | model.vref_err_mv | at most 1.5 mV | none | | not built, pending | |
+| model | model.vref_err_mv | at most 1.5 mV | 0.193 mV | ff | 0.088 to 0.193 mV | model against extracted core |
 | core_tc (core alone) | core.tc_ppm | at most 60 ppm/C | 5.3 ppm/C | ss | 4.3 to 5.3 ppm/C | extracted layout |
 | tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 13.7 ppm/C | tt, 30 samples | 4.2 to 13.7 ppm/C | extracted core |
 | lp_vref (stretch) | trim.lp_delta_mv | at most 4 mV | 4.001 mV, missed | ff | 0.30 to 4.001 mV | extracted core |
@@ -46,7 +46,7 @@ Figures from the CI run of commit 81b7dcf (`signoff run signoff/captwin.toml` an
 | edge_ready (own) | edges.ready_pct | at most 50 % | 0.0005 % | ff | 0.0003 to 0.0005 % | extracted core |
 | lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 34.7 mV | tt, 30 samples | 0.15 to 34.7 mV | extracted core |
 
-The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Over the 30 mismatch samples the untrimmed error at code 16 runs from -24.4 mV to +27.8 mV and the chosen codes from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V.
+The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the two planted circuit faults, the divider's tap switch gated by MODEB fails the function row and TRIM3 swapped with TRIM4 fails the model row (31.6 mV at tt in a run on a patched copy; design note on the planted faults). Over the 30 mismatch samples the untrimmed error at code 16 runs from -24.4 mV to +27.8 mV and the chosen codes from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V.
 
 The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). The stretch row lp_vref misses by 1 uV at ff and stands in signoff/pending. Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
