@@ -112,8 +112,8 @@ def run_sweep(settings, title, analysis, keys, code=0):
     return points
 
 
-def check_running(label, vb, ic1, ic2):
-    low, high = IC_RANGE_A
+def check_running(label, vb, ic1, ic2, ic_range=IC_RANGE_A):
+    low, high = ic_range
     if not low <= ic1 <= high:
         raise BenchError(f"{label}: IC1 is {ic1:.4g} A, outside {low:g} to {high:g} A, so the core is not running")
     low, high = VB_RANGE_V

@@ -8,9 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import core_tc  # noqa: E402
 import trim  # noqa: E402
 from pick_trim import CODE_COUNT, pick_code  # noqa: E402
-from spice_run import BenchError, print_figures, run_deck  # noqa: E402
+from spice_run import BenchError, print_figures, read_columns, run_deck  # noqa: E402
 
 TEMPS_C = trim.TC_TEMPS_C
 SUPPLIES_V = trim.SUPPLIES_V
@@ -36,40 +37,11 @@ NOISE_SWEEP = "dec 10 10 100k"
 TEMP_SWEEP = "dc temp 0 70 5"  # the extracted core makes each point slow
 
 # RUNNING STATE
-IC_RANGE_A = {"ln": (1e-6, 20e-6), "lp": (5e-9, 0.3e-6)}
-VB_RANGE_V = (0.8, 1.3)
-BALANCE_LIMIT = 1e-3
+IC_RANGE_A = {"ln": core_tc.IC_RANGE_A, "lp": (5e-9, 0.3e-6)}
 MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
 
 
 # TEXT FILES
-def read_columns(path, names):
-    """Reads a wrdata file with one scale column and the named vectors, as a list of rows."""
-    try:
-        text = path.read_text(encoding="utf-8")
-        lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
-    except FileNotFoundError:
-        raise BenchError(f"{path} was not written, so its analysis did not finish") from None
-    except UnicodeDecodeError:
-        raise BenchError(f"{path} is not a text file") from None
-    if not lines or [name.lower() for name in lines[0][1:]] != [name.lower() for name in names]:
-        raise BenchError(f"{path}: expected a header naming {', '.join(names)} after the scale")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 1 + len(names):
-            raise BenchError(f"{path}:{number}: expected {1 + len(names)} columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: cannot read '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: holds a value that is not finite")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path}: no data lines")
-    return rows
-
-
 def at_scale(rows, scale, path):
     for row in rows:
         if abs(row[0] - scale) < 1e-6:
@@ -154,17 +126,6 @@ def core_block(mode, vdd, code, guide=None):
 CORE_VECTORS = ("v(b)", "v(q1e)", "v(e2)", "i(vsense1)", "i(vsense2)", "i(vbase)")
 
 
-def check_running(label, mode, vb, ic1, ic2):
-    low, high = IC_RANGE_A[mode]
-    if not low <= ic1 <= high:
-        raise BenchError(f"{label}: IC1 is {ic1:.4g} A, outside {low:g} to {high:g} A, so the core is not running")
-    low, high = VB_RANGE_V
-    if not low <= vb <= high:
-        raise BenchError(f"{label}: VB is {vb:.5f} V, outside {low} to {high} V, so the core is not running")
-    if abs(ic1 - ic2) > BALANCE_LIMIT * ic1:
-        raise BenchError(f"{label}: IC1 {ic1:.5g} A and IC2 {ic2:.5g} A differ, so the servo did not balance them")
-
-
 # BLOCK RUNS
 def run_core(settings, mode):
     """VB, VBE1, R1, RE and the base current at code 0 over temperature, at each supply."""
@@ -184,7 +145,7 @@ def run_core(settings, mode):
     for index, vdd in enumerate(SUPPLIES_V):
         path = settings.run_dir / f"core_{mode}_{index}.txt"
         for temp_c, vb, ne, e2, ic1, ic2, ib in read_columns(path, CORE_VECTORS):
-            check_running(f"{path.name}, {temp_c:g} C", mode, vb, ic1, ic2)
+            core_tc.check_running(f"{path.name}, {temp_c:g} C", vb, ic1, ic2, IC_RANGE_A[mode])
             emitters = ic1 + ic2 + ib
             points[(round(temp_c), vdd)] = {
                 "vbe1": vb - ne,

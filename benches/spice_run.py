@@ -7,12 +7,19 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+from columns import NUMBER, text_lines  # noqa: E402
+
 REQUIRED_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 RUN_TIMEOUT_S = 900
 
+# ngspice often exits 0 after an error in a .control section, and drops an unknown model
+# parameter with no more than a warning, so its output is searched as well.
 FAILURE_LINE = re.compile(
     r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|syntax error|unrecognized parameter|too (few|many) parameters|unable to open|could not find|no such (device|vector|command)",
+    r"|syntax error|too (few|many) parameters|unable to (open|find)|could not find|no such (device|vector|command)"
+    r"|unrecognized parameter|model issue|unknown model|no simulations run|can't find|not found",
     re.IGNORECASE,
 )
 TEMP_LINE = re.compile(r"^\s*Doing analysis at TEMP\s*=\s*(\S+)", re.IGNORECASE)
@@ -127,6 +134,26 @@ def run_deck(settings, name, text, temps_c=None):
         if len(temps) != len(wanted) or any(abs(temp - want) > 1e-6 for temp, want in zip(temps, wanted)):
             raise BenchError(f"{log} shows analyses at {temps} C, not at {wanted} C")
     return output, log
+
+
+def read_columns(path, names, scale=None):
+    """Rows of a wrdata file written with wr_singlescale and wr_vecnames: the scale, then the named vectors."""
+    lines = [line.split() for line in text_lines(path, BenchError) if line.strip() and not line.lstrip().startswith("#")]
+    expected = [scale or (lines[0][0] if lines and lines[0] else ""), *names]
+    if not lines or [name.lower() for name in lines[0]] != [name.lower() for name in expected]:
+        found = " ".join(lines[0]) if lines else "nothing"
+        raise BenchError(f"{path}: expected the columns {' '.join(expected)}, found {found}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(expected):
+            raise BenchError(f"{path}: data line {number}: expected {len(expected)} columns, found {len(fields)}")
+        if not all(NUMBER.fullmatch(field) for field in fields):
+            raise BenchError(f"{path}: data line {number}: cannot read {' '.join(fields)!r}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise BenchError(f"{path}: no data lines")
+    return rows
 
 
 def write_table(path, title, rows):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import re
 import shlex
 import subprocess
@@ -11,6 +12,10 @@ from pathlib import Path
 from box_tc import TcError, box_tc
 from columns import NUMBER, text_lines
 from pick_trim import CODE_COUNT, TARGET_V, TrimError, pick_code
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spice_run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCE = ROOT / "model" / "captwin.va"
@@ -32,22 +37,11 @@ NOISE_PARAMETERS = ("ln_white", "ln_flicker")
 # ngspice's total over the sweep must agree with our own integral of its spectrum.
 TOTAL_AGREEMENT = 0.01
 FREQUENCY_TOLERANCE = 1e-6
-RUN_TIMEOUT_S = 600
 
 FIRST_LINE = re.compile(r"\*\s*fitted at (\S+), trim code (\d+)\b.*")
 PARAMETER = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 DECLARED = re.compile(r"\bparameter\s+real\s+(\w+)")
 TOTAL_LINE = re.compile(r"^\s*onoise_total\s*=\s*(\S+)", re.MULTILINE)
-
-# ngspice often exits 0 after an error in a .control section, and drops an unknown model
-# parameter with no more than a warning, so its output is searched as well.
-FAILURE_LINE = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|failed!|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|syntax error|too (few|many) parameters|unable to (open|find)|could not find|no such (device|vector|command)"
-    r"|unrecognized parameter|model issue|unknown model|no simulations run|can't find|not found",
-    re.IGNORECASE,
-)
-
 
 class RecordError(ValueError):
     pass
@@ -124,23 +118,10 @@ def read_card(path, known=None):
 
 # NGSPICE OUTPUT
 def read_wrdata(path, scale, names):
-    """Rows of a wrdata file written with wr_singlescale and wr_vecnames: the scale, then the named vectors."""
-    lines = [line.split() for line in text_lines(path, RecordError) if line.strip() and not line.lstrip().startswith("#")]
-    expected = [scale, *names]
-    if not lines or lines[0] != expected:
-        found = " ".join(lines[0]) if lines else "nothing"
-        raise RecordError(f"{path}: expected the columns {' '.join(expected)}, found {found}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(expected):
-            raise RecordError(f"{path}: data line {number}: expected {len(expected)} columns, found {len(fields)}")
-        if not all(NUMBER.fullmatch(field) for field in fields):
-            raise RecordError(f"{path}: data line {number}: cannot read {' '.join(fields)!r}")
-        rows.append([float(field) for field in fields])
-    if not rows:
-        raise RecordError(f"{path}: no data lines")
-    return rows
+    try:
+        return spice_run.read_columns(path, names, scale)
+    except spice_run.BenchError as error:
+        raise RecordError(str(error)) from None
 
 
 def read_spectrum(path):
@@ -265,33 +246,12 @@ def noise_deck(card_path, osdi_path, code):
 
 
 def run_ngspice(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(text, encoding="utf-8")
+    settings = spice_run.Settings(folder, None, None, "", VDD_V, "", dict(os.environ))
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder,
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            errors="replace",
-            timeout=RUN_TIMEOUT_S,
-            check=False,
-        )
-    except FileNotFoundError:
-        raise RecordError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"ngspice ran longer than {RUN_TIMEOUT_S} s on {deck_path}") from None
-
-    log_path.write_text(result.stdout + result.stderr, encoding="utf-8")
-    failures = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines() if FAILURE_LINE.search(line)]
-    if result.returncode != 0:
-        cause = f" ({failures[0]})" if failures else ""
-        raise RecordError(f"ngspice exited with {result.returncode} on {deck_path}{cause}; see {log_path}")
-    if failures:
-        raise RecordError(f"ngspice reported '{failures[0]}' on {deck_path}; see {log_path}")
-    return result.stdout
+        output, _ = spice_run.run_deck(settings, name, text)
+    except spice_run.BenchError as error:
+        raise RecordError(str(error)) from None
+    return output
 
 
 def ngspice_version():
