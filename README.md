@@ -46,7 +46,7 @@ Figures from the CI run of commit 2157346 (`signoff run signoff/captwin.toml` an
 | edge_ready (own) | edges.ready_pct | at most 50 % | 0.0005 % | ff | 0.0003 to 0.0005 % | extracted core |
 | lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 34.7 mV | tt, 30 samples | 0.15 to 34.7 mV | extracted core |
 
-The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the two planted circuit faults, the divider's tap switch gated by MODEB fails the function row and TRIM3 swapped with TRIM4 fails the model row (31.6 mV at tt in a run on a patched copy; design note on the planted faults). Over the 30 mismatch samples the untrimmed error at code 16 runs from -24.4 mV to +27.8 mV and the chosen codes from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V.
+The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the two planted circuit faults, the divider's tap switch gated by MODEB fails the function row and TRIM3 swapped with TRIM4 fails the model row (31.6 mV at tt from `signoff sim` of the model bench on a patched copy, model against the extracted core with schematic cells; design note on the planted faults). Both were caught in the CI run. Over the 30 mismatch samples the untrimmed error at code 16 runs from -24.4 mV to +27.8 mV and the chosen codes from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V.
 
 The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). The stretch row lp_vref misses by 1 uV at ff and stands in signoff/pending. Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
