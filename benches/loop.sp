@@ -22,7 +22,6 @@ rtrim0 trim0 0 1k
 xdut vdd 0 vref sense mode trim4 trim3 trim2 trim1 trim0 ready loop_fixture
 xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
-.nodeset v(sense)={mode*1.2023 + (1-mode)*1.2038}
 
 * PROBE
 vprobe vref sense dc 0 ac 1

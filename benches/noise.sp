@@ -2,6 +2,9 @@ captwin output noise, low-noise mode
 
 .include benches/low_noise_fixture.inc
 
+* KLU returns no noise spectrum, so this deck keeps SPARSE
+.option sparse
+
 .control
 op
 let vref_op = v(vref)
