@@ -48,11 +48,15 @@ picture: build/layout/captwin_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/captwin_core.png
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: all
+# Every whole-circuit bench simulates the drawn core, so its layout is built first.
+sim: all layout
 	signoff sim signoff/captwin.toml powerup --corner tt_3v3_27c
 
 # PRODUCT SCRIPTS AND SIGN-OFF
+PYTHON_PACKAGES := pytest==9.2.0 numpy==2.4.6
+
 test:
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 	python3 -m pytest -q tests
 
 check: all layout test
@@ -64,15 +68,30 @@ MATPLOTLIB := matplotlib==3.11.2
 PLOTS_FROM ?= build/signoff
 PLOTS_RUN ?=
 
+# A fresh clone has no run to read, so the default folder is filled by a sign-off run first.
+ifeq ($(PLOTS_FROM),build/signoff)
+plots: build/signoff/captwin/report.json build/signoff/captwin_core/report.json
+endif
+
+build/signoff/%/report.json: signoff/%.toml all layout
+	signoff run $<
+
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check $(MATPLOTLIB)
 	python3 scripts/plots.py $(PLOTS_FROM) $(if $(PLOTS_RUN),--run "$(PLOTS_RUN)")
 
 # MODEL RECORDS
 # Trim codes and noise spectrum from the model card of a signoff run, written to doc/records/.
-MODEL_CARD ?= build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib
+# Without a finished sign-off run the card comes from the model bench alone at tt.
+CHECK_CARD := build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib
+SIM_CARD := build/signoff/captwin.sim.model/spec/model/tt_3v3_27c/captwin_model.lib
+MODEL_CARD ?= $(firstword $(wildcard $(CHECK_CARD)) $(SIM_CARD))
 
-records: build/captwin.osdi
+$(SIM_CARD): all layout
+	signoff sim signoff/captwin.toml model --corner tt_3v3_27c
+	test -s $@
+
+records: build/captwin.osdi $(MODEL_CARD)
 	python3 scripts/model_records.py $(MODEL_CARD) --osdi build/captwin.osdi --command "make records MODEL_CARD=$(MODEL_CARD)"
 
 # BLOCK RUNS AT TT, outside signoff
@@ -122,7 +141,7 @@ resistor-noise:
 	$(call block_run,resistor_noise,rppd_kohm|rppd_4ktr_nv|rppd_noise_nv|rhigh_kohm|rhigh_4ktr_nv|rhigh_noise_nv)
 
 # LONGER SWEEPS
-mismatch: all
+mismatch: all layout
 	signoff sim signoff/captwin.toml trim --corner tt_3v3_27c --samples 300
 
 clean:
