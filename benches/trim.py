@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,53 +8,38 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from box_tc import box_tc  # noqa: E402
 from pick_trim import CODE_COUNT, farthest, pick_code  # noqa: E402
-from spice_run import BenchError, print_figures, read_settings, run_deck, write_table  # noqa: E402
+from spice_run import BenchError, print_figures, read_columns, read_settings, run_deck, write_table  # noqa: E402
 
 TOP = ROOT / "spice" / "captwin.spice"
+GUIDE = ROOT / "benches" / "operating_point.inc"
 TARGET_V = 1.2
 NOMINAL_CODE = 16
 TRIM_BITS = 5
 TRIM_TEMP_C = 27
 TRIM_VDD_V = 3.3
 SUPPLIES_V = (3.0, 3.3, 3.6)
-TC_TEMPS_C = (0, 10, 20, 27, 30, 40, 50, 60, 70)
+SUPPLY_STEP_V = 0.3
+TC_TEMPS_C = tuple(range(0, 71))
+LOW_NOISE, LOW_POWER = 1, 0  # MODE
+
+# RUNNING STATE
 WORKING_VREF_V = (1.0, 1.4)
+IC1_RANGE_A = {LOW_NOISE: (2.5e-6, 10e-6), LOW_POWER: (22e-9, 90e-9)}  # 5 uA and 45 nA nominal
+AGREEMENT_LIMIT_V = 0.2e-3  # same code, temperature and supply in two analyses
+SCALE_TOLERANCE = 1e-6
 
-# TIMING
-RAMP_S = 100e-6
-EDGE_S = 10e-9
-SUPPLY_EDGE_S = 1e-6
-CODE_STEP_S = 30e-6
-HOLD_S = 60e-6
-WINDOW_S = 10e-6
-LOW_POWER_STOP_S = 1.5e-3
-LOW_POWER_WINDOW_S = 200e-6
-STEP_S = 1e-6
+# Q1's collector is fed only through the two cascode sections, whose drain currents keep
+# their names when the core is extracted.
+IC1_PROBES = ("@n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids]", "@n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]")
+VECTORS = ("v(vref)", "ic1")
 
-# LIMITS
-SETTLE_LIMIT_V = 50e-6  # VREF peak to peak inside a reading's window
-AGREEMENT_LIMIT_V = 0.2e-3  # same code, temperature and supply in both runs
-
-VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
-READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
-
-MEASURE_LINE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)", re.IGNORECASE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-@dataclass
-class Analysis:
-    name: str
-    temp_c: float
-    stop_s: float
-    readings: dict  # name to averaging window (start, end)
-    sources: dict = field(default_factory=dict)  # source to new PWL points, altered before the run
-
-
 # SETTINGS
 def captwin_settings():
-    settings = read_settings(extra_files=(("top level", TOP),))
+    settings = read_settings(extra_files=(("top level", TOP), ("operating point guide", GUIDE)))
     check_cells(settings.netlist)
     return settings
 
@@ -75,144 +58,97 @@ def check_cells(netlist):
         raise BenchError(f"{netlist} does not define {listed}, so the bench must list every leaf cell that captwin uses")
 
 
-# SOURCES
-def pwl(points):
-    return " ".join(f"{time:.9g} {level:.9g}" for time, level in points)
-
-
-def ramp(level):
-    return [(0.0, 0.0), (RAMP_S, level)]
-
-
-def low():
-    return [(0.0, 0.0), (RAMP_S, 0.0)]
-
-
-def bit_is_set(code, bit):
-    return code >> bit & 1 == 1
-
-
-def swept_bit(bit, vdd):
-    def level(code):
-        return vdd if bit_is_set(code, bit) else 0.0
-
-    points = [(0.0, 0.0), (RAMP_S, 0.0)]
-    for code in range(1, CODE_COUNT):
-        if level(code) != level(code - 1):
-            start = RAMP_S + code * CODE_STEP_S
-            points += [(start, level(code - 1)), (start + EDGE_S, level(code))]
-    return points
-
-
-def supply_steps(levels):
-    points = ramp(levels[0])
-    ends = [RAMP_S + HOLD_S]
-    for level in levels[1:]:
-        start = ends[-1]
-        points += [(start, points[-1][1]), (start + SUPPLY_EDGE_S, level)]
-        ends.append(start + SUPPLY_EDGE_S + HOLD_S)
-    return points, ends
-
-
 # DECKS
-def deck_text(settings, title, sources, analyses):
+def bit_of_code(bit):
+    # vcode holds a whole code, so a small offset keeps floor() off its steps
+    return f"(floor(v(code)/{2**bit} + 1e-3) - 2*floor(v(code)/{2**(bit + 1)} + 1e-3))"
+
+
+def deck_text(settings, title, mode, code, vdd, control):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [
         f"* trim bench {title}, corner {settings.corner}{seed}",
         f'.include "{settings.header}"',
         f'.include "{settings.netlist}"',
         f'.include "{TOP}"',
-        f".temp {TRIM_TEMP_C}",
+        f".param mode={mode}",
+        f'.include "{GUIDE}"',
         "",
+        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin",
+        "",
+        # MODE and the set TRIM bits are CMOS inputs driven from VDD, so their drivers
+        # follow the supply source in a supply sweep.
         "* SUPPLY AND CONTROLS",
-        f"VSUP supply 0 PWL({pwl(sources['VSUP'])})",
+        f"VSUP supply 0 dc {vdd:g}",
         "RSUP supply VDD 1",
-        f"VMODE mode_drive 0 PWL({pwl(sources['VMODE'])})",
+        f"VCODE code 0 dc {code}",
+        f"EMODE mode_drive 0 supply 0 {mode}",
         "RMODE mode_drive MODE 1k",
     ]
     for bit in reversed(range(TRIM_BITS)):
         lines += [
-            f"VTRIM{bit} trim{bit}_drive 0 PWL({pwl(sources[f'VTRIM{bit}'])})",
+            f"BTRIM{bit} trim{bit}_drive 0 v='v(supply) * {bit_of_code(bit)}'",
             f"RTRIM{bit} trim{bit}_drive TRIM{bit} 1k",
         ]
+
+    # The capacitive loads on VREF and READY are open at DC and are left out.
     lines += [
         "",
-        "* LOADS",
-        VREF_LOAD,
-        READY_LOAD,
-        "",
-        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin",
-        "",
-        ".save v(VREF)",
+        f".save v(VREF) {' '.join(IC1_PROBES)}",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
     ]
-
-    # Every plot is destroyed after its measures, so a transient that dies early leaves
-    # failed measures behind instead of readings from the run before.
-    for analysis in analyses:
-        lines.append(f"* {analysis.name.upper().replace('_', ' ')}")
-        for source, points in analysis.sources.items():
-            lines.append(f"alter @{source}[pwl] = [ {pwl(points)} ]")
-        lines += [
-            f"option temp={analysis.temp_c:g}",
-            f"tran {STEP_S:.9g} {analysis.stop_s:.9g} uic",
-        ]
-        for reading, (start, end) in analysis.readings.items():
-            lines += [
-                f"meas tran {reading} avg v(VREF) from={start:.9g} to={end:.9g}",
-                f"meas tran {reading}_pp pp v(VREF) from={start:.9g} to={end:.9g}",
-            ]
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_deck(settings, name, text, analyses):
-    # A changed temperature that ngspice did not take would flatten the box TC, so the
-    # runner checks the temperature of every analysis.
-    output, log = run_deck(settings, name, text, [analysis.temp_c for analysis in analyses])
+def analysis(command, temp_c, file_name):
+    """One operating point or DC sweep, written to file_name as VREF and IC1 against its scale."""
+    return [
+        f"option temp={temp_c:g}",
+        command,
+        f"let ic1 = {' + '.join(IC1_PROBES)}",
+        f"wrdata {file_name} {' '.join(VECTORS)}",
+        "destroy all",
+    ]
 
-    windows = {}
-    for analysis in analyses:
-        for reading, window in analysis.readings.items():
-            windows[reading] = window
-            windows[f"{reading}_pp"] = window
 
-    # An average over a window that the run never reached can come back without an error,
-    # so a value counts only if the span that ngspice reports covers the window asked for.
-    values = {}
-    for line in output.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match or match.group(1).lower() not in windows:
-            continue
-        measure = match.group(1).lower()
-        try:
-            value, start, end = (float(text) for text in match.group(2, 3, 4))
-        except ValueError:
-            raise BenchError(f"{log}: cannot read '{line.strip()}'") from None
-        wanted_start, wanted_end = windows[measure]
-        covered = start <= wanted_start + 1e-12 and end >= wanted_end - 1e-12
-        if math.isfinite(value) and covered:
-            values[measure] = value
-    missing = [measure for measure in windows if measure not in values]
+# RUNNING STATE
+def points_at(rows, wanted, path):
+    """VREF and IC1 at each wanted scale value, from rows of scale, VREF and IC1."""
+    points = {}
+    for scale, *values in rows:
+        matches = [key for key in wanted if abs(scale - key) <= SCALE_TOLERANCE]
+        if not matches:
+            raise BenchError(f"{path}: a point at {scale:g} that the sweep should not hold")
+        if matches[0] in points:
+            raise BenchError(f"{path}: two points at {scale:g}")
+        points[matches[0]] = tuple(values)
+    missing = [key for key in wanted if key not in points]
     if missing:
-        raise BenchError(f"{len(missing)} measures missing from {log}, the first {missing[0]}")
-
-    readings = {}
-    for reading in (reading for analysis in analyses for reading in analysis.readings):
-        check_reading(f"{name}, {reading}", values[reading], values[f"{reading}_pp"])
-        readings[reading] = values[reading]
-    return readings
+        raise BenchError(f"{path}: no point at {missing[0]:g}, so the sweep did not finish")
+    return {key: points[key] for key in wanted}
 
 
-def check_reading(label, vref, swing):
-    low_limit, high_limit = WORKING_VREF_V
-    if not low_limit <= vref <= high_limit:
-        outside = f"outside {low_limit} to {high_limit} V"
-        raise BenchError(f"{label}: VREF is {vref:.6f} V, {outside}, so the core is not running")
-    if swing > SETTLE_LIMIT_V:
-        moves = f"moves {swing * 1e6:.1f} uV inside its window, more than {SETTLE_LIMIT_V * 1e6:.0f} uV"
-        raise BenchError(f"{label}: VREF {moves}, so it has not settled")
+def check_running(label, vref, ic1, mode):
+    low, high = WORKING_VREF_V
+    if not low <= vref <= high:
+        raise BenchError(f"{label}: VREF is {vref:.6f} V, outside {low} to {high} V, so the core is not running")
+    low, high = IC1_RANGE_A[mode]
+    if not low <= ic1 <= high:
+        raise BenchError(f"{label}: IC1 is {ic1:.4g} A, outside {low:g} to {high:g} A, so the core is not running")
+
+
+def read_points(settings, file_name, scale, wanted, mode):
+    """VREF at each wanted point of a written analysis, once every point shows the running state."""
+    path = settings.run_dir / file_name
+    points = points_at(read_columns(path, VECTORS, scale), wanted, path)
+    for key, (vref, ic1) in points.items():
+        check_running(f"{file_name}, {key:g}", vref, ic1, mode)
+    return {key: vref for key, (vref, _) in points.items()}
 
 
 def check_agreement(label, first, second, meaning):
@@ -223,18 +159,12 @@ def check_agreement(label, first, second, meaning):
 
 # CODE SWEEP
 def sweep_codes(settings):
-    readings = {}
-    for code in range(CODE_COUNT):
-        end = RAMP_S + (code + 1) * CODE_STEP_S
-        readings[f"code_{code}"] = (end - WINDOW_S, end)
-    sweep = Analysis("code sweep", TRIM_TEMP_C, RAMP_S + CODE_COUNT * CODE_STEP_S, readings)
+    # Each step starts from the code before, which costs a tenth of a fresh operating point.
+    control = analysis(f"dc vcode 0 {CODE_COUNT - 1} 1", TRIM_TEMP_C, "codes.txt")
+    text = deck_text(settings, "code sweep", LOW_NOISE, NOMINAL_CODE, TRIM_VDD_V, control)
+    run_deck(settings, "sweep", text, [TRIM_TEMP_C])
+    vref_by_code = read_points(settings, "codes.txt", "v-sweep", range(CODE_COUNT), LOW_NOISE)
 
-    sources = {"VSUP": ramp(TRIM_VDD_V), "VMODE": ramp(TRIM_VDD_V)}
-    sources |= {f"VTRIM{bit}": swept_bit(bit, TRIM_VDD_V) for bit in range(TRIM_BITS)}
-    text = deck_text(settings, "code sweep", sources, [sweep])
-    values = measure_deck(settings, "sweep", text, [sweep])
-
-    vref_by_code = {code: values[f"code_{code}"] for code in range(CODE_COUNT)}
     path = settings.run_dir / "trim_sweep.txt"
     write_table(path, f"code vref_volts at {TRIM_TEMP_C} C and {TRIM_VDD_V:g} V, low-noise mode", vref_by_code)
     return path, vref_by_code
@@ -242,32 +172,24 @@ def sweep_codes(settings):
 
 # HELD CODE
 def held_code(settings, code):
-    vdd = settings.vdd
-    held = {f"VTRIM{bit}": ramp(vdd) if bit_is_set(code, bit) else low() for bit in range(TRIM_BITS)}
-    sources = {"VSUP": ramp(vdd), "VMODE": ramp(vdd)} | held
-    analyses = []
-
-    for temp_c in TC_TEMPS_C:
-        stop = RAMP_S + HOLD_S
-        analyses.append(Analysis(f"temp_{temp_c}c", temp_c, stop, {f"temp_{temp_c}c": (stop - WINDOW_S, stop)}))
-
-    # MODE and the set TRIM bits follow every supply step, as CMOS drivers on VDD would.
-    steps, ends = supply_steps(SUPPLIES_V)
-    stepped = {"VSUP": steps, "VMODE": steps}
-    stepped |= {f"VTRIM{bit}": steps for bit in range(TRIM_BITS) if bit_is_set(code, bit)}
-    supply_readings = {supply_name(level): (end - WINDOW_S, end) for level, end in zip(SUPPLIES_V, ends)}
-    analyses.append(Analysis("supply steps", TRIM_TEMP_C, ends[-1], supply_readings, stepped))
-
-    low_power = {"VSUP": ramp(vdd), "VMODE": low()} | held
-    window = (LOW_POWER_STOP_S - LOW_POWER_WINDOW_S, LOW_POWER_STOP_S)
-    analyses.append(Analysis("low power", TRIM_TEMP_C, LOW_POWER_STOP_S, {"low_power": window}, low_power))
-
-    text = deck_text(settings, f"at code {code}", sources, analyses)
-    return measure_deck(settings, "held", text, analyses)
+    """VREF at code over temperature at the corner's supply, and over supply at 27 C."""
+    low, high = SUPPLIES_V[0], SUPPLIES_V[-1]
+    first, last = TC_TEMPS_C[0], TC_TEMPS_C[-1]
+    control = analysis(f"dc temp {first} {last} 1", TRIM_TEMP_C, "temps.txt")
+    control += analysis(f"dc vsup {low:g} {high:g} {SUPPLY_STEP_V:g}", TRIM_TEMP_C, "supplies.txt")
+    text = deck_text(settings, f"at code {code}", LOW_NOISE, code, settings.vdd, control)
+    run_deck(settings, "held", text, [TRIM_TEMP_C, TRIM_TEMP_C])
+    temp_vref = read_points(settings, "temps.txt", "temp-sweep", TC_TEMPS_C, LOW_NOISE)
+    supply_vref = read_points(settings, "supplies.txt", "v-sweep", SUPPLIES_V, LOW_NOISE)
+    return temp_vref, supply_vref
 
 
-def supply_name(level):
-    return f"supply_{level:.1f}".replace(".", "v")
+def low_power_vref(settings, code):
+    # A sweep of one point writes its temperature as the scale, which an operating point does not.
+    control = analysis(f"dc temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1", TRIM_TEMP_C, "low_power.txt")
+    text = deck_text(settings, f"low-power mode at code {code}", LOW_POWER, code, settings.vdd, control)
+    run_deck(settings, "low_power", text, [TRIM_TEMP_C])
+    return read_points(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C], LOW_POWER)[TRIM_TEMP_C]
 
 
 # FIGURES
@@ -276,12 +198,11 @@ def run(settings):
     code, _ = pick_code(sweep_path, TARGET_V)
     untrimmed_err_mv = (vref_by_code[NOMINAL_CODE] - TARGET_V) * 1e3
 
-    values = held_code(settings, code)
-    supply_vref = {level: values[supply_name(level)] for level in SUPPLIES_V}
-    temp_vref = {temp_c: values[f"temp_{temp_c}c"] for temp_c in TC_TEMPS_C}
+    temp_vref, supply_vref = held_code(settings, code)
+    low_power = low_power_vref(settings, code)
 
-    # The two runs must draw the same mismatch sample, and VREF must not depend on how a
-    # supply or code was reached.
+    # The two runs must draw the same mismatch sample, and VREF must not depend on the
+    # sweep that reached it.
     check_agreement(
         f"code {code} at {TRIM_VDD_V:g} V, swept and held",
         vref_by_code[code],
@@ -290,10 +211,10 @@ def run(settings):
     )
     if settings.vdd in supply_vref:
         check_agreement(
-            f"{settings.vdd:g} V at {TRIM_TEMP_C} C, ramped and stepped",
+            f"{settings.vdd:g} V at {TRIM_TEMP_C} C, temperature and supply sweeps",
             temp_vref[TRIM_TEMP_C],
             supply_vref[settings.vdd],
-            "VREF depends on the path to its supply",
+            "VREF depends on the path to its operating point",
         )
 
     supply_path = settings.run_dir / "supply_vref.txt"
@@ -303,8 +224,8 @@ def run(settings):
 
     vref_27c = farthest(list(supply_vref.values()), TARGET_V)
     tc_ppm = box_tc(tc_path)
-    lp_delta_mv = abs(values["low_power"] - temp_vref[TRIM_TEMP_C]) * 1e3
-    lp_err_mv = abs(values["low_power"] - TARGET_V) * 1e3
+    lp_delta_mv = abs(low_power - temp_vref[TRIM_TEMP_C]) * 1e3
+    lp_err_mv = abs(low_power - TARGET_V) * 1e3
 
     return {
         "trim_code": f"{code}",
