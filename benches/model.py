@@ -13,7 +13,7 @@ import trim  # noqa: E402
 from pick_trim import CODE_COUNT, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_columns, run_deck  # noqa: E402
 
-TEMPS_C = trim.TC_TEMPS_C
+TEMPS_C = (0, 10, 20, 27, 30, 40, 50, 60, 70)
 SUPPLIES_V = trim.SUPPLIES_V
 NOMINAL_TEMP_C = 27
 NOMINAL_VDD_V = 3.3
@@ -567,31 +567,24 @@ def model_noise(settings, parameters):
 
 # WHOLE CIRCUIT
 def circuit_points(settings, code):
-    """The whole circuit at the picked code: supply steps at each temperature, and low-power mode."""
-    vdd = settings.vdd
-    steps, ends = trim.supply_steps(SUPPLIES_V)
-    analyses = []
-    for temp_c in TEMPS_C:
-        sources = {"VSUP": steps, "VMODE": steps}
-        sources |= {f"VTRIM{bit}": steps if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
-        readings = {f"ln_{temp_c}c_{index}": (end - trim.WINDOW_S, end) for index, end in enumerate(ends)}
-        analyses.append(trim.Analysis(f"low noise {temp_c} C", temp_c, ends[-1], readings, sources))
-    for temp_c in LOW_POWER_TEMPS_C:
-        sources = {"VSUP": trim.ramp(vdd), "VMODE": trim.low()}
-        sources |= {f"VTRIM{bit}": trim.ramp(vdd) if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
-        window = (trim.LOW_POWER_STOP_S - trim.LOW_POWER_WINDOW_S, trim.LOW_POWER_STOP_S)
-        analyses.append(trim.Analysis(f"low power {temp_c} C", temp_c, trim.LOW_POWER_STOP_S, {f"lp_{temp_c}c": window}, sources))
+    """The whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
+    sweep = f"dc temp {trim.TC_TEMPS_C[0]} {trim.TC_TEMPS_C[-1]} 1"
+    control = []
+    for index, vdd in enumerate(SUPPLIES_V):
+        control += [f"alter vsup dc = {vdd:g}", *trim.analysis(sweep, NOMINAL_TEMP_C, f"circuit_ln_{index}.txt")]
+    text = trim.deck_text(settings, f"model comparison at code {code}", trim.LOW_NOISE, code, settings.vdd, control)
+    run_deck(settings, "circuit_ln", text, [NOMINAL_TEMP_C] * len(SUPPLIES_V))
 
-    initial = {"VSUP": trim.ramp(vdd), "VMODE": trim.ramp(vdd)} | {f"VTRIM{bit}": trim.low() for bit in range(TRIM_BITS)}
-    text = trim.deck_text(settings, f"model comparison at code {code}", initial, analyses)
-    values = trim.measure_deck(settings, "circuit", text, analyses)
+    control = trim.analysis(sweep, NOMINAL_TEMP_C, "circuit_lp.txt")
+    text = trim.deck_text(settings, f"model comparison at code {code}, low-power mode", trim.LOW_POWER, code, settings.vdd, control)
+    run_deck(settings, "circuit_lp", text, [NOMINAL_TEMP_C])
 
     points = {}
-    for temp_c in TEMPS_C:
-        for index, level in enumerate(SUPPLIES_V):
-            points[("ln", temp_c, level, code)] = values[f"ln_{temp_c}c_{index}"]
-    for temp_c in LOW_POWER_TEMPS_C:
-        points[("lp", temp_c, vdd, code)] = values[f"lp_{temp_c}c"]
+    for index, vdd in enumerate(SUPPLIES_V):
+        vref = trim.read_points(settings, f"circuit_ln_{index}.txt", "temp-sweep", trim.TC_TEMPS_C, trim.LOW_NOISE)
+        points |= {("ln", temp_c, vdd, code): vref[temp_c] for temp_c in TEMPS_C}
+    vref = trim.read_points(settings, "circuit_lp.txt", "temp-sweep", trim.TC_TEMPS_C, trim.LOW_POWER)
+    points |= {("lp", temp_c, settings.vdd, code): vref[temp_c] for temp_c in LOW_POWER_TEMPS_C}
     return points
 
 

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from box_tc import box_tc  # noqa: E402
+from core_tc import bit_of_code  # noqa: E402
 from pick_trim import CODE_COUNT, farthest, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_columns, read_settings, run_deck, write_table  # noqa: E402
 
@@ -59,11 +60,6 @@ def check_cells(netlist):
 
 
 # DECKS
-def bit_of_code(bit):
-    # vcode holds a whole code, so a small offset keeps floor() off its steps
-    return f"(floor(v(code)/{2**bit} + 1e-3) - 2*floor(v(code)/{2**(bit + 1)} + 1e-3))"
-
-
 def deck_text(settings, title, mode, code, vdd, control):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [

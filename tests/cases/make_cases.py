@@ -1,4 +1,4 @@
-"""Writes the input files in tests/cases for the pick_trim, box_tc and model bench tests."""
+"""Writes the input files in tests/cases for the pick_trim, box_tc, trim bench and model bench tests."""
 import random
 from pathlib import Path
 
@@ -159,8 +159,44 @@ def model_cases():
     return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
 
 
+def dc_cases():
+    cases = {}
+
+    # CODE SWEEP, in the trim bench's wrdata layout, VREF 1.1507 V + 3.1 mV a code, IC1 4.95 uA
+    def sweep(order=CODES, ic1=lambda code: 4.95e-6):
+        lines = [" v-sweep v(vref) ic1"]
+        for code in order:
+            lines.append(f" {code:.10e} {1.1507 + 3.1e-3 * code:.10e} {ic1(code):.10e}")
+        return lines
+
+    ascending = sweep()
+    cases["dc_codes_ascending.txt"] = ascending
+    cases["dc_codes_descending.txt"] = sweep(list(reversed(CODES)))
+    cases["dc_codes_missing.txt"] = ascending[:8] + ascending[9:]
+    cases["dc_codes_duplicate.txt"] = ascending[:9] + ascending[8:]
+    cases["dc_codes_between.txt"] = replaced(ascending, 8, " 7.5000000000e+00 1.1739500000e+00 4.9500000000e-06")
+    cases["dc_codes_garbled.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.17e- 4.9500000000e-06")
+    cases["dc_codes_short_line.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.1724000000e+00")
+    cases["dc_codes_other_vector.txt"] = [" v-sweep v(vref) i(vsup)"] + ascending[1:]
+    cases["dc_codes_all_off.txt"] = sweep(ic1=lambda code: 1e-15 if code == 9 else 4.95e-6)
+    # only the one-unit cascode section conducts, as in a core that started halfway
+    cases["dc_codes_half_started.txt"] = sweep(ic1=lambda code: 5.0e-8 if code == 9 else 4.95e-6)
+
+    # SUPPLY SWEEP, whose steps land a few ulp off the nominal supplies
+    cases["dc_supplies.txt"] = [
+        " v-sweep v(vref) ic1",
+        " 3.0000000000e+00 1.1983700000e+00 4.9430000000e-06",
+        " 3.3000000001e+00 1.1988910000e+00 4.9514000000e-06",
+        " 3.5999999999e+00 1.1992850000e+00 4.9577000000e-06",
+    ]
+
+    # LOW-POWER MODE, one point at 27 C with Q1 near 45 nA
+    cases["dc_low_power.txt"] = [" temp-sweep v(vref) ic1", " 2.7000000000e+01 1.1985830000e+00 4.4780000000e-08"]
+    return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
+
+
 def main():
-    for name, text in (trim_cases() | tc_cases() | model_cases()).items():
+    for name, text in (trim_cases() | tc_cases() | model_cases() | dc_cases()).items():
         (HERE / name).write_text(text, encoding="utf-8")
 
 

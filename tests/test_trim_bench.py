@@ -1,0 +1,138 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES.parent.parent / "benches"))
+
+import make_cases  # noqa: E402
+import trim  # noqa: E402
+from spice_run import BenchError, Settings  # noqa: E402
+
+CODES = range(32)
+
+
+def cases():
+    return SimpleNamespace(run_dir=CASES)
+
+
+def settings(tmp_path, vdd=3.3):
+    return Settings(tmp_path, tmp_path / "header.sp", tmp_path / "cells.spice", "tt_3v3_27c", vdd, "", {})
+
+
+# RUNNING STATE
+@pytest.mark.parametrize("mode, ic1", [(trim.LOW_NOISE, 4.95e-6), (trim.LOW_POWER, 45e-9)])
+def test_running_core_passes(mode, ic1):
+    trim.check_running("point", 1.2, ic1, mode)
+
+
+@pytest.mark.parametrize(
+    "vref, ic1, mode",
+    [
+        (0.0, 1e-15, trim.LOW_NOISE),  # all off
+        (1.2, 5.0e-8, trim.LOW_NOISE),  # one-unit cascode section alone
+        (1.2, 45e-9, trim.LOW_NOISE),  # low-power current in low-noise mode
+        (1.2, 4.95e-6, trim.LOW_POWER),  # low-noise current in low-power mode
+        (1.2, 1e-12, trim.LOW_POWER),
+        (1.79, 4.95e-6, trim.LOW_NOISE),  # VREF above the working range
+        (0.6, 4.95e-6, trim.LOW_NOISE),
+    ],
+)
+def test_other_states_fail(vref, ic1, mode):
+    with pytest.raises(BenchError):
+        trim.check_running("point", vref, ic1, mode)
+
+
+# SWEEP FILES
+@pytest.mark.parametrize("name", ["dc_codes_ascending.txt", "dc_codes_descending.txt"])
+def test_code_sweep_in_either_order(name):
+    vref = trim.read_points(cases(), name, "v-sweep", CODES, trim.LOW_NOISE)
+    assert list(vref) == list(CODES)
+    assert vref[0] == pytest.approx(1.1507, abs=1e-9)
+    assert vref[16] == pytest.approx(1.2003, abs=1e-9)
+    assert vref[31] == pytest.approx(1.2468, abs=1e-9)
+
+
+def test_supply_steps_match_within_rounding():
+    vref = trim.read_points(cases(), "dc_supplies.txt", "v-sweep", trim.SUPPLIES_V, trim.LOW_NOISE)
+    assert vref == {3.0: pytest.approx(1.19837), 3.3: pytest.approx(1.198891), 3.6: pytest.approx(1.199285)}
+
+
+def test_low_power_point():
+    vref = trim.read_points(cases(), "dc_low_power.txt", "temp-sweep", [27], trim.LOW_POWER)
+    assert vref == {27: pytest.approx(1.198583)}
+    with pytest.raises(BenchError, match="IC1"):
+        trim.read_points(cases(), "dc_low_power.txt", "temp-sweep", [27], trim.LOW_NOISE)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("dc_codes_missing.txt", "no point at 7"),
+        ("dc_codes_duplicate.txt", "two points at 7"),
+        ("dc_codes_between.txt", "should not hold"),
+        ("dc_codes_garbled.txt", "cannot read"),
+        ("dc_codes_short_line.txt", "expected 3 columns"),
+        ("dc_codes_other_vector.txt", "expected the columns"),
+        ("dc_codes_all_off.txt", "9: IC1"),
+        ("dc_codes_half_started.txt", "9: IC1"),
+    ],
+)
+def test_broken_sweeps_fail(name, message):
+    with pytest.raises(BenchError, match=message):
+        trim.read_points(cases(), name, "v-sweep", CODES, trim.LOW_NOISE)
+
+
+def test_other_scale_fails():
+    with pytest.raises(BenchError, match="expected the columns"):
+        trim.read_points(cases(), "dc_codes_ascending.txt", "temp-sweep", CODES, trim.LOW_NOISE)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        trim.read_points(SimpleNamespace(run_dir=tmp_path), "codes.txt", "v-sweep", CODES, trim.LOW_NOISE)
+
+
+# AGREEMENT
+def test_agreement():
+    trim.check_agreement("code 16", 1.1989, 1.19905, "meaning")
+    with pytest.raises(BenchError):
+        trim.check_agreement("code 16", 1.1989, 1.19915, "meaning")
+    with pytest.raises(BenchError):
+        trim.check_agreement("code 16", 1.19915, 1.1989, "meaning")
+
+
+# DECKS
+def test_drivers_follow_the_supply(tmp_path):
+    text = trim.deck_text(settings(tmp_path), "code sweep", trim.LOW_NOISE, 16, 3.3, ["op"])
+    lines = text.splitlines()
+    assert "VSUP supply 0 dc 3.3" in lines
+    assert "EMODE mode_drive 0 supply 0 1" in lines
+    assert "BTRIM4 trim4_drive 0 v='v(supply) * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))'" in lines
+    assert "VCODE code 0 dc 16" in lines
+    assert lines.index(".param mode=1") < lines.index(f'.include "{trim.GUIDE}"')
+
+
+def test_low_power_deck_guides_low_power(tmp_path):
+    text = trim.deck_text(settings(tmp_path, 3.0), "low-power mode", trim.LOW_POWER, 9, 3.0, ["op"])
+    lines = text.splitlines()
+    assert ".param mode=0" in lines and "EMODE mode_drive 0 supply 0 0" in lines
+    assert "VSUP supply 0 dc 3" in lines and "VCODE code 0 dc 9" in lines
+
+
+def test_analysis_writes_vref_and_both_cascode_sections():
+    lines = trim.analysis("dc temp 0 70 1", 27, "temps.txt")
+    assert lines[0] == "option temp=27"
+    assert lines[2] == f"let ic1 = {trim.IC1_PROBES[0]} + {trim.IC1_PROBES[1]}"
+    assert lines[3] == "wrdata temps.txt v(vref) ic1"
+    assert lines[-1] == "destroy all"
+
+
+# CASE FILES
+def test_case_files_match_generator():
+    expected = make_cases.dc_cases()
+    assert sorted(path.name for path in CASES.glob("dc_*.txt")) == sorted(expected)
+    for name, text in expected.items():
+        assert (CASES / name).read_text(encoding="utf-8") == text, name
