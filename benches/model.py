@@ -40,6 +40,10 @@ TEMP_SWEEP = "dc temp 0 70 5"  # the extracted core makes each point slow
 IC_RANGE_A = {"ln": core_tc.IC_RANGE_A, "lp": (5e-9, 0.3e-6)}
 MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
 
+# KLU returns no noise spectrum, and under KLU the core block's first operating point at tt
+# ended in NaN, so those decks go back to SPARSE.
+SPARSE = ".option sparse"
+
 
 # TEXT FILES
 def at_scale(rows, scale, path):
@@ -65,11 +69,13 @@ def error_mv(model, circuit):
 
 
 # DECKS
-def deck(settings, title, body, control, osdi=False):
+def deck(settings, title, body, control, osdi=False, sparse=False):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [f"* model bench {title}, corner {settings.corner}{seed}", f'.include "{settings.header}"']
     if not osdi:
         lines.append(f'.include "{settings.netlist}"')
+    if sparse:
+        lines.append(SPARSE)
     lines += ["", *body, "", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,7 +144,7 @@ def run_core(settings, mode):
             f"wrdata core_{mode}_{index}.txt {' '.join(CORE_VECTORS)}",
             "destroy all",
         ]
-    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control)
+    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control, sparse=True)
     run_deck(settings, f"core_{mode}", text)
 
     points = {}
@@ -472,7 +478,8 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
     ):
         control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
                    f"wrdata noise_{name}.txt onoise_spectrum"]
-        run_deck(settings, f"noise_{name}", deck(settings, f"{name} noise, low-noise mode", body, control), [temp_c, temp_c])
+        text = deck(settings, f"{name} noise, low-noise mode", body, control, sparse=True)
+        run_deck(settings, f"noise_{name}", text, [temp_c, temp_c])
         spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
     return spectra, ic2
 
@@ -561,7 +568,7 @@ def model_noise(settings, parameters):
     body = model_card(parameters) + [f"vsupply supply 0 dc {settings.vdd} ac 1", model_instance("noise", "supply", "ln", NOISE_CODE)]
     control = [f"option temp={temp_c:g}", "op", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
                "wrdata model_noise.txt onoise_spectrum"]
-    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True))
+    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True, sparse=True))
     return at_scale(read_columns(settings.run_dir / "model_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "model_noise.txt")[0]
 
 
@@ -598,6 +605,7 @@ def circuit_noise(settings):
             f'.include "{settings.header}"',
             f'.include "{settings.netlist}"',
             fixture,
+            SPARSE,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
