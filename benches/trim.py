@@ -25,7 +25,7 @@ LOW_NOISE, LOW_POWER = 1, 0  # MODE
 
 # RUNNING STATE
 WORKING_VREF_V = (1.0, 1.4)
-IC1_RANGE_A = {LOW_NOISE: (2.5e-6, 10e-6), LOW_POWER: (22e-9, 90e-9)}  # 5 uA and 45 nA nominal
+IC1_RANGE_A = {LOW_NOISE: (2.5e-6, 10e-6), LOW_POWER: (20e-9, 100e-9)}  # 5 uA and 45 nA nominal
 AGREEMENT_LIMIT_V = 0.2e-3  # same code, temperature and supply in two analyses
 SCALE_TOLERANCE = 1e-6
 

@@ -25,7 +25,7 @@ benches/model.py fits every parameter at the corner it is given, from block runs
 | amplifier with both collectors replaced by sinks of IC2 and NG swept until VREF is 1.200 V, at 0, 27 and 70 C and three supplies | captwin_amp, captwin_bias, captwin_startup, captwin_ready, captwin_divider, captwin_switch | m and its supply and temperature terms |
 | .noise of the core at the bases, of the divider, and of the mirror's output current | as above | white and 1/f coefficients |
 
-The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then run at that code at 0 C to 70 C, stepping VDD through 3.0, 3.3 and 3.6 V at each temperature, and in low-power mode at 0, 27 and 70 C. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints lp_err_mv (low-power mode), code_err_mv and code_end_err_mv (every code, and codes 0 and 31, at 27 C and 3.3 V) and noise_err_pct (10 kHz, against the whole circuit's .noise at code 16), which gate nothing.
+The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then swept over temperature by DC analysis at that code, at 3.0, 3.3 and 3.6 V, and compared at 0, 10, 20, 27, 30, 40, 50, 60 and 70 C. In low-power mode it is compared at 0, 27 and 70 C. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints lp_err_mv (low-power mode), code_err_mv and code_end_err_mv (every code, and codes 0 and 31, at 27 C and 3.3 V) and noise_err_pct (10 kHz, against the whole circuit's .noise at code 16), which gate nothing.
 
 ## Failures met while building it
 
