@@ -34,6 +34,9 @@ SCALE_TOLERANCE = 1e-6
 IC1_PROBES = ("@n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids]", "@n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]")
 VECTORS = ("v(vref)", "ic1")
 
+VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
+READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
+
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -70,10 +73,6 @@ def deck_text(settings, title, mode, code, vdd, control):
         f".param mode={mode}",
         f'.include "{GUIDE}"',
         "",
-        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin",
-        "",
-        # MODE and the set TRIM bits are CMOS inputs driven from VDD, so their drivers
-        # follow the supply source in a supply sweep.
         "* SUPPLY AND CONTROLS",
         f"VSUP supply 0 dc {vdd:g}",
         "RSUP supply VDD 1",
@@ -87,8 +86,15 @@ def deck_text(settings, title, mode, code, vdd, control):
             f"RTRIM{bit} trim{bit}_drive TRIM{bit} 1k",
         ]
 
-    # The capacitive loads on VREF and READY are open at DC and are left out.
+    # The loads are open at DC, but each draws its own capacitance mismatch, so they stay in
+    # the place they hold in the other whole-circuit decks, or a seed would draw another sample.
     lines += [
+        "",
+        "* LOADS",
+        VREF_LOAD,
+        READY_LOAD,
+        "",
+        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin",
         "",
         f".save v(VREF) {' '.join(IC1_PROBES)}",
         ".control",
