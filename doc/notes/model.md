@@ -33,3 +33,4 @@ The code is picked by the trim bench's own search on the whole circuit. The whol
 - A node called ne in a wrdata line is read by ngspice as the operator "not equal", so the run wrote nothing. The benches call Q1's emitter q1e.
 - A lone operating point of the drawn core for the core's .noise run went through gmin stepping, left the self-heating nodes at NaN and stopped the noise run. Every emitter and tap of the core is now guided by a nodeset from the core block's own sweep, and every noise input carries an AC value.
 - The first trim law took its unit from the first segment alone (305.7 ohm at tt on the drawn core). That segment carries its own end straps, and the units of the longer segments are 300.7 ohm, so the model's step was 1.8 % steep and it missed the transistors by 0.86 mV at code 16 and 1.84 mV at code 31 (signoff sim at tt). The unit now comes from the whole string with every switch open, divided by 31, and the switch is read across the first segment.
+- Under KLU the core block's first operating point (low-noise mode, 0 C and 3.0 V, tt) went through gmin and source stepping into NaN and a failed transient operating point, and the run stopped there (`signoff sim` of the model bench at tt, extracted core). The core block now runs on SPARSE, as every .noise deck must, since KLU returns no noise spectrum.
