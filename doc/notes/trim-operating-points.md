@@ -49,16 +49,16 @@ The old figures are from the transient bench as it stood before this change, run
 | tt, sample 18 | not run | 12 | not run | 15.898 | not run | 1.202034 | not run | 4.367 | not run | 7.220 | not run | 8.855 |
 | tt, sample 19 | not run | 21 | not run | -16.771 | not run | 1.199146 | not run | 6.943 | not run | 2.192 | not run | 1.893 |
 | tt, sample 20 | not run | 8 | not run | 27.773 | not run | 1.198468 | not run | 9.125 | not run | 35.737 | not run | 34.706 |
-| tt, sample 21 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 22 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 23 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| tt, sample 21 | not run | 14 | not run | 6.727 | not run | 1.198548 | not run | 6.605 | not run | 19.882 | not run | 18.969 |
+| tt, sample 22 | not run | 21 | not run | -15.399 | not run | 1.201439 | not run | 11.644 | not run | 15.951 | not run | 14.932 |
+| tt, sample 23 | not run | 13 | not run | 9.875 | not run | 1.198575 | not run | 5.350 | not run | 0.547 | not run | 1.438 |
 | tt, sample 24 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 25 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 26 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 27 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 28 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 29 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| tt, sample 30 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| tt, sample 25 | not run | 18 | not run | -5.241 | not run | 1.201911 | not run | 11.268 | not run | 16.842 | not run | 15.338 |
+| tt, sample 26 | not run | 14 | not run | 6.496 | not run | 1.198644 | not run | 9.356 | not run | 2.552 | not run | 3.370 |
+| tt, sample 27 | not run | 17 | not run | -3.178 | not run | 1.200528 | not run | 9.130 | not run | 3.197 | not run | 3.320 |
+| tt, sample 28 | not run | 16 | not run | 1.655 | not run | 1.202051 | not run | 6.273 | not run | 3.499 | not run | 5.154 |
+| tt, sample 29 | not run | 19 | not run | -8.425 | not run | 1.201794 | not run | 9.644 | not run | 15.554 | not run | 14.177 |
+| tt, sample 30 | not run | 16 | not run | -0.018 | not run | 1.199463 | not run | 4.276 | not run | 0.622 | not run | 0.604 |
 
 Old samples 12 to 30 were not run. The old 30-sample run stopped after sample 11 when its process was ended from outside, and a second run did not fit in the time left.
 
@@ -67,3 +67,7 @@ Old samples 12 to 30 were not run. The old 30-sample run stopped after sample 11
 - trim_code, untrimmed_err_mv and vref_27c_v agree exactly at the corners (vref_27c_v by 1 uV at ss). At the nine old temperatures the DC points lie within 0.53 uV of the transient readings.
 - tc_ppm rises by 0.004 to 0.019 ppm/C at the corners and by up to 0.06 ppm/C over the samples, against margins of 51 ppm/C (tc_trim) and 86 ppm/C (tc_mismatch). Most of it is the 1 C grid, which finds the top of the curve between the old points: from the new points at the nine old temperatures the box TC is 7.998, 5.717 and 8.801 ppm/C at tt, ss and ff.
 - lp_delta_mv and lp_err_mv move by 6 uV to 9 uV, because the old reading at 1.3 ms to 1.5 ms had not settled. A 6 ms run of the old low-power analysis at tt gave 1.198591 V, 1.198586 V and 1.198584 V averaged around 1.4 ms, 2.9 ms and 5.9 ms, against 1.198583 V from the DC point. At ff this moves lp_delta_mv from 4.001 mV to 3.995 mV, so the stretch row lp_vref is now met there by 5 uV. The old figure missed by the settling of the transient, not by the circuit.
+
+## Open failure
+
+Four of the 30 samples fail on this version, so it must not replace the transient bench yet. In samples 5 and 12 the first point of the code sweep (code 0), and in sample 17 the first point of the temperature sweep (0 C), went from gmin and source stepping to a failed transient operating point. In sample 24 the temperature sweep started at 0 C in a dead state (VREF 0.539 V), which the running-state check refused. Each failing point is the fresh operating point at the start of a sweep, far from the guide's code 16 and 27 C. The fix to try next is to start every sweep at the guide's own point (code 16, 27 C, the corner's supply) and sweep outward from it in both directions.
