@@ -33,26 +33,26 @@ The old figures are from the transient bench as it stood before this change, run
 | tt, sample 2 | 10 | 10 | 21.001 | 21.001 | 1.199093 | 1.199093 | 6.240 | 6.300 | 7.570 | 7.562 | 7.177 | 7.169 |
 | tt, sample 3 | 15 | 15 | 2.056 | 2.056 | 1.197556 | 1.197557 | 11.208 | 11.236 | 6.709 | 6.700 | 4.810 | 4.801 |
 | tt, sample 4 | 18 | 18 | -5.742 | -5.742 | 1.201377 | 1.201377 | 7.399 | 7.425 | 7.759 | 7.768 | 6.791 | 6.800 |
-| tt, sample 5 | 15 | not run | 5.067 | not run | 1.201443 | not run | 8.053 | not run | 7.648 | not run | 6.619 | not run |
+| tt, sample 5 | 15 | failed | 5.067 | failed | 1.201443 | failed | 8.053 | failed | 7.648 | failed | 6.619 | failed |
 | tt, sample 6 | 19 | 19 | -10.223 | -10.222 | 1.199061 | 1.199061 | 5.680 | 5.684 | 8.042 | 8.051 | 8.437 | 8.446 |
 | tt, sample 7 | 16 | 16 | 0.310 | 0.310 | 1.200707 | 1.200707 | 13.699 | 13.749 | 15.592 | 15.600 | 15.282 | 15.290 |
 | tt, sample 8 | 17 | 17 | -3.645 | -3.645 | 1.199111 | 1.199111 | 9.431 | 9.467 | 5.621 | 5.612 | 5.266 | 5.258 |
 | tt, sample 9 | 19 | 19 | -8.360 | -8.360 | 1.201836 | 1.201836 | 7.705 | 7.715 | 3.591 | 3.582 | 5.016 | 5.007 |
 | tt, sample 10 | 19 | 19 | -9.793 | -9.793 | 1.200504 | 1.200504 | 10.773 | 10.819 | 8.702 | 8.711 | 8.615 | 8.624 |
 | tt, sample 11 | 17 | 17 | -2.065 | -2.064 | 1.201590 | 1.201590 | 4.805 | 4.819 | 0.676 | 0.667 | 1.862 | 1.854 |
-| tt, sample 12 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| tt, sample 12 | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed |
 | tt, sample 13 | not run | 16 | not run | 0.267 | not run | 1.200663 | not run | 10.423 | not run | 8.579 | not run | 8.846 |
 | tt, sample 14 | not run | 14 | not run | 7.787 | not run | 1.200802 | not run | 6.262 | not run | 0.252 | not run | 0.144 |
 | tt, sample 15 | not run | 18 | not run | -5.783 | not run | 1.201271 | not run | 4.561 | not run | 9.046 | not run | 8.185 |
 | tt, sample 16 | not run | 18 | not run | -6.973 | not run | 1.199078 | not run | 5.708 | not run | 0.462 | not run | 0.844 |
-| tt, sample 17 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| tt, sample 17 | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed |
 | tt, sample 18 | not run | 12 | not run | 15.898 | not run | 1.202034 | not run | 4.367 | not run | 7.220 | not run | 8.855 |
 | tt, sample 19 | not run | 21 | not run | -16.771 | not run | 1.199146 | not run | 6.943 | not run | 2.192 | not run | 1.893 |
 | tt, sample 20 | not run | 8 | not run | 27.773 | not run | 1.198468 | not run | 9.125 | not run | 35.737 | not run | 34.706 |
 | tt, sample 21 | not run | 14 | not run | 6.727 | not run | 1.198548 | not run | 6.605 | not run | 19.882 | not run | 18.969 |
 | tt, sample 22 | not run | 21 | not run | -15.399 | not run | 1.201439 | not run | 11.644 | not run | 15.951 | not run | 14.932 |
 | tt, sample 23 | not run | 13 | not run | 9.875 | not run | 1.198575 | not run | 5.350 | not run | 0.547 | not run | 1.438 |
-| tt, sample 24 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| tt, sample 24 | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed | not run | failed |
 | tt, sample 25 | not run | 18 | not run | -5.241 | not run | 1.201911 | not run | 11.268 | not run | 16.842 | not run | 15.338 |
 | tt, sample 26 | not run | 14 | not run | 6.496 | not run | 1.198644 | not run | 9.356 | not run | 2.552 | not run | 3.370 |
 | tt, sample 27 | not run | 17 | not run | -3.178 | not run | 1.200528 | not run | 9.130 | not run | 3.197 | not run | 3.320 |
