@@ -575,23 +575,20 @@ def model_noise(settings, parameters):
 # WHOLE CIRCUIT
 def circuit_points(settings, code):
     """The whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
-    sweep = f"dc temp {trim.TC_TEMPS_C[0]} {trim.TC_TEMPS_C[-1]} 1"
-    control = []
-    for index, vdd in enumerate(SUPPLIES_V):
-        control += [f"alter vsup dc = {vdd:g}", *trim.analysis(sweep, NOMINAL_TEMP_C, f"circuit_ln_{index}.txt")]
-    text = trim.deck_text(settings, f"model comparison at code {code}", trim.LOW_NOISE, code, settings.vdd, control)
-    run_deck(settings, "circuit_ln", text, [NOMINAL_TEMP_C] * len(SUPPLIES_V))
-
-    control = trim.analysis(sweep, NOMINAL_TEMP_C, "circuit_lp.txt")
-    text = trim.deck_text(settings, f"model comparison at code {code}, low-power mode", trim.LOW_POWER, code, settings.vdd, control)
-    run_deck(settings, "circuit_lp", text, [NOMINAL_TEMP_C])
+    grid = (trim.TRIM_TEMP_C, trim.TC_TEMPS_C[0], trim.TC_TEMPS_C[-1], 1)
+    decks = [(f"circuit_ln_{index}", trim.LOW_NOISE, vdd) for index, vdd in enumerate(SUPPLIES_V)]
+    decks.append(("circuit_lp", trim.LOW_POWER, settings.vdd))
+    vref = {}
+    for stem, mode, vdd in decks:
+        sweep = trim.Sweep(stem, "temp-sweep", ("temp", *grid))
+        title = f"model comparison at code {code}, {'low-noise' if mode == trim.LOW_NOISE else 'low-power'} mode, {vdd:g} V"
+        text = trim.deck_text(settings, title, mode, code, vdd, trim.sweep_analyses(sweep, NOMINAL_TEMP_C))
+        vref[stem] = trim.solved(settings, stem, text, [NOMINAL_TEMP_C] * 2, lambda: trim.read_outward(settings, sweep, mode), mode, vdd)
 
     points = {}
     for index, vdd in enumerate(SUPPLIES_V):
-        vref = trim.read_points(settings, f"circuit_ln_{index}.txt", "temp-sweep", trim.TC_TEMPS_C, trim.LOW_NOISE)
-        points |= {("ln", temp_c, vdd, code): vref[temp_c] for temp_c in TEMPS_C}
-    vref = trim.read_points(settings, "circuit_lp.txt", "temp-sweep", trim.TC_TEMPS_C, trim.LOW_POWER)
-    points |= {("lp", temp_c, settings.vdd, code): vref[temp_c] for temp_c in LOW_POWER_TEMPS_C}
+        points |= {("ln", temp_c, vdd, code): vref[f"circuit_ln_{index}"][temp_c] for temp_c in TEMPS_C}
+    points |= {("lp", temp_c, settings.vdd, code): vref["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
     return points
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,8 @@ VECTORS = ("v(vref)", "ic1")
 VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
 READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
 
+WRITTEN_FILE = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
+SPARSE = ".option sparse"  # KLU otherwise, from the sign-off options
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -70,8 +73,6 @@ def deck_text(settings, title, mode, code, vdd, control):
         f'.include "{settings.header}"',
         f'.include "{settings.netlist}"',
         f'.include "{TOP}"',
-        f".param mode={mode}",
-        f'.include "{GUIDE}"',
         "",
         "* SUPPLY AND CONTROLS",
         f"VSUP supply 0 dc {vdd:g}",
@@ -159,13 +160,81 @@ def check_agreement(label, first, second, meaning):
         raise BenchError(f"{label}: {first:.6f} V and {second:.6f} V differ by more than {limit_mv:g} mV, so {meaning}")
 
 
+# SOLVER
+def solved(settings, name, text, temps_c, read, mode, vdd):
+    """Runs a deck of DC analyses with KLU and returns read(); where KLU finds no operating point,
+    or not the running state, the same deck runs again with SPARSE and the operating-point guide.
+
+    KLU reaches the first operating point of a sweep fastest with no guide at all, but in some
+    samples its gmin stepping toward the 1e-14 S of the sign-off options ends in a singular
+    matrix. SPARSE with the guide gets there every time, at about ten times the cost."""
+    written = WRITTEN_FILE.findall(text)
+    for solver, deck_name, deck in (("KLU", name, text), ("SPARSE", f"{name}_sparse", guided_sparse(text, mode, vdd))):
+        for file_name in written:
+            (settings.run_dir / file_name).unlink(missing_ok=True)
+        try:
+            run_deck(settings, deck_name, deck, temps_c)
+            return read()
+        except BenchError as failure:
+            if solver == "SPARSE":
+                raise
+            print(f"trim bench: {name} with KLU: {failure}; running it again with SPARSE", file=sys.stderr)
+
+
+def guided_sparse(text, mode, vdd):
+    if text.count("\n.control\n") != 1:
+        raise BenchError("a deck without exactly one .control section")
+    # The guide sets pg and fd from vdd, so vdd is the supply of this deck.
+    guide = [SPARSE, f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"']
+    return text.replace("\n.control\n", "\n" + "\n".join(guide) + "\n.control\n")
+
+
+# OUTWARD SWEEPS
+def outward(source, start, low, high, step):
+    """Two sweeps from start, the guided point, down to low and up to high, so that no sweep
+    begins with a fresh operating point far from the guide."""
+    count = round((high - low) / step)
+    scale = [round(low + index * step, 6) for index in range(count + 1)]
+    start = round(start, 6)
+    if start not in scale:
+        raise BenchError(f"{source} sweep: {start:g} is not on the grid from {low:g} to {high:g} in steps of {step:g}")
+    below = [level for level in scale if level <= start][::-1]
+    above = [level for level in scale if level >= start]
+    return [(f"dc {source} {start:g} {low:g} {-step:g}", below), (f"dc {source} {start:g} {high:g} {step:g}", above)]
+
+
+def sweep_analyses(sweep, temp_c):
+    control = []
+    for index, (command, _) in enumerate(outward(*sweep.grid)):
+        control += analysis(command, temp_c, f"{sweep.stem}_{index}.txt")
+    return control
+
+
+def read_outward(settings, sweep, mode):
+    """VREF over the whole range from both halves, which must agree at their shared start."""
+    halves = []
+    for index, (_, wanted) in enumerate(outward(*sweep.grid)):
+        halves.append(read_points(settings, f"{sweep.stem}_{index}.txt", sweep.scale, wanted, mode))
+    start = round(sweep.grid[1], 6)
+    check_agreement(f"{sweep.stem} at {start:g}, both halves", halves[0][start], halves[1][start], "the two sweeps found two states")
+    return dict(sorted((halves[0] | halves[1]).items()))
+
+
+@dataclass
+class Sweep:
+    stem: str
+    scale: str  # name of the scale vector in the written file
+    grid: tuple  # source, start, low, high, step
+
+
 # CODE SWEEP
 def sweep_codes(settings):
     # Each step starts from the code before, which costs a tenth of a fresh operating point.
-    control = analysis(f"dc vcode 0 {CODE_COUNT - 1} 1", TRIM_TEMP_C, "codes.txt")
-    text = deck_text(settings, "code sweep", LOW_NOISE, NOMINAL_CODE, TRIM_VDD_V, control)
-    run_deck(settings, "sweep", text, [TRIM_TEMP_C])
-    vref_by_code = read_points(settings, "codes.txt", "v-sweep", range(CODE_COUNT), LOW_NOISE)
+    codes = Sweep("codes", "v-sweep", ("vcode", NOMINAL_CODE, 0, CODE_COUNT - 1, 1))
+    text = deck_text(settings, "code sweep", LOW_NOISE, NOMINAL_CODE, TRIM_VDD_V, sweep_analyses(codes, TRIM_TEMP_C))
+    swept = solved(settings, "sweep", text, [TRIM_TEMP_C] * 2, lambda: read_outward(settings, codes, LOW_NOISE),
+                   LOW_NOISE, TRIM_VDD_V)
+    vref_by_code = {round(code): vref for code, vref in swept.items()}
 
     path = settings.run_dir / "trim_sweep.txt"
     write_table(path, f"code vref_volts at {TRIM_TEMP_C} C and {TRIM_VDD_V:g} V, low-noise mode", vref_by_code)
@@ -175,23 +244,21 @@ def sweep_codes(settings):
 # HELD CODE
 def held_code(settings, code):
     """VREF at code over temperature at the corner's supply, and over supply at 27 C."""
-    low, high = SUPPLIES_V[0], SUPPLIES_V[-1]
-    first, last = TC_TEMPS_C[0], TC_TEMPS_C[-1]
-    control = analysis(f"dc temp {first} {last} 1", TRIM_TEMP_C, "temps.txt")
-    control += analysis(f"dc vsup {low:g} {high:g} {SUPPLY_STEP_V:g}", TRIM_TEMP_C, "supplies.txt")
+    temps = Sweep("temps", "temp-sweep", ("temp", TRIM_TEMP_C, TC_TEMPS_C[0], TC_TEMPS_C[-1], 1))
+    supplies = Sweep("supplies", "v-sweep", ("vsup", settings.vdd, SUPPLIES_V[0], SUPPLIES_V[-1], SUPPLY_STEP_V))
+    control = sweep_analyses(temps, TRIM_TEMP_C) + sweep_analyses(supplies, TRIM_TEMP_C)
     text = deck_text(settings, f"at code {code}", LOW_NOISE, code, settings.vdd, control)
-    run_deck(settings, "held", text, [TRIM_TEMP_C, TRIM_TEMP_C])
-    temp_vref = read_points(settings, "temps.txt", "temp-sweep", TC_TEMPS_C, LOW_NOISE)
-    supply_vref = read_points(settings, "supplies.txt", "v-sweep", SUPPLIES_V, LOW_NOISE)
-    return temp_vref, supply_vref
+    return solved(settings, "held", text, [TRIM_TEMP_C] * 4,
+                  lambda: (read_outward(settings, temps, LOW_NOISE), read_outward(settings, supplies, LOW_NOISE)),
+                  LOW_NOISE, settings.vdd)
 
 
 def low_power_vref(settings, code):
     # A sweep of one point writes its temperature as the scale, which an operating point does not.
     control = analysis(f"dc temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1", TRIM_TEMP_C, "low_power.txt")
     text = deck_text(settings, f"low-power mode at code {code}", LOW_POWER, code, settings.vdd, control)
-    run_deck(settings, "low_power", text, [TRIM_TEMP_C])
-    return read_points(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C], LOW_POWER)[TRIM_TEMP_C]
+    read = lambda: read_points(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C], LOW_POWER)[TRIM_TEMP_C]  # noqa: E731
+    return solved(settings, "low_power", text, [TRIM_TEMP_C], read, LOW_POWER, settings.vdd)
 
 
 # FIGURES

@@ -112,13 +112,13 @@ def test_drivers_follow_the_supply(tmp_path):
     assert "EMODE mode_drive 0 supply 0 1" in lines
     assert "BTRIM4 trim4_drive 0 v='v(supply) * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))'" in lines
     assert "VCODE code 0 dc 16" in lines
-    assert lines.index(".param mode=1") < lines.index(f'.include "{trim.GUIDE}"')
+    assert f'.include "{trim.GUIDE}"' not in lines
 
 
 def test_low_power_deck_guides_low_power(tmp_path):
     text = trim.deck_text(settings(tmp_path, 3.0), "low-power mode", trim.LOW_POWER, 9, 3.0, ["op"])
     lines = text.splitlines()
-    assert ".param mode=0" in lines and "EMODE mode_drive 0 supply 0 0" in lines
+    assert "EMODE mode_drive 0 supply 0 0" in lines
     assert "VSUP supply 0 dc 3" in lines and "VCODE code 0 dc 9" in lines
 
 
@@ -130,9 +130,62 @@ def test_analysis_writes_vref_and_both_cascode_sections():
     assert lines[-1] == "destroy all"
 
 
+# OUTWARD SWEEPS
+def test_outward_starts_both_halves_at_the_guide():
+    down, up = trim.outward("temp", 27, 0, 70, 1)
+    assert down[0] == "dc temp 27 0 -1" and up[0] == "dc temp 27 70 1"
+    assert down[1][0] == 27 and down[1][-1] == 0 and len(down[1]) == 28
+    assert up[1][0] == 27 and up[1][-1] == 70 and len(up[1]) == 44
+
+
+def test_outward_at_the_end_of_the_range():
+    down, up = trim.outward("vsup", 3.6, 3.0, 3.6, 0.3)
+    assert down[1] == [3.6, 3.3, 3.0] and up[1] == [3.6]
+
+
+def test_outward_refuses_a_start_off_the_grid():
+    with pytest.raises(BenchError):
+        trim.outward("vsup", 3.4, 3.0, 3.6, 0.3)
+
+
+def test_halves_must_agree(tmp_path):
+    sweep = trim.Sweep("supplies", "v-sweep", ("vsup", 3.3, 3.0, 3.6, 0.3))
+    rows = {0: [(3.3, 1.2001), (3.0, 1.2000)], 1: [(3.3, 1.2001), (3.6, 1.2002)]}
+    for index, points in rows.items():
+        body = "".join(f" {level:.6e} {vref:.6e} 5.0e-06\n" for level, vref in points)
+        (tmp_path / f"supplies_{index}.txt").write_text(" v-sweep v(vref) ic1\n" + body, encoding="utf-8")
+    vref = trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE)
+    assert list(vref) == [3.0, 3.3, 3.6] and vref[3.6] == pytest.approx(1.2002)
+
+    # the same start found in another state by the second half
+    (tmp_path / "supplies_1.txt").write_text(" v-sweep v(vref) ic1\n 3.3e+00 1.2010e+00 5.0e-06\n 3.6e+00 1.2002e+00 5.0e-06\n",
+                                             encoding="utf-8")
+    with pytest.raises(BenchError):
+        trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE)
+
+
 # CASE FILES
 def test_case_files_match_generator():
     expected = make_cases.dc_cases()
     assert sorted(path.name for path in CASES.glob("dc_*.txt")) == sorted(expected)
     for name, text in expected.items():
         assert (CASES / name).read_text(encoding="utf-8") == text, name
+
+
+# SOLVER
+def test_sparse_and_the_guide_go_ahead_of_the_control_section():
+    text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
+    guide = f'.option sparse\n.param mode=0 vdd=3\n.include "{trim.GUIDE}"\n'
+    assert trim.guided_sparse(text, 0, 3.0) == "* deck\nr1 a 0 1\n" + guide + ".control\nop\n.endc\n.end\n"
+
+
+def test_sparse_needs_one_control_section():
+    with pytest.raises(BenchError):
+        trim.guided_sparse("* deck\nr1 a 0 1\n.end\n", 1, 3.3)
+    with pytest.raises(BenchError):
+        trim.guided_sparse("* deck\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n", 1, 3.3)
+
+
+def test_written_files_are_found():
+    text = "\n".join(trim.analysis("dc temp 27 0 -1", 27, "temps_0.txt") + trim.analysis("dc temp 27 70 1", 27, "temps_1.txt"))
+    assert trim.WRITTEN_FILE.findall(text) == ["temps_0.txt", "temps_1.txt"]
