@@ -44,6 +44,10 @@ MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken blo
 # ended in NaN, so those decks go back to SPARSE.
 SPARSE = ".option sparse"
 
+# Direct Newton iterations on the extracted core end in NaN and took most of each noise run,
+# so the noise decks start with gmin stepping.
+NOISE_SOLVER = ".option sparse noopiter"
+
 
 # TEXT FILES
 def at_scale(rows, scale, path):
@@ -69,13 +73,13 @@ def error_mv(model, circuit):
 
 
 # DECKS
-def deck(settings, title, body, control, osdi=False, sparse=False):
+def deck(settings, title, body, control, osdi=False, solver=None):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [f"* model bench {title}, corner {settings.corner}{seed}", f'.include "{settings.header}"']
     if not osdi:
         lines.append(f'.include "{settings.netlist}"')
-    if sparse:
-        lines.append(SPARSE)
+    if solver:
+        lines.append(solver)
     lines += ["", *body, "", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -144,7 +148,7 @@ def run_core(settings, mode):
             f"wrdata core_{mode}_{index}.txt {' '.join(CORE_VECTORS)}",
             "destroy all",
         ]
-    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control, sparse=True)
+    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control, solver=SPARSE)
     run_deck(settings, f"core_{mode}", text)
 
     points = {}
@@ -478,7 +482,7 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
     ):
         control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
                    f"wrdata noise_{name}.txt onoise_spectrum"]
-        text = deck(settings, f"{name} noise, low-noise mode", body, control, sparse=True)
+        text = deck(settings, f"{name} noise, low-noise mode", body, control, solver=NOISE_SOLVER)
         run_deck(settings, f"noise_{name}", text, [temp_c, temp_c])
         spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
     return spectra, ic2
@@ -568,7 +572,7 @@ def model_noise(settings, parameters):
     body = model_card(parameters) + [f"vsupply supply 0 dc {settings.vdd} ac 1", model_instance("noise", "supply", "ln", NOISE_CODE)]
     control = [f"option temp={temp_c:g}", "op", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
                "wrdata model_noise.txt onoise_spectrum"]
-    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True, sparse=True))
+    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True, solver=SPARSE))
     return at_scale(read_columns(settings.run_dir / "model_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "model_noise.txt")[0]
 
 
@@ -602,7 +606,7 @@ def circuit_noise(settings):
             f'.include "{settings.header}"',
             f'.include "{settings.netlist}"',
             fixture,
-            SPARSE,
+            NOISE_SOLVER,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
