@@ -13,7 +13,7 @@ import trim  # noqa: E402
 from pick_trim import CODE_COUNT, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_columns, run_deck  # noqa: E402
 
-TEMPS_C = trim.TC_TEMPS_C
+TEMPS_C = (0, 10, 20, 27, 30, 40, 50, 60, 70)
 SUPPLIES_V = trim.SUPPLIES_V
 NOMINAL_TEMP_C = 27
 NOMINAL_VDD_V = 3.3
@@ -40,6 +40,14 @@ TEMP_SWEEP = "dc temp 0 70 5"  # the extracted core makes each point slow
 IC_RANGE_A = {"ln": core_tc.IC_RANGE_A, "lp": (5e-9, 0.3e-6)}
 MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
 
+# KLU returns no noise spectrum, and under KLU the core block's first operating point at tt
+# ended in NaN, so those decks go back to SPARSE.
+SPARSE = ".option sparse"
+
+# Direct Newton iterations on the extracted core end in NaN and took most of each noise run,
+# so the noise decks start with gmin stepping.
+NOISE_SOLVER = ".option sparse noopiter"
+
 
 # TEXT FILES
 def at_scale(rows, scale, path):
@@ -65,11 +73,13 @@ def error_mv(model, circuit):
 
 
 # DECKS
-def deck(settings, title, body, control, osdi=False):
+def deck(settings, title, body, control, osdi=False, solver=None):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [f"* model bench {title}, corner {settings.corner}{seed}", f'.include "{settings.header}"']
     if not osdi:
         lines.append(f'.include "{settings.netlist}"')
+    if solver:
+        lines.append(solver)
     lines += ["", *body, "", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,7 +148,7 @@ def run_core(settings, mode):
             f"wrdata core_{mode}_{index}.txt {' '.join(CORE_VECTORS)}",
             "destroy all",
         ]
-    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control)
+    text = deck(settings, f"core block, {MODE_NAMES[mode]} mode, code 0", core_block(mode, NOMINAL_VDD_V, 0), control, solver=SPARSE)
     run_deck(settings, f"core_{mode}", text)
 
     points = {}
@@ -472,7 +482,8 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
     ):
         control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
                    f"wrdata noise_{name}.txt onoise_spectrum"]
-        run_deck(settings, f"noise_{name}", deck(settings, f"{name} noise, low-noise mode", body, control), [temp_c, temp_c])
+        text = deck(settings, f"{name} noise, low-noise mode", body, control, solver=NOISE_SOLVER)
+        run_deck(settings, f"noise_{name}", text, [temp_c, temp_c])
         spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
     return spectra, ic2
 
@@ -561,37 +572,27 @@ def model_noise(settings, parameters):
     body = model_card(parameters) + [f"vsupply supply 0 dc {settings.vdd} ac 1", model_instance("noise", "supply", "ln", NOISE_CODE)]
     control = [f"option temp={temp_c:g}", "op", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
                "wrdata model_noise.txt onoise_spectrum"]
-    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True))
+    run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True, solver=SPARSE))
     return at_scale(read_columns(settings.run_dir / "model_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "model_noise.txt")[0]
 
 
 # WHOLE CIRCUIT
 def circuit_points(settings, code):
-    """The whole circuit at the picked code: supply steps at each temperature, and low-power mode."""
-    vdd = settings.vdd
-    steps, ends = trim.supply_steps(SUPPLIES_V)
-    analyses = []
-    for temp_c in TEMPS_C:
-        sources = {"VSUP": steps, "VMODE": steps}
-        sources |= {f"VTRIM{bit}": steps if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
-        readings = {f"ln_{temp_c}c_{index}": (end - trim.WINDOW_S, end) for index, end in enumerate(ends)}
-        analyses.append(trim.Analysis(f"low noise {temp_c} C", temp_c, ends[-1], readings, sources))
-    for temp_c in LOW_POWER_TEMPS_C:
-        sources = {"VSUP": trim.ramp(vdd), "VMODE": trim.low()}
-        sources |= {f"VTRIM{bit}": trim.ramp(vdd) if code >> bit & 1 else trim.low() for bit in range(TRIM_BITS)}
-        window = (trim.LOW_POWER_STOP_S - trim.LOW_POWER_WINDOW_S, trim.LOW_POWER_STOP_S)
-        analyses.append(trim.Analysis(f"low power {temp_c} C", temp_c, trim.LOW_POWER_STOP_S, {f"lp_{temp_c}c": window}, sources))
-
-    initial = {"VSUP": trim.ramp(vdd), "VMODE": trim.ramp(vdd)} | {f"VTRIM{bit}": trim.low() for bit in range(TRIM_BITS)}
-    text = trim.deck_text(settings, f"model comparison at code {code}", initial, analyses)
-    values = trim.measure_deck(settings, "circuit", text, analyses)
+    """The whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
+    grid = (trim.TRIM_TEMP_C, trim.TC_TEMPS_C[0], trim.TC_TEMPS_C[-1], 1)
+    decks = [(f"circuit_ln_{index}", trim.LOW_NOISE, vdd) for index, vdd in enumerate(SUPPLIES_V)]
+    decks.append(("circuit_lp", trim.LOW_POWER, settings.vdd))
+    vref = {}
+    for stem, mode, vdd in decks:
+        sweep = trim.Sweep(stem, "temp-sweep", ("temp", *grid))
+        title = f"model comparison at code {code}, {'low-noise' if mode == trim.LOW_NOISE else 'low-power'} mode, {vdd:g} V"
+        text = trim.deck_text(settings, title, mode, code, vdd, trim.sweep_analyses(sweep, NOMINAL_TEMP_C))
+        vref[stem] = trim.solved(settings, stem, text, [NOMINAL_TEMP_C] * 2, lambda: trim.read_outward(settings, sweep, mode), mode, vdd)
 
     points = {}
-    for temp_c in TEMPS_C:
-        for index, level in enumerate(SUPPLIES_V):
-            points[("ln", temp_c, level, code)] = values[f"ln_{temp_c}c_{index}"]
-    for temp_c in LOW_POWER_TEMPS_C:
-        points[("lp", temp_c, vdd, code)] = values[f"lp_{temp_c}c"]
+    for index, vdd in enumerate(SUPPLIES_V):
+        points |= {("ln", temp_c, vdd, code): vref[f"circuit_ln_{index}"][temp_c] for temp_c in TEMPS_C}
+    points |= {("lp", temp_c, settings.vdd, code): vref["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
     return points
 
 
@@ -605,6 +606,7 @@ def circuit_noise(settings):
             f'.include "{settings.header}"',
             f'.include "{settings.netlist}"',
             fixture,
+            NOISE_SOLVER,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -25,7 +25,7 @@ benches/model.py fits every parameter at the corner it is given, from block runs
 | amplifier with both collectors replaced by sinks of IC2 and NG swept until VREF is 1.200 V, at 0, 27 and 70 C and three supplies | captwin_amp, captwin_bias, captwin_startup, captwin_ready, captwin_divider, captwin_switch | m and its supply and temperature terms |
 | .noise of the core at the bases, of the divider, and of the mirror's output current | as above | white and 1/f coefficients |
 
-The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then run at that code at 0 C to 70 C, stepping VDD through 3.0, 3.3 and 3.6 V at each temperature, and in low-power mode at 0, 27 and 70 C. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints lp_err_mv (low-power mode), code_err_mv and code_end_err_mv (every code, and codes 0 and 31, at 27 C and 3.3 V) and noise_err_pct (10 kHz, against the whole circuit's .noise at code 16), which gate nothing.
+The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then swept over temperature by DC analysis at that code, at 3.0, 3.3 and 3.6 V, and compared at 0, 10, 20, 27, 30, 40, 50, 60 and 70 C. In low-power mode it is compared at 0, 27 and 70 C. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints lp_err_mv (low-power mode), code_err_mv and code_end_err_mv (every code, and codes 0 and 31, at 27 C and 3.3 V) and noise_err_pct (10 kHz, against the whole circuit's .noise at code 16), which gate nothing.
 
 ## Failures met while building it
 
@@ -33,3 +33,4 @@ The code is picked by the trim bench's own search on the whole circuit. The whol
 - A node called ne in a wrdata line is read by ngspice as the operator "not equal", so the run wrote nothing. The benches call Q1's emitter q1e.
 - A lone operating point of the drawn core for the core's .noise run went through gmin stepping, left the self-heating nodes at NaN and stopped the noise run. Every emitter and tap of the core is now guided by a nodeset from the core block's own sweep, and every noise input carries an AC value.
 - The first trim law took its unit from the first segment alone (305.7 ohm at tt on the drawn core). That segment carries its own end straps, and the units of the longer segments are 300.7 ohm, so the model's step was 1.8 % steep and it missed the transistors by 0.86 mV at code 16 and 1.84 mV at code 31 (signoff sim at tt). The unit now comes from the whole string with every switch open, divided by 31, and the switch is read across the first segment.
+- Under KLU the core block's first operating point (low-noise mode, 0 C and 3.0 V, tt) went through gmin and source stepping into NaN and a failed transient operating point, and the run stopped there (`signoff sim` of the model bench at tt, extracted core). The core block now runs on SPARSE, as every .noise deck must, since KLU returns no noise spectrum.
