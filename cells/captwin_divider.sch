@@ -8,7 +8,9 @@ T {low-noise divider, 5.2 kohm units
 3 over 20 gives VREF = 1.15 VB
 10 uA at 1.2 V, twice IC} 180 -30 0 0 0.3 0.3 {}
 T {low-power divider, 570 kohm units
-same 3 over 20 ratio at 92 nA} 1180 -30 0 0 0.3 0.3 {}
+3 over 20 at 92 nA, the top units 0.85 um short
+so that low-power VREF sits 0.76 mV lower and the
+mode gap at the trim code centres over the corners} 1180 -30 0 0 0.3 0.3 {}
 T {TAP routing estimate} 100 300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -60 0 1 {name=p1 lab=VREF}
 C {devices/iopin.sym} 1900 0 0 0 {name=p2 lab=B}
@@ -39,7 +41,7 @@ C {devices/lab_pin.sym} 0 110 0 0 {name=p8 sig_type=std_logic lab=TAP,bottom_noi
 C {devices/lab_pin.sym} 0 170 0 0 {name=p9 sig_type=std_logic lab=bottom_noise[1:19],FOOT}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RP[0:2]
 w=0.5u
-l=176u
+l=175.15u
 model=rhigh
 body=VSS
 spiceprefix=X
