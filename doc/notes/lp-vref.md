@@ -46,4 +46,26 @@ The gap at code 16 swings by 8 mV between ss and ff because the core current rat
 
 ## On the extracted core
 
-With the drawn core and its wire resistance in every whole-circuit run (`signoff run signoff/captwin.toml` in the CI run of commit 81b7dcf), lp_vref is 0.30 mV at tt, 2.49 mV at ss and 4.001 mV at ff, so the stretch row misses by 1 uV at ff and stands in signoff/pending. Over the 30 samples lp_err_mv runs from 0.15 mV to 34.7 mV and lp_delta_mv from 0.24 mV to 35.7 mV, within the own row's 45 mV. Attempts so far: the first string (13 um units, 4.0 mV at tt, schematic), the tuned string (7.6 um units, 2.9 mV worst, schematic), and the same string on the extracted core (4.001 mV at ff). The fix that analysis points at is an rppd share in R1's low-power part, which has not been built.
+With the drawn core and its wire resistance in every whole-circuit run (`signoff run signoff/captwin.toml` in the CI run of commit 81b7dcf), lp_vref is 0.30 mV at tt, 2.49 mV at ss and 4.001 mV at ff, so the stretch row misses by 1 uV at ff and stands in signoff/pending. Over the 30 samples lp_err_mv runs from 0.15 mV to 34.7 mV and lp_delta_mv from 0.24 mV to 35.7 mV, within the own row's 45 mV. Attempts before the one below: the first string (13 um units, 4.0 mV at tt, schematic), the tuned string (7.6 um units, 2.9 mV worst, schematic), and the same string on the extracted core (4.001 mV at ff).
+
+## Centring the gap on the extracted core
+
+The trim bench's held run gives the gap (low-power VREF less low-noise VREF at 27 C and the corner's supply) as -2.48 mV at ss, -0.30 mV at tt and +4.00 mV at ff. The three span 6.5 mV, so a shift of the low-power VREF alone, the same at every corner, can bring them within 4 mV. The low-power divider gives such a shift. Because RP and RQ are both rhigh, a change in their ratio moves low-power VREF by the same share at every corner. In low-noise mode the rhigh divider sits beside the rppd divider through MTAP and carries about 1 % of the current, so low-noise VREF moves by only about 1 % as much.
+
+RP's three units were shortened from 176 um to 175.15 um, 0.48 % of RP, which lowers low-power VREF by 0.76 mV. The core and the trim strings are unchanged.
+
+| corner | code | low-noise VREF (V) | low-power VREF (V) | gap before (mV) | gap after (mV) |
+|---|---|---|---|---|---|
+| ss | 15 | 1.200662 | 1.197428 | -2.484 | -3.234 |
+| tt | 16 | 1.198884 | 1.197835 | -0.300 | -1.049 |
+| ff | 17 | 1.198748 | 1.202000 | +4.001 | +3.252 |
+
+lp_vref is now 3.25 mV at worst (ff), so the stretch row is met on the extracted core with 0.75 mV in hand. Low-noise VREF moved by 7 uV to 9 uV. vref_27c_v is 1.2017 V, 1.1984 V and 1.1978 V at ss, tt and ff, and tc_ppm 5.72, 8.02 and 8.82 ppm/C (5.71, 8.00 and 8.80 before).
+
+Over the 30 samples at tt, lp_err_mv runs from 0.14 mV to 33.9 mV (34.7 mV before), within the own row lp_vref_mismatch (45 mV), and lp_delta_mv from 0.07 mV to 35.0 mV. The samples keep vref_27c_v between 1.1975 V and 1.2020 V, tc_ppm between 4.2 and 13.7 ppm/C, and codes from 8 to 24.
+
+The function row still holds. Untrimmed low-power VREF at code 16 after power-up is 2.01 mV, 2.17 mV and 2.90 mV from 1.200 V at ss, tt and ff, and the worst case of both modes stays at 5.75 mV (ff, low-noise). READY in low-power mode rises at 675 us (ss), 471 us (tt) and 304 us (ff), as before.
+
+The corner swing itself remains, because R1's low-power part is still rhigh only, so the 0.75 mV margin rests on the passive corners as modelled. An rppd share in R1's low-power part would remove the swing.
+
+Figures from `signoff sim signoff/captwin.toml trim --corner CORNER --samples 0 -j 1` at each corner, the same with `--corner tt_3v3_27c --samples 30 -j 4`, and `signoff sim signoff/captwin.toml powerup` at each corner, all on the extracted core with the other cells as schematics.

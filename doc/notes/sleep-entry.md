@@ -20,7 +20,7 @@ With the drawn core the excursion is 19.9 mV at ss, 27.0 mV at tt and 41.0 mV at
 
 ### What the waveforms show
 
-A scratch deck at ff starts in low-noise mode and drops MODE at 600 us, with the bench's sources, loads and extracted netlist. It gives the bench's 40.96 mV in a third of the time. Read around the edge, VREF leaves 1.194 V in two steps:
+A scratch deck at ff starts in low-noise mode and drops MODE at 600 us, with the bench's sources, loads and extracted netlist. It gives the bench's 40.96 mV in a quarter of its CPU time. Read around the edge, VREF leaves 1.194 V in two steps:
 - In the first 20 ns VREF falls 30 mV while NG holds. The foot switch of the rppd divider opens, and FOOT floats from 0 V up to 1.165 V on charge taken from VREF. The follower brings VREF back to NG's level within about 300 ns.
 - In the same 20 ns PG is kicked up 65 mV (2.804 V to 2.869 V), as the drains of the cut 99-unit sections rise to VDD (design note on low-power mirror sizing), and VCG droops 250 mV. C1 (four collectors) follows VCG down by 0.36 V, while C2 (32 collectors and Cc) falls only 0.1 V. The Q1-side cascode then draws up to 0.8 uA from NG against a few nA on the Q2 side, and NG loses about 100 fC in the first microsecond. NG falls 37 mV by 5 us, VREF follows it to 1.159 V (41 mV from 1.200 V), and the low-power loop takes about 200 us to bring it back.
 
