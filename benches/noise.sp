@@ -2,10 +2,6 @@ captwin output noise, low-noise mode
 
 .include benches/low_noise_fixture.inc
 
-* KLU returns no noise spectrum, so this deck keeps SPARSE. Direct Newton iterations from the
-* guide end in NaN on the extracted core and took most of the run, so it starts with gmin stepping.
-.option sparse noopiter
-
 .control
 op
 let vref_op = v(vref)
