@@ -81,5 +81,17 @@ let started = (vdd_end ge 2.999) * (abs(vref_end - 1.2) lt 45m) * (ready_end gt 
 if started * ran_before
   print peak_mv settle_us ready_pct
 end
+
+* READY INSIDE THE DIP
+* From 5 us after the dip starts through the return edge, while VREF cannot be valid.
+if dip_run > 0
+  let dip_from = t_dip_s + 5u
+  let dip_to = t_dip_s + 102u
+  let in_dip = (time ge dip_from) * (time le dip_to)
+  let dip_ready_pct = vecmax(in_dip * ready_share) * 100
+  if started * ran_before
+    print dip_ready_pct
+  end
+end
 .endc
 .end

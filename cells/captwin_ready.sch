@@ -25,6 +25,21 @@ long L limits crowbar current
 on the slow comparator node} 540 170 0 0 0.3 0.3 {}
 T {READY held low while
 the start-up leg injects} 800 -400 0 0 0.3 0.3 {}
+T {holds VDD less an NMOS threshold (about 2.5 V at tt)
+so the dip can be told from the level before it
+0.3/1 um charges CH well inside a 1 us ramp} 1260 -470 0 0 0.3 0.3 {}
+T {CH 0.38 pF keeps G up for a millisecond
+and feeds its charge to G at once} 1260 -330 0 0 0.3 0.3 {}
+T {MHS turns on only once VDD falls about 1.4 V
+below the level it held, so nothing within
+3.0 V to 3.6 V fires it; well on K} 1260 -230 0 0 0.3 0.3 {}
+T {MHP, a 2.5 nA copy of the follower current, holds G
+low while the core runs and lets go of it when the core
+current collapses, so K is kept for a long dip and the
+slow supply fall still fires; G is at 0 V in normal
+operation and no current flows} 1260 110 0 0 0.3 0.3 {}
+T {MRD empties CR through the dip
+and until the follower current is back} 1560 -60 0 0 0.3 0.3 {}
 C {iopin.sym} -220 -340 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -220 300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -220 -120 0 0 {name=p3 lab=PG}
@@ -185,3 +200,60 @@ C {lab_pin.sym} 1020 40 0 0 {name=l47 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 10 0 1 {name=l48 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 1060 40 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 70 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=MHD
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -400 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -430 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -400 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -370 0 1 {name=l54 sig_type=std_logic lab=K}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CH
+model=cap_cmim
+w=16u
+l=16u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -430 0 1 {name=l55 sig_type=std_logic lab=K}
+C {lab_pin.sym} 1500 -370 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -160 0 0 {name=MHS
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -160 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -190 0 1 {name=l58 sig_type=std_logic lab=K}
+C {lab_pin.sym} 1320 -160 0 1 {name=l59 sig_type=std_logic lab=K}
+C {lab_pin.sym} 1320 -130 0 1 {name=l60 sig_type=std_logic lab=G}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 40 0 0 {name=MHP
+l=100u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 40 0 0 {name=l61 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 1320 10 0 1 {name=l62 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1320 40 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 70 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 40 0 0 {name=MRD
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 40 0 0 {name=l65 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1620 10 0 1 {name=l66 sig_type=std_logic lab=R}
+C {lab_pin.sym} 1620 40 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 70 0 1 {name=l68 sig_type=std_logic lab=VSS}
