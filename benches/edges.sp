@@ -31,7 +31,8 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 
 .control
-tran 0.1u $&stop_s uic
+* A 1 us step serves, because the PWL corners and the truncation error control resolve the edges.
+tran 1u $&stop_s uic
 let ic1 = @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 let stop = stop_s
 let edge = edge_s
