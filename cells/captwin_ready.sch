@@ -30,12 +30,13 @@ so the dip can be told from the level before it
 0.3/1 um charges CH well inside a 1 us ramp} 1260 -470 0 0 0.3 0.3 {}
 T {CH 0.38 pF keeps G up for a millisecond
 and feeds its charge to G at once} 1260 -330 0 0 0.3 0.3 {}
-T {MHS turns on only once VDD falls about 1.4 V
-below the level it held, so nothing within
-3.0 V to 3.6 V fires it; well on K} 1260 -230 0 0 0.3 0.3 {}
-T {MHP, a 2.5 nA copy of the follower current, holds G
+T {MHS turns on only once VDD falls well below
+the level K held, so nothing within 3.0 V to 3.6 V
+fires it; well on K; 3 um wide so that it outruns
+MHP early in the fall, also at ss and 0 C} 1260 -230 0 0 0.3 0.3 {}
+T {MHP, a 0.8 nA copy of the follower current, holds G
 low while the core runs and lets go of it when the core
-current collapses, so K is kept for a long dip and the
+current collapses, so K is kept for a long dip and a
 slow supply fall still fires; G is at 0 V in normal
 operation and no current flows} 1260 110 0 0 0.3 0.3 {}
 T {MRD empties CR through the dip
@@ -223,7 +224,7 @@ C {lab_pin.sym} 1500 -430 0 1 {name=l55 sig_type=std_logic lab=K}
 C {lab_pin.sym} 1500 -370 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -160 0 0 {name=MHS
 l=1u
-w=0.3u
+w=3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -234,7 +235,7 @@ C {lab_pin.sym} 1320 -190 0 1 {name=l58 sig_type=std_logic lab=K}
 C {lab_pin.sym} 1320 -160 0 1 {name=l59 sig_type=std_logic lab=K}
 C {lab_pin.sym} 1320 -130 0 1 {name=l60 sig_type=std_logic lab=G}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 40 0 0 {name=MHP
-l=100u
+l=300u
 w=0.3u
 ng=1
 m=1
