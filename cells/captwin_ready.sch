@@ -35,7 +35,7 @@ T {MHS turns on only once VDD falls well below
 the level K held, so nothing within 3.0 V to 3.6 V
 fires it; well on K; 3 um wide so that it outruns
 MHP early in the fall, also at ss and 0 C} 1260 -230 0 0 0.3 0.3 {}
-T {MHP, a 0.8 nA copy of the follower current, holds G
+T {MHP, a copy of the follower current near 0.8 nA, holds G
 low while the core runs and lets go of it when the core
 current collapses, so K is kept for a long dip and a
 slow supply fall still fires; G is at 0 V in normal

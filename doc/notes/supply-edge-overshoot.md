@@ -55,4 +55,6 @@ The peaks are the untrimmed offset of the settled VREF and the low-noise loop's 
 
 Once the core runs, the leg draws 0.7 nA (ss) to 13.7 nA (ff, low-noise), and 12.8 nA at sf, 0 C, 3.6 V. x stays at about 30 mV or less, and MI's leakage into pg is at most 0.39 pA at ff and 70 C, 0.0005 % of the 75.9 nA in Q1. These come from the end of powerup transients with 0 V sense sources added in a scratch copy of the cell.
 
+These rows judged READY only with VDD back in range. Inside the dip itself READY stayed at VDD, because CR held R up and the start-up leg cannot act at 1.0 V. captwin_ready now empties CR when VDD falls well below its earlier level (note "READY through a supply dip").
+
 The price is start-up time: powerup.ready_us is now 296 us to 660 us (67 us to 97 us before), against the start-up row's 1000 us. The low-power supply current at tt fell from 342.2 nA to 310.3 nA, because MU and the IC copy draw less. Stability (90.7 degrees at worst), PSRR (57.0 dB at ss), noise, the trim figures and the modeswitch figures moved by less than 1 %.
