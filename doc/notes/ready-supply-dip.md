@@ -81,5 +81,5 @@ A step from 3.6 V to 3.0 V within 1 us, held 1 ms, never fired the detector (ff,
 
 - A dip to 2.0 V from 3.0 V at ss and 0 C in low-power mode does not fire the detector, because VDD ends only 0.17 V below K and the core still runs (VREF 1.04 V). READY stays at VDD through the dip. After the return the start-up leg holds it low for 39 us, but R has kept its charge, so READY rises at that point with VREF at 1.138 V, 62 mV low, and VREF enters the 45 mV band 38 us later. This breaks the rule of the edge_ready row for a case that no row runs. The landed cell gives the same waveform to within 0.2 us, so the miss is older than the detector.
 - The detector needs VDD to fall about 1.3 V below the level it held, and it is slow near that limit. At tt a dip to 2.0 V takes READY low after 6.1 us in low-power mode, past the 5 us of the row, and after 4.1 us in low-noise mode. At ss, 3.0 V and 0 C a dip to 2.0 V is left to the comparator, which needs 35 us in low-noise mode and does not act in low-power mode.
-- With supply edges slower than a few microseconds READY falls once VDD is near 1.9 V (10 us and 100 us edges) or 2.2 V (1 ms edges, through the comparator), while VREF is still within 20 mV to 70 mV of its value.
+- With supply edges slower than a few microseconds READY falls once VDD is near 1.9 V (10 us and 100 us edges) or 2.2 V (1 ms edges, through the comparator). By then VREF has fallen by 65 mV (10 us edges), up to 220 mV (100 us edges, low-noise) and 17 mV (1 ms edges).
 - The detector was run at the listed corners and supplies only, without mismatch samples, and captwin_ready is simulated as a schematic.
