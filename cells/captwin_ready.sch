@@ -27,8 +27,9 @@ T {READY held low while
 the start-up leg injects} 800 -400 0 0 0.3 0.3 {}
 T {K holds VDD less an NMOS threshold (2.5 V at tt)
 so that a dip can be told from the level before it
-3 um wide to lift K as far as the leakage lets it,
-which fires a dip to 1.5 V from 3.0 V at ss and 0 C} 1260 -470 0 0 0.3 0.3 {}
+1 um wide to lift K against its leakage, which fires
+a dip to 1.5 V from 3.0 V at ss and 0 C; at 3 um the
+loop bench's operating point failed at tt} 1260 -470 0 0 0.3 0.3 {}
 T {CH 0.38 pF keeps G up for a millisecond
 and feeds its charge to G at once} 1260 -330 0 0 0.3 0.3 {}
 T {MHS turns on only once VDD falls well below
@@ -204,7 +205,7 @@ C {lab_pin.sym} 1060 40 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 70 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=MHD
 l=1u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
