@@ -25,11 +25,9 @@ long L limits crowbar current
 on the slow comparator node} 540 170 0 0 0.3 0.3 {}
 T {READY held low while
 the start-up leg injects} 800 -400 0 0 0.3 0.3 {}
-T {K holds VDD less an NMOS threshold (2.5 V at tt)
+T {K holds VDD less an NMOS threshold (2.4 V at tt)
 so that a dip can be told from the level before it
-1 um wide to lift K against its leakage, which fires
-a dip to 1.5 V from 3.0 V at ss and 0 C; at 3 um the
-loop bench's operating point failed at tt} 1260 -470 0 0 0.3 0.3 {}
+3 um wide to lift K for shallower dips} 1260 -470 0 0 0.3 0.3 {}
 T {CH 0.38 pF keeps G up for a millisecond
 and feeds its charge to G at once} 1260 -330 0 0 0.3 0.3 {}
 T {MHS turns on only once VDD falls well below
@@ -41,6 +39,10 @@ low while the core runs and lets go of it when the core
 current collapses, so K is kept for a long dip and a
 slow supply fall still fires; G is at 0 V in normal
 operation and no current flows} 1260 110 0 0 0.3 0.3 {}
+T {MHK, a copy of the follower current near 0.8 nA,
+gives K a defined DC level; with leakage alone the
+operating point of the whole circuit fell into the
+all-off state; it lets go of K with the core current} 1260 -40 0 0 0.3 0.3 {}
 T {MRD empties CR through the dip
 and until the follower current is back} 1560 -60 0 0 0.3 0.3 {}
 C {iopin.sym} -220 -340 0 1 {name=p1 lab=VDD}
@@ -205,7 +207,7 @@ C {lab_pin.sym} 1060 40 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 70 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -400 0 0 {name=MHD
 l=1u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -260,3 +262,15 @@ C {lab_pin.sym} 1580 40 0 0 {name=l65 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1620 10 0 1 {name=l66 sig_type=std_logic lab=R}
 C {lab_pin.sym} 1620 40 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 70 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1450 -260 0 0 {name=MHK
+l=300u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1430 -260 0 0 {name=l69 sig_type=std_logic lab=TD}
+C {lab_pin.sym} 1470 -290 0 1 {name=l70 sig_type=std_logic lab=K}
+C {lab_pin.sym} 1470 -260 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 -230 0 1 {name=l72 sig_type=std_logic lab=VSS}
