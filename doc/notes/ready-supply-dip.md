@@ -1,8 +1,8 @@
 # READY through a supply dip
 
-captwin_ready now holds a copy of the supply level and empties the comparator node R when VDD falls well below it. K is charged from VDD through the NMOS diode MHD and held by CH (0.38 pF), so it sits an NMOS threshold below VDD (2.5 V at tt, 3.3 V). MHS, a PMOS with its gate on VDD and its well on K, stays off while VDD is above K. Once VDD falls about 1.5 V below the level it had, MHS passes K onto G, and MRD pulls R and its capacitor CR to ground, so READY falls through the inverter and NOR. MHP, a copy of the follower current near 0.8 nA with its gate on TD, holds G at 0 V while the core runs and lets go of it as the core current collapses. K therefore keeps its charge through a long dip, and G returns to 0 V within about 50 us once the supply and the follower current are back. The start-up leg then keeps READY low as before, and CR integrates from zero.
+captwin_ready now holds a copy of the supply level and empties the comparator node R when VDD falls well below it. K is charged from VDD through the NMOS diode MHD and held by CH (0.38 pF), so it sits an NMOS threshold below VDD (2.4 V at tt, 3.3 V). MHK, a copy of the follower current near 0.8 nA, gives K a defined DC level and lets go of it when the core current collapses. MHS, a PMOS with its gate on VDD and its well on K, stays off while VDD is above K. Once VDD falls about 1.5 V below the level it had, MHS passes K onto G, and MRD pulls R and its capacitor CR to ground, so READY falls through the inverter and NOR. MHP, a copy of the follower current near 0.8 nA with its gate on TD, holds G at 0 V while the core runs and lets go of it as the core current collapses. K therefore keeps its charge through a long dip, and G returns to 0 V within about 50 us once the supply and the follower current are back. The start-up leg then keeps READY low as before, and CR integrates from zero.
 
-In steady state G sits at 0 V and K at its held level, so no current flows beyond leakage. The low-power supply current at tt is unchanged (309.3 nA). A step from 3.6 V to 3.0 V within 1 us leaves MHS with at least 0.15 V of reverse gate drive, so nothing inside the supply range fires it.
+In steady state G sits at 0 V and no current flows in it. MHK draws its share through MHD, and the low-power supply current at tt rose from 309.3 nA to 309.8 nA (supply bench). A step from 3.6 V to 3.0 V within 1 us leaves MHS with at least 0.15 V of reverse gate drive, so nothing inside the supply range fires it.
 
 ## The failing case
 
@@ -22,7 +22,8 @@ Cause: R integrates the surplus of the IC copy on CR, and nothing discharged it 
 
 | device | size | reason |
 |---|---|---|
-| MHD | 0.3/1 um NMOS diode | charges K well inside a 1 us ramp |
+| MHD | 3/1 um NMOS diode | charges K well inside a 1 us ramp, and its width lifts K for shallower dips |
+| MHK | 0.3/300 um NMOS on TD | 0.8 nA while the core runs, so that K has a DC level of its own |
 | CH | 16 x 16 um cap_cmim, 0.38 pF | holds K for a millisecond and feeds G at once |
 | MHS | 3/1 um PMOS, well on K | outruns MHP early in the fall, also at ss and 0 C |
 | MHP | 0.3/300 um NMOS on TD | 0.8 nA while the core runs, next to nothing once it has collapsed |
@@ -31,11 +32,11 @@ Cause: R integrates the surplus of the IC copy on CR, and nothing discharged it 
 Earlier cuts were run and replaced:
 - MHP with its gate on VDD drained K within 50 us at 1.0 V, and a supply falling over 100 us pulled K down with it, so READY stayed at VDD through that dip.
 - MHS at 0.3/1 um with MHP at 0.3/100 um left READY high for 53 us in low-noise mode after a dip to 1.5 V at ss, 0 C, 3.0 V.
-- A wider MHD lifts K (by 44 mV at ss with 3 um) and so fires shallower dips sooner, but the operating point of the loop bench then fell into the all-off state (VREF 0.26 V) or failed, in low-noise mode at tt with 3 um and in low-power mode at ss with 1 um. The same decks reach the running state with 0.3 um and with the landed cell (`signoff sim signoff/captwin.toml loop`, decks rerun in ngspice with each cell).
+- With leakage as the only DC path of K, the operating point of the loop bench fell into the all-off state (VREF 0.26 V) or failed: in low-noise mode at tt with MHD 3 um wide, in low-power mode at ss with 1 um and in low-noise mode at ss with 0.3 um. The same decks reach the running state with the landed cell and with MHK added (`signoff sim signoff/captwin.toml loop`, decks rerun in ngspice with each cell).
 
 ## Figures after the fix
 
-From `signoff sim signoff/captwin.toml edges --corner CORNER --at mode=M --at dip=1` on the extracted core with the other cells as schematics, at the bench's 1 us step:
+From `signoff sim signoff/captwin.toml loop edges modeswitch powerup supply --corner tt_3v3_27c,ss_3v0_0c,ff_3v6_70c` on the extracted core with the other cells as schematics, at the bench's 1 us step:
 
 | corner | low-power | low-noise |
 |---|---|---|
@@ -43,11 +44,13 @@ From `signoff sim signoff/captwin.toml edges --corner CORNER --at mode=M --at di
 | ss | 0.0036 % | 0.0035 % |
 | ff | 0.0037 % | 0.0037 % |
 
-In the scratch runs below READY falls within 1 us of the start of such a dip and stays low until VREF is back. The powerup figures (ready_us 304 us to 676 us, ready_ic1_pct 99.1 % to 100 %, vref_err_mv 1.1 mV to 5.7 mV), the edges figures of the ramp case and the modeswitch figures are the same as before to within the step change of the note "Time steps of the edges and modeswitch benches".
+In the scratch runs below READY falls within 1 us of the start of such a dip and stays low until VREF is back. Stability (91.2 to 92.6 degrees), the modeswitch figures and the low-power powerup figures are unchanged (the same run).
+
+During the power-up ramp G rises with VDD through the gate overlap of MHS (to about 1.1 V at tt in low-noise mode) while TD is still low, and MRD holds R at 0 V until MHP empties G shortly after the ramp. READY therefore rises about 10 us later in low-noise mode: ready_us is 400.9 us at tt, 483.4 us at ss and 319.2 us at ff, against 390.0 us, 473.9 us and 308.4 us with a 0.3 um MHS. The start-up row's worst case (675.7 us, ss, low-power) does not move, and ready_ic1_pct can only rise.
 
 ## Other depths, lengths, edges and corners
 
-Scratch decks built from the edges stimulus, with the fall, hold and return set per case, outside CI and at a 1 us maximum step. "Falls" gives the time from the start of the fall until READY is below half of VDD, with VDD at that moment. Every case is a dip to 1.0 V, held 100 us, with 1 us edges, unless the case column says otherwise.
+Scratch decks built from the edges stimulus, with the fall, hold and return set per case, outside CI and at a 1 us maximum step. "Falls" gives the time from the start of the fall until READY is below half of VDD, with VDD at that moment. Every case is a dip to 1.0 V, held 100 us, with 1 us edges, unless the case column says otherwise. The table was run on the cut before MHK, with MHD 0.3 um wide, where K sat 50 mV to 100 mV higher than it does now. With the final cell a dip to 1.0 V at tt in low-power mode fires after 0.8 us (at 1.53 V), and a dip to 1.5 V at ss, 0 C, 3.0 V in low-power mode only after 21 us, against 5.05 us in the table.
 
 | corner | case | mode | READY falls | highest READY, 5 us on | lowest VREF |
 |---|---|---|---|---|---|
@@ -81,7 +84,7 @@ A step from 3.6 V to 3.0 V within 1 us, held 1 ms, never fired the detector (ff,
 
 ## What is left
 
-- A dip to 1.5 V from 3.0 V at ss and 0 C in low-power mode takes READY below half of VDD only 5.05 us after the fall starts, just past the 5 us of the row, because VDD ends only about 0.6 V below K. In low-noise mode the same dip fires after 3.0 us.
+- A dip to 1.5 V from 3.0 V at ss and 0 C in low-power mode takes READY below half of VDD only 21 us after the fall starts with the final cell (5.05 us on the cut of the table), because VDD ends only about 0.6 V below K.
 - A dip to 2.0 V from 3.0 V at ss and 0 C in low-power mode does not fire the detector, because VDD ends only 0.13 V below K and the core still runs (VREF 1.04 V). READY stays at VDD through the dip. After the return the start-up leg holds it low for 39 us, but R has kept its charge, so READY rises at that point with VREF at 1.138 V, 62 mV low, and VREF enters the 45 mV band 38 us later. This breaks the rule of the edge_ready row for a case that no row runs. The landed cell gives the same waveform to within 0.2 us, so the miss is older than the detector.
 - The detector needs VDD to fall about 1.5 V below the level it held. At tt a dip to 2.0 V is left to the comparator, which takes READY low after 20 us (low-power) and 33 us (low-noise), and at ss it needs 35 us in low-noise mode and does not act in low-power mode.
 - With supply edges slower than a few microseconds READY falls once VDD is near 1.85 V (10 us and 100 us edges) or 2.2 V (1 ms edges, through the comparator). By then VREF has fallen by 70 mV (10 us edges), up to 250 mV (100 us edges, low-noise) and 17 mV (1 ms edges).

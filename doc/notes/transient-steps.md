@@ -6,7 +6,7 @@ The modeswitch bench at 1 us alone stopped with "timestep too small" at 1.5 ms a
 
 ## Figures
 
-Every figure that the two benches print, from the 0.1 us step and from the 1 us step, on the same circuit (captwin_ready with the dip detector of the note "READY through a supply dip"). The tolerance is a tenth of the margin of the 0.1 us figure to its limit. lp_return_mv has no row and is held to the 45 mV of fall_error_mv.
+Every figure that the two benches print, from the 0.1 us step and from the 1 us step, on the same circuit (captwin_ready with the dip detector of the note "READY through a supply dip", in its cut before MHK was added). The final cell at the 1 us step (`signoff sim signoff/captwin.toml edges modeswitch` at the three corners) stays within 0.99 us (edges settle_us), 0.018 us (modeswitch settle_us), 0.014 mV (peak_mv) and 0.004 mV (fall_error_mv) of the 1 us column. The tolerance is a tenth of the margin of the 0.1 us figure to its limit. lp_return_mv has no row and is held to the 45 mV of fall_error_mv.
 
 | corner | case | figure | 0.1 us | 1 us | change | tolerance |
 |---|---|---|---|---|---|---|
