@@ -31,7 +31,8 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 
 .control
-tran 0.1u $&stop_s uic
+* A 1 us step serves, because the PWL corners and the truncation error control resolve the edges.
+tran 1u $&stop_s uic
 let ic1 = @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 let stop = stop_s
 let edge = edge_s
@@ -80,6 +81,18 @@ let ic1_floor = 0.5 * (mode_run * 5u + (1 - mode_run) * 45n)
 let started = (vdd_end ge 2.999) * (abs(vref_end - 1.2) lt 45m) * (ready_end gt vdd_end / 2) * (ic1_end gt ic1_floor)
 if started * ran_before
   print peak_mv settle_us ready_pct
+end
+
+* READY INSIDE THE DIP
+* From 5 us after the dip starts through the return edge, while VREF cannot be valid.
+if dip_run > 0
+  let dip_from = t_dip_s + 5u
+  let dip_to = t_dip_s + 102u
+  let in_dip = (time ge dip_from) * (time le dip_to)
+  let dip_ready_pct = vecmax(in_dip * ready_share) * 100
+  if started * ran_before
+    print dip_ready_pct
+  end
 end
 .endc
 .end
