@@ -44,10 +44,6 @@ MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken blo
 # ended in NaN, so those decks go back to SPARSE.
 SPARSE = ".option sparse"
 
-# Direct Newton iterations on the extracted core end in NaN and took most of each noise run,
-# so the noise decks start with gmin stepping.
-NOISE_SOLVER = ".option sparse noopiter"
-
 
 # TEXT FILES
 def at_scale(rows, scale, path):
@@ -482,7 +478,7 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
     ):
         control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
                    f"wrdata noise_{name}.txt onoise_spectrum"]
-        text = deck(settings, f"{name} noise, low-noise mode", body, control, solver=NOISE_SOLVER)
+        text = deck(settings, f"{name} noise, low-noise mode", body, control, solver=SPARSE)
         run_deck(settings, f"noise_{name}", text, [temp_c, temp_c])
         spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
     return spectra, ic2
@@ -606,7 +602,6 @@ def circuit_noise(settings):
             f'.include "{settings.header}"',
             f'.include "{settings.netlist}"',
             fixture,
-            NOISE_SOLVER,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

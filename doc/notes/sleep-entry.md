@@ -60,6 +60,17 @@ CG went from 50 um by 50 um (3.75 pF) to 70.7 um by 70.7 um (7.5 pF), and DFOOT 
 | supply.idd_lp_na, idd_ln_ua | 600 nA, 35 uA | | 309.3, 20.12 | | 309.3, 20.12 |
 | trim | | no value | no value | passes | passes |
 
-The capacitor costs 2,500 um2 more MIM area, and the supply current does not change. The excursion target is met at every corner, but the attempt was reverted because the trim bench can no longer read VREF. At ss the code sweep finds VREF still moving 8.2 mV inside the window for code 0 (120 us to 130 us after the supply ramp starts). At tt the low-power reading (1.3 ms to 1.5 ms) moves 63 uV against the bench's 50 uV. The larger CG slows the loop's settling after power-up in both modes, which also shows in the low-power start-up at ss (765 us against 676 us).
+The capacitor costs 2,500 um2 more MIM area, and the supply current does not change. The transient trim bench of that time could no longer read VREF: at ss its code sweep found VREF still moving 8.2 mV inside the window for code 0 (120 us to 130 us after the supply ramp starts), and at tt the low-power reading (1.3 ms to 1.5 ms) moved 63 uV against its 50 uV. The larger CG slows the loop's settling after power-up in both modes.
 
-A fix that leaves CG alone has to act on the two causes above: the charge that the rppd divider takes from VREF when its foot opens, and the PG kick from the cut mirror sections.
+The trim bench now reads DC operating points (design note on the trim bench on operating points), so that obstacle is gone, and the attempt is kept. In `signoff run signoff/captwin.toml` on the merged circuit (the dip detector of the note on READY through a supply dip included) every row is met, and what it costs there is:
+
+| figure | limit | before the attempt | with it |
+|---|---|---|---|
+| sleep_entry (fall_error_mv) | at most 45 mV | 19.9 to 41.0 mV | 13.5 to 28.5 mV |
+| startup (ready_us), worst | at most 1000 us | 676 us (ss, low-power) | 765 us (ss, low-power) |
+| edge_settle, worst | at most 1000 us | 309 us (ss, low-power ramp) | 569 us (ss, low-power ramp) |
+| ready_early, worst | at least 50 % | 99.1 % | 93.7 % |
+| switch_settle, worst | at most 50 us | 1.81 us | 2.97 us |
+| stability, worst | at least 45 deg | 91.2 deg | 90.6 deg |
+
+The before column is the CI run of commit 2157346, the after column the run above, both on the extracted core with the other cells as schematics. The low-power loop is the slower for it, but every start-up figure keeps at least 43 % of its limit in hand.
