@@ -219,3 +219,29 @@ The core's layout was reviewed by a reviewer with no part in it, from the script
      - minor
      - Rewritten from the runs of the mended layout.
      - None needed.
+
+
+Cost of CI and the supply dip
+-----------------------------
+
+A clean clone's .ci/run of the landed circuit was timed, and the landed circuit was run through supply dips outside its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B4
+     - .ci/run took 233 CPU-minutes (39 minutes on eight cores), so a build machine with two cores would need nearly two hours. The trim bench alone took 117 core-minutes in 33 transient runs, and the planted fault trim_swap reran the whole model bench at every corner.
+     - serious
+     - KLU for every deck but the noise analyses; the trim bench and the model bench's whole-circuit points on DC sweeps that start at their nominal point and check the running state at every point; the edges and modeswitch benches at a 1 us maximum step with breakpoints at the edges; operating points from the guide solved with SPARSE from gmin stepping. Extraction with capacitance alone moved vref_27c_v at tt by 2.1 mV against a tenth of its margin of 0.24 mV, so both configurations keep wire resistance.
+     - The CPU and wall times of a clean clone's .ci/run on eight cores and held to two, in the README; design notes on the cost of CI, the trim bench on operating points and the transient time steps.
+   * - D1
+     - A 1 us supply dip to 1.0 V for 100 us, either mode, every corner: READY stays at 0.999 of VDD while VREF is near 0.28 V, because the comparator node keeps its charge and the start-up leg cannot act at 1.0 V.
+     - serious
+     - A dip detector in captwin_ready: a level held a threshold below VDD on CH is passed onto MRD, which empties the comparator node, once VDD falls about 1.5 V below it.
+     - Own row dip_ready on the edges bench (READY below half of VDD from 5 us into the dip through the return); other depths, lengths and corners in the design note on READY through a supply dip.
