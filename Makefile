@@ -82,7 +82,8 @@ plots:
 
 # MODEL RECORDS
 # Trim codes and noise spectrum from the model card of a signoff run, written to doc/records/.
-# Without a finished sign-off run the card comes from the model bench alone at tt.
+# Without a finished sign-off run the card comes from the model bench alone at tt. MODEL_RUN names
+# the run that fitted a card from elsewhere.
 CHECK_CARD := build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib
 SIM_CARD := build/signoff/captwin.sim.model/spec/model/tt_3v3_27c/captwin_model.lib
 MODEL_CARD ?= $(firstword $(wildcard $(CHECK_CARD)) $(SIM_CARD))
@@ -92,7 +93,7 @@ $(SIM_CARD): all layout
 	test -s $@
 
 records: build/captwin.osdi $(MODEL_CARD)
-	python3 scripts/model_records.py $(MODEL_CARD) --osdi build/captwin.osdi --command "make records MODEL_CARD=$(MODEL_CARD)"
+	python3 scripts/model_records.py $(MODEL_CARD) --osdi build/captwin.osdi --command "make records" $(if $(MODEL_RUN),--run "$(MODEL_RUN)")
 
 # BLOCK RUNS AT TT, outside signoff
 # $(1) is the bench, $(2) the figures its log must hold, and $(3) _mismatch for the

@@ -423,15 +423,26 @@ def commit_text():
     return f" at commit {result.stdout.strip()}" if result.returncode == 0 and result.stdout.strip() else ""
 
 
-def header_text(card, command, version):
+def card_origin(card, run):
+    """The run that fitted the card, or the card's place in the project, never a folder of a machine."""
+    if run:
+        return f"the model card fitted by {run}"
+    try:
+        return f"the model card {card.path.resolve().relative_to(ROOT).as_posix()}"
+    except ValueError:
+        raise RecordError(f"{card.path} lies outside the project, so name the run that fitted it with --run") from None
+
+
+def header_text(card, command, version, run=None):
     return (
-        f"Made by `{command}`{commit_text()} with {version}, from the model card {card.path} "
+        f"Made by `{command}`{commit_text()} with {version}, from {card_origin(card, run)} "
         f"(`{card.first_line}`). Every figure here comes from the Verilog-A model {MODEL_NAME}, not from the transistors."
     )
 
 
-def make_records(card_path, osdi_path, work, records, command):
+def make_records(card_path, osdi_path, work, records, command, run=None):
     card = read_card(card_path)
+    card_origin(card, run)
     osdi_path = Path(osdi_path)
     if not osdi_path.is_file():
         raise RecordError(f"{osdi_path}: no such file, so the model is not compiled (make build/captwin.osdi)")
@@ -451,7 +462,7 @@ def make_records(card_path, osdi_path, work, records, command):
     white, flicker, corner, bands, density = noise_figures(spectrum)
 
     # Both records are written only after every run and reading has succeeded.
-    header = header_text(card, command, ngspice_version())
+    header = header_text(card, command, ngspice_version(), run)
     texts = {
         "model-trim-codes.md": trim_record(card, header, table, tc_ppm, steps, nearest, nearest_vref),
         "model-noise.md": noise_record(header, card.code, white, flicker, corner, bands, density),
@@ -469,12 +480,13 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "records"), help="scratch folder for the decks")
     parser.add_argument("--records", default=str(ROOT / "doc" / "records"), help="folder of the records")
     parser.add_argument("--command", help="command named in the records (default: this one)")
+    parser.add_argument("--run", help="words naming the run that fitted the card, such as the CI run of a commit")
     options = parser.parse_args(argv)
     command = options.command or shlex.join(["python3", "scripts/model_records.py", *(sys.argv[1:] if argv is None else argv)])
 
     try:
         nearest, nearest_vref, corner, bands = make_records(
-            options.card, options.osdi, Path(options.work), Path(options.records), command
+            options.card, options.osdi, Path(options.work), Path(options.records), command, options.run
         )
     except (RecordError, TcError, TrimError) as error:
         print(f"model_records: {error}", file=sys.stderr)

@@ -197,9 +197,9 @@ def stand_in(tmp_path):
     osdi.write_bytes(b"\0")
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
 
-    def run(mode, card=CASES / "record_card_good.lib", model=osdi):
+    def run(mode, card=CASES / "record_card_good.lib", model=osdi, extra=()):
         (folder / "mode").write_text(mode, encoding="utf-8")
-        arguments = [card, "--osdi", model, "--work", tmp_path / "work", "--records", tmp_path / "records"]
+        arguments = [card, "--osdi", model, "--work", tmp_path / "work", "--records", tmp_path / "records", *extra]
         return subprocess.run(
             [sys.executable, str(SCRIPT), *map(str, arguments), "--command", "make records"],
             capture_output=True, text=True, env=environment, check=False,
@@ -277,3 +277,23 @@ def test_case_files_match_generator():
     assert sorted(path.name for path in CASES.glob("record_*")) == sorted(expected)
     for name, text in expected.items():
         assert (CASES / name).read_text(encoding="utf-8") == text, name
+
+
+def test_records_name_the_card_inside_the_project(stand_in):
+    result = stand_in("clean")
+    assert result.returncode == 0, result.stderr
+    trim = (stand_in.records / "model-trim-codes.md").read_text(encoding="utf-8")
+    assert "from the model card tests/cases/record_card_good.lib (" in trim
+
+
+def test_card_outside_the_project_needs_its_run(stand_in, tmp_path):
+    card = tmp_path / "elsewhere.lib"
+    card.write_text((CASES / "record_card_good.lib").read_text(encoding="utf-8"), encoding="utf-8")
+    result = stand_in("clean", card=card)
+    assert result.returncode == 1 and "--run" in result.stderr
+    assert not (stand_in.records / "model-trim-codes.md").exists()
+
+    result = stand_in("clean", card=card, extra=("--run", "the CI run of commit 0123abc"))
+    assert result.returncode == 0, result.stderr
+    trim = (stand_in.records / "model-trim-codes.md").read_text(encoding="utf-8")
+    assert "from the model card fitted by the CI run of commit 0123abc (" in trim and str(tmp_path) not in trim
