@@ -1,6 +1,6 @@
 # VREF noise, from the model
 
-Made by `make records MODEL_CARD=/work/ci-clone/build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib` at commit 2157346 with ngspice-45, from the model card /work/ci-clone/build/signoff/captwin/spec/model/tt_3v3_27c/captwin_model.lib (`* fitted at tt_3v3_27c, trim code 16`). Every figure here comes from the Verilog-A model captwin_model, not from the transistors.
+Made by `make records` at commit d38cfc7 with ngspice-45, from the model card fitted by the CI run of commit 700fb63 (`* fitted at tt_3v3_27c, trim code 16`). Every figure here comes from the Verilog-A model captwin_model, not from the transistors.
 
 ## Density
 
@@ -8,7 +8,7 @@ Output noise at VREF in low-noise mode, trim code 16, at 27 C and 3.3 V, from ng
 
 | Frequency | Density (nV/rtHz) |
 |---:|---:|
-| 1 Hz | 8712.4 |
+| 1 Hz | 8712.3 |
 | 10 Hz | 2759.9 |
 | 100 Hz | 887.7 |
 | 1 kHz | 324.4 |
@@ -23,7 +23,7 @@ The white and 1/f parts are fitted to the whole spectrum, and the corner is wher
 | Figure | Value |
 |---|---:|
 | White part | 171.3 nV/rtHz |
-| 1/f part at 1 Hz | 8710.7 nV/rtHz |
+| 1/f part at 1 Hz | 8710.6 nV/rtHz |
 | 1/f corner | 2.59 kHz |
 | Integrated, 1 Hz to 1 MHz | 174.30 uV rms |
 | Integrated, 10 Hz to 100 kHz | 60.27 uV rms |
