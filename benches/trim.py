@@ -167,7 +167,7 @@ def solved(settings, name, text, temps_c, read, mode, vdd):
 
     KLU reaches the first operating point of a sweep fastest with no guide at all, but in some
     samples its gmin stepping toward the 1e-14 S of the sign-off options ends in a singular
-    matrix. SPARSE with the guide gets there every time, at about ten times the cost."""
+    matrix. SPARSE with the guide reached the running state in every case tried, at several times the cost."""
     written = WRITTEN_FILE.findall(text)
     for solver, deck_name, deck in (("KLU", name, text), ("SPARSE", f"{name}_sparse", guided_sparse(text, mode, vdd))):
         for file_name in written:
@@ -191,8 +191,8 @@ def guided_sparse(text, mode, vdd):
 
 # OUTWARD SWEEPS
 def outward(source, start, low, high, step):
-    """Two sweeps from start, the guided point, down to low and up to high, so that no sweep
-    begins with a fresh operating point far from the guide."""
+    """Two sweeps from start, the nominal point, down to low and up to high, so that no sweep
+    begins with a fresh operating point far from the running state at nominal."""
     count = round((high - low) / step)
     scale = [round(low + index * step, 6) for index in range(count + 1)]
     start = round(start, 6)
