@@ -5,9 +5,7 @@ captwin mode change from low-power to low-noise and back
 .param t_rise=1.5m t_fall=2.0m
 vsupply vdd_source 0 pwl(0 0 100u {vdd})
 rsupply vdd_source vdd 1
-* The corners 1 us ahead of each MODE edge are breakpoints that cut the step before the 10 ns
-* edge, which a 1 us step meets with 'timestep too small'.
-vmode mode_source 0 pwl(0 0 {t_rise-1u} 0 {t_rise} 0 {t_rise+10n} {vdd} {t_fall-1u} {vdd} {t_fall} {vdd} {t_fall+10n} 0)
+vmode mode_source 0 pwl(0 0 {t_rise} 0 {t_rise+10n} {vdd} {t_fall} {vdd} {t_fall+10n} 0)
 rmode mode_source mode 1k
 vtrim4 trim4_source 0 pwl(0 0 100u {vdd})
 rtrim4 trim4_source trim4 1k
@@ -26,7 +24,7 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
 
 .control
-tran 1u 3m uic
+tran 0.1u 3m uic
 let t_rise = 1.5m
 let t_fall = 2.0m
 let ic1 = @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] + @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]

@@ -22,10 +22,8 @@ MSF sits between FS and VREF, so the cut section
 leaves no floating node on VREF} 820 -720 0 0 0.3 0.3 {}
 T {Cc about 0.22 pF from NG to C2, fed back through the
 Q2-side cascode, so there is no right-half-plane zero
-CG about 7.5 pF to VSS sets the dominant pole and keeps
+CG about 3.8 pF to VSS sets the dominant pole and keeps
 NG still when the core current steps at a mode change
-doubled from 3.8 pF for sleep entry, where NG loses about
-100 fC in the first microsecond while PG is kicked up
 30 fF parasitic load on NG and PG} 820 440 0 0 0.3 0.3 {}
 N -160 -520 80 -520 {}
 N 80 -520 220 -520 {}
@@ -327,8 +325,8 @@ C {lab_pin.sym} 1100 70 0 1 {name=l49 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1100 170 0 1 {name=l50 sig_type=std_logic lab=C2}
 C {sg13g2_pr/cap_cmim.sym} 1100 320 0 0 {name=CG
 model=cap_cmim
-w=70.7u
-l=70.7u
+w=50u
+l=50u
 m=1
 spiceprefix=X
 }

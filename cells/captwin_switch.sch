@@ -20,10 +20,7 @@ T {RE low-power bypass, about 90 ohm
 T {divider tap
 base current only} 1460 620 0 0 0.3 0.3 {}
 T {divider foot
-10 uA, few mV drop
-no dummy here, because FOOT floats up to VREF in
-low-power mode and a dummy channel only adds to
-the charge that VREF gives up at sleep entry} 1820 620 0 0 0.3 0.3 {}
+10 uA, few mV drop} 1820 620 0 0 0.3 0.3 {}
 T {charge dummies, gate MODEB, half the switch width
 they cancel the channel charge the switches dump into
 the high-impedance low-power nodes when MODE falls} 740 1060 0 0 0.3 0.3 {}
@@ -189,6 +186,9 @@ N 1540 780 1620 780 {lab=VSS}
 N 1540 900 1540 930 {lab=B}
 N 1540 990 1540 1020 {lab=B}
 N 1540 960 1620 960 {lab=VSS}
+N 1900 720 1900 750 {lab=FOOT}
+N 1900 810 1900 840 {lab=FOOT}
+N 1900 780 1980 780 {lab=VSS}
 C {devices/iopin.sym} -320 -120 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -320 120 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -320 0 0 0 {name=p3 lab=MODE}
@@ -510,6 +510,18 @@ C {devices/lab_pin.sym} 1540 900 0 0 {name=p86 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1540 1020 0 0 {name=p87 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1500 960 0 0 {name=p88 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 1620 960 2 0 {name=p89 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 780 0 0 {name=DFOOT
+l=0.45u
+w=5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 720 0 0 {name=p90 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 1900 840 0 0 {name=p91 sig_type=std_logic lab=FOOT}
+C {devices/lab_pin.sym} 1860 780 0 0 {name=p92 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 1980 780 2 0 {name=p93 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 2400 520 0 0 {name=p200 lab=L0}
 C {devices/iopin.sym} 2400 560 0 0 {name=p201 lab=L1}
 C {devices/iopin.sym} 2400 600 0 0 {name=p202 lab=L2}

@@ -62,7 +62,7 @@ CG went from 50 um by 50 um (3.75 pF) to 70.7 um by 70.7 um (7.5 pF), and DFOOT 
 
 The capacitor costs 2,500 um2 more MIM area, and the supply current does not change. The transient trim bench of that time could no longer read VREF: at ss its code sweep found VREF still moving 8.2 mV inside the window for code 0 (120 us to 130 us after the supply ramp starts), and at tt the low-power reading (1.3 ms to 1.5 ms) moved 63 uV against its 50 uV. The larger CG slows the loop's settling after power-up in both modes.
 
-The trim bench now reads DC operating points (design note on the trim bench on operating points), so that obstacle is gone, and the attempt is kept. In `signoff run signoff/captwin.toml` on the merged circuit (the dip detector of the note on READY through a supply dip included) every row is met, and what it costs there is:
+The trim bench now reads DC operating points (design note on the trim bench on operating points), so that obstacle went away, and `signoff run signoff/captwin.toml` on the merged circuit (the dip detector of the note on READY through a supply dip included, run of commit 700fb63) met every row at the three locked corners, at this cost:
 
 | figure | limit | before the attempt | with it |
 |---|---|---|---|
@@ -73,4 +73,6 @@ The trim bench now reads DC operating points (design note on the trim bench on o
 | switch_settle, worst | at most 50 us | 1.81 us | 2.97 us |
 | stability, worst | at least 45 deg | 91.2 deg | 90.6 deg |
 
-The before column is the CI run of commit 2157346, the after column the run above, both on the extracted core with the other cells as schematics. The low-power loop is the slower for it, but every start-up figure keeps at least 43 % of its limit in hand.
+The before column is the CI run of commit 2157346, both on the extracted core with the other cells as schematics.
+
+The crossings then failed it. After a 1 us supply ramp in low-power mode, READY rose while VREF was still more than 45 mV from 1.200 V: edges.ready_pct was 100 % at ff, 70 C with 3.0 V and 98 % at ff with wcs passives (3.6 V, 70 C), against the own row edge_ready's 50 %, and 0.0004 % at ff, 70 C with 3.0 V with CG back at 3.75 pF (`signoff sim signoff/captwin.toml edges --corner ff_3v6_70c --at vdd=3.0`, and the scratch configuration of the note on the crossings). The larger CG slows the low-power loop, so CR finishes its integration and READY rises before VREF has come up; ready_early fell to 86.7 % at the same crossing. The attempt is therefore reverted, and sleep_entry stays at 19.9 mV to 41.0 mV. A fix that leaves CG alone has to act on the two causes above: the charge that the rppd divider takes from VREF when its foot opens, and the PG kick from the cut mirror sections.

@@ -4,6 +4,8 @@ Both benches ran `tran 0.1u` with no maximum step, so ngspice held every step to
 
 The modeswitch bench at 1 us alone stopped with "timestep too small" at 1.5 ms at tt, where it met the 10 ns MODE edge from a 1 us step (the trap of the note "Supply bench stops at the MODE edge"). The MODE source now has an extra corner 1 us ahead of each edge, at the same level, so the step restarts from 0.1 us or less a microsecond before the edge. The edges bench needed no change beyond the step, because its supply, MODE and TRIM4 edges last 1 us.
 
+
+The modeswitch bench is back at `tran 0.1u`. At the crossing of ss MOS and wcs HBT with bcs passives (3.0 V, 0 C, design note on the crossings) the 1 us version stopped again with "timestep too small" at the MODE edge at 1.5 ms, extra corner and all, while the 0.1 us deck ran there on the same circuit. It costs about 2 core-minutes a run more, which CI can carry. The figures below show what the 1 us step would have given.
 ## Figures
 
 Every figure that the two benches print, from the 0.1 us step and from the 1 us step, on the same circuit (captwin_ready with the dip detector of the note "READY through a supply dip", in its cut before MHK was added). The final cell at the 1 us step (`signoff sim signoff/captwin.toml edges modeswitch` at the three corners) stays within 0.99 us (edges settle_us), 0.018 us (modeswitch settle_us), 0.014 mV (peak_mv) and 0.004 mV (fall_error_mv) of the 1 us column. The tolerance is a tenth of the margin of the 0.1 us figure to its limit. lp_return_mv has no row and is held to the 45 mV of fall_error_mv.
