@@ -18,59 +18,59 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
 
 ## Results
 
-Figures from the CI run of commit 700fb63 (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml` in a clean clone's .ci/run), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS, and signoff/pending lists only the parts not built yet. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
+Figures from the CI run of commit a3020f7 (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml` in a clean clone's .ci/run), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS, and signoff/pending lists only the parts not built yet. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
 
 | Row | Figure | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|---|
-| function_tt | powerup.vref_err_mv | at most 45 mV | 2.19 mV | tt, low-power | 1.12 to 2.19 mV | extracted core |
+| function_tt | powerup.vref_err_mv | at most 45 mV | 2.17 mV | tt, low-power | 1.12 to 2.17 mV | extracted core |
 | function | powerup.vref_err_mv | at most 45 mV | 5.75 mV | ff, low-noise | 1.12 to 5.75 mV | extracted core |
-| startup | powerup.ready_us | at most 1000 us | 765 us | ss, low-power | 327 to 765 us | extracted core |
-| stability | loop.pm_deg | at least 45 deg | 90.6 deg | ss, low-power | 90.6 to 91.2 deg | extracted core |
+| startup | powerup.ready_us | at most 1000 us | 676 us | ss, low-power | 304 to 676 us | extracted core |
+| stability | loop.pm_deg | at least 45 deg | 91.2 deg | ss, low-power | 91.2 to 92.6 deg | extracted core |
 | vref_trim | trim.vref_27c_v | 1.196 to 1.204 V | 1.1978 V | ff | 1.1978 to 1.2017 V | extracted core |
-| vref_trim_mismatch | trim.vref_27c_v | 1.196 to 1.204 V | 1.1976 V | tt, 30 samples | 1.1976 to 1.2021 V | extracted core |
+| vref_trim_mismatch | trim.vref_27c_v | 1.196 to 1.204 V | 1.1975 V | tt, 30 samples | 1.1975 to 1.2020 V | extracted core |
 | tc_trim | trim.tc_ppm | at most 60 ppm/C | 8.8 ppm/C | ff | 5.7 to 8.8 ppm/C | extracted core |
 | noise | noise.vn_10k_nv | at most 300 nV/rtHz | 197 nV/rtHz | ff | 192 to 197 nV/rtHz | extracted core |
-| psrr | psrr.psrr_1k_db | at least 40 dB | 54.5 dB | ss | 54.5 to 56.7 dB | extracted core |
-| switch_settle | modeswitch.settle_us | at most 50 us | 2.97 us | ss | 0.63 to 2.97 us | extracted core |
+| psrr | psrr.psrr_1k_db | at least 40 dB | 54.6 dB | ss | 54.6 to 56.7 dB | extracted core |
+| switch_settle | modeswitch.settle_us | at most 50 us | 1.83 us | ss | 0.64 to 1.83 us | extracted core |
 | switch_ready | modeswitch.ready_us | at most 50 us | 0.017 us | ss | 0.014 to 0.017 us | extracted core |
 | idd_lp | supply.idd_lp_na | at most 600 nA | 310 nA | tt | tt only | extracted core |
 | idd_ln | supply.idd_ln_ua | at most 35 uA | 20.1 uA | tt | tt only | extracted core |
 | model | model.vref_err_mv | at most 1.5 mV | 0.193 mV | ff | 0.088 to 0.193 mV | model against extracted core |
 | core_tc (core alone) | core.tc_ppm | at most 60 ppm/C | 5.3 ppm/C | ss | 4.3 to 5.3 ppm/C | extracted layout |
-| tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 18.6 ppm/C | tt, 30 samples | 4.3 to 18.6 ppm/C | extracted core |
+| tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 13.8 ppm/C | tt, 30 samples | 4.3 to 13.8 ppm/C | extracted core |
 | lp_vref (stretch) | trim.lp_delta_mv | at most 4 mV | 3.25 mV | ff | 1.06 to 3.25 mV | extracted core |
-| ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 93.7 % | ff, low-power | 93.7 to 100 % | extracted core |
-| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 28.5 mV | ff | 13.5 to 28.5 mV | extracted core |
-| edge_peak (own) | edges.peak_mv | at most 45 mV | 12.6 mV | ss, low-noise ramp | 0 to 12.6 mV | extracted core |
-| edge_settle (own) | edges.settle_us | at most 1000 us | 569 us | ss, low-power ramp | 6.6 to 569 us | extracted core |
+| ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 99.1 % | ff, low-power | 99.1 to 100 % | extracted core |
+| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 41.1 mV | ff | 19.9 to 41.1 mV | extracted core |
+| edge_peak (own) | edges.peak_mv | at most 45 mV | 13.6 mV | ss, low-noise ramp | 0 to 13.6 mV | extracted core |
+| edge_settle (own) | edges.settle_us | at most 1000 us | 310 us | ss, low-power ramp | 3.6 to 310 us | extracted core |
 | edge_ready (own) | edges.ready_pct | at most 50 % | 0.0005 % | ff | 0.0003 to 0.0005 % | extracted core |
 | dip_ready (own) | edges.dip_ready_pct | at most 50 % | 0.0037 % | ff, low-power | 0.0035 to 0.0037 % | extracted core |
-| lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 31.8 mV | tt, 30 samples | 0.53 to 31.8 mV | extracted core |
+| lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 33.9 mV | tt, 30 samples | 0.15 to 33.9 mV | extracted core |
 
 The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the two planted circuit faults, the divider's tap switch gated by MODEB fails the function row (low-power VREF 151 mV to 157 mV low) and TRIM3 swapped with TRIM4 fails the model row (31.4 mV to 31.9 mV over the three corners, model against the extracted core with schematic cells; design note on the planted faults). Both were caught in the CI run. Over the 30 mismatch samples the chosen codes run from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V from a DC sweep of the 32 codes and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V (design note on the trim bench on operating points).
 
-The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. Inside the dip READY falls within a few microseconds, because captwin_ready empties its comparator node once VDD drops about 1.5 V below a level held on a capacitor (design note on READY through a supply dip, which also lists the dips it does not catch). READY waits for the low-power loop, so start-up takes 330 us to 770 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
+The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. Inside the dip READY falls within a few microseconds, because captwin_ready empties its comparator node once VDD drops about 1.5 V below a level held on a capacitor (design note on READY through a supply dip, which also lists the dips it does not catch). READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
 ## CI time
 
-A clean clone's .ci/run of commit 700fb63, with HOME unset, took 10 min 13 s on eight cores and 40.8 CPU-minutes (user and system time of the whole run). Held to two cores (`taskset -c 0,1 bash .ci/run`) it took TWO_CORE_WALL and TWO_CORE_CPU CPU-minutes. CI allows 100 CPU-minutes. The core-minutes of each bench are the summed durations of its run folders in that eight-core run, each run one ngspice thread (design note on the cost of CI, with the run of fd1c80f beside it).
+A clean clone's .ci/run of commit a3020f7, with HOME unset, took 12 min 27 s on eight cores and 51.7 CPU-minutes (user and system time of the whole run). Held to two cores (`taskset -c 0,1 bash .ci/run`) it took TWO_CORE_WALL and TWO_CORE_CPU CPU-minutes. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the eight-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting, so the sum exceeds the CPU time (design note on the cost of CI, with the run of fd1c80f beside it).
 
 | bench | runs | core-minutes |
 |---|---|---|
-| trim | 33 | 11.3 |
-| model | 3 | 7.8 |
-| model, rerun by the fault trim_swap | 3 | 8.0 |
-| edges | 12 | 2.6 |
-| loop | 6 | 2.8 |
-| core (captwin_core) | 3 | 2.9 |
-| supply | 1 | 1.1 |
-| powerup | 6 | 0.9 |
+| trim | 33 | 15.8 |
+| model | 3 | 10.4 |
+| model, rerun by the fault trim_swap | 3 | 8.2 |
+| modeswitch | 3 | 7.0 |
+| edges | 12 | 3.5 |
+| loop | 6 | 3.3 |
+| core (captwin_core) | 3 | 2.8 |
+| supply | 1 | 1.7 |
+| powerup | 6 | 1.3 |
 | powerup, rerun by the fault tap_polarity | 6 | 0.9 |
-| modeswitch | 3 | 0.8 |
-| noise | 3 | 0.4 |
-| psrr | 3 | 0.4 |
+| noise | 3 | 0.9 |
+| psrr | 3 | 0.9 |
 | powerup at tt for `make sim` | 2 | 0.3 |
-| all benches | 84 | 40.2 |
+| all benches | 84 | 56.9 |
 
 ![captwin_core, drawn by layout/captwin_core.tcl (`make picture`)](doc/captwin_core.png)
 

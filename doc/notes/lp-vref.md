@@ -70,4 +70,4 @@ The corner swing itself remains, because R1's low-power part is still rhigh only
 
 Figures from `signoff sim signoff/captwin.toml trim --corner CORNER --samples 0 -j 1` at each corner, the same with `--corner tt_3v3_27c --samples 30 -j 4`, and `signoff sim signoff/captwin.toml powerup` at each corner, all on the extracted core with the other cells as schematics.
 
-In the CI run of commit 700fb63, with the dip detector and the sleep-entry change also in place, lp_vref is 1.06 mV to 3.25 mV over the three corners, and lp_err_mv over the 30 samples reaches 31.8 mV. Both later changes add or remove devices with mismatch, so each seed draws a partly different sample than in the runs above.
+In the CI run of commit a3020f7, with the dip detector of the note on READY through a supply dip also in place, lp_vref is 1.06 mV to 3.25 mV over the three corners, and lp_err_mv over the 30 samples reaches 33.9 mV. The detector adds devices with mismatch, so each seed draws a partly different sample than in the runs above.
