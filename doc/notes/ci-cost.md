@@ -1,6 +1,6 @@
 # Cost of CI
 
-A clean clone's .ci/run of commit fd1c80f, with an empty HOME on eight cores, took 39 min 10 s and 233 CPU-minutes, so a build machine with two cores would have needed nearly two hours. The same run of commit a3020f7 took 12 min 27 s and 51.7 CPU-minutes on eight cores, with every row, corner, mode and mismatch sample kept (README, CI time, also for the run held to two cores).
+A clean clone's .ci/run of commit fd1c80f, with an empty HOME on eight cores, took 39 min 10 s and 233 CPU-minutes, so a build machine with two cores would have needed nearly two hours. The same run of commit a3020f7 took 12 min 27 s and 51.7 CPU-minutes on eight cores, with every row, corner, mode and mismatch sample kept, and 27 min 34 s and 46.4 CPU-minutes held to two cores (README, CI time).
 
 ## What was changed
 
