@@ -22,3 +22,25 @@ Figures are given for low-power and low-noise mode in that order; edges gives th
 Every run met its rows. A peak of 0 mV means VREF stayed below 1.200 V after the edge, which happens where the untrimmed VREF settles low.
 
 Two figures have less margin than at the locked corners. Power-up in low-power mode at ss and 0 C with 3.6 V takes 734 us against the start-up row's 1000 us, because READY waits for CR and the low-power loop approaches from below at the slowest core current (30.6 nA). The passive crossings leave the untrimmed VREF 11 mV to 14 mV off, since rppd and rhigh move against the HBT corner; the trim takes this out, and the function row has 31 mV in hand.
+
+## After the dip detector and the cheaper benches
+
+The same crossings were run again on the circuit of commit a3020f7 (the dip detector in captwin_ready, the shorter low-power divider units, and the benches with KLU, the 1 us step of the edges bench and the operating points solved with SPARSE from gmin stepping), with the extracted core and the other cells as schematics, by the same commands. The ss crossing with bcs passives first stopped the modeswitch bench at its 1 us step ("timestep too small" at the MODE edge), so that bench is back at 0.1 us (design note on the time steps). With CG doubled for sleep entry, the ff crossings at 3.0 V and with wcs passives gave edge_ready 100 % and 98 % in low-power mode, so that attempt was reverted (design note on sleep entry). The figures below are from the final circuit.
+
+| figure | ff, 70 C, 3.0 V | ss, 0 C, 3.6 V | ss with bcs passives | ff with wcs passives |
+|---|---|---|---|---|
+| powerup vref_err_mv | 2.7, 6.9 | 1.8, 4.8 | 11.9, 9.3 | 14.7, 12.4 |
+| powerup ready_us | 285, 303 | 738, 516 | 412, 399 | 500, 411 |
+| powerup ready_ic1_pct | 97.3, 100 | 100, 100 | 99.6, 100 | 99.1, 100 |
+| modeswitch settle_us | 1.14 | 1.92 | 0.79 | 0.73 |
+| modeswitch fall_error_mv | 37.0 | 18.3 | 20.7 | 36.1 |
+| psrr_1k_db | 52.1 | 59.4 | 53.9 | 57.2 |
+| loop pm_deg | 91.9, 92.6 | 91.2, 92.0 | 91.9, 92.8 | 91.1, 91.9 |
+| edges peak_mv, ramp | 2.7, 1.0 | 0, 14.6 | 11.9, 17.6 | 0, 0 |
+| edges peak_mv, dip | 2.7, 0 | 0, 14.3 | 11.9, 17.5 | 0, 0 |
+| edges settle_us, ramp | 151, 18 | 239, 18 | 153, 26 | 267, 14 |
+| edges settle_us, dip | 131, 5 | 185, 10 | 138, 16 | 220, 4 |
+| edges ready_pct, worst | 0.0004 | 0.0004 | 0.0004 | 0.0004 |
+| edges dip_ready_pct, worst | 0.0029 | 0.0046 | 0.0036 | 0.0037 |
+
+Every run met its rows. The slowest start-up is again low-power mode at ss and 0 C with 3.6 V (738 us against 1000 us).
