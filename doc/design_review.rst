@@ -238,7 +238,7 @@ A clean clone's .ci/run of the landed circuit was timed, and the landed circuit 
    * - B4
      - .ci/run took 233 CPU-minutes (39 minutes on eight cores), so a build machine with two cores would need nearly two hours. The trim bench alone took 117 core-minutes in 33 transient runs, and the planted fault trim_swap reran the whole model bench at every corner.
      - serious
-     - KLU for the whole circuit's transients and DC sweeps, SPARSE from gmin stepping where a deck starts from the operating-point guide and for the core bench; the trim bench and the model bench's whole-circuit points on DC sweeps that start at their nominal point and check the running state at every point; the edges bench at a 1 us maximum step with breakpoints at the edges; operating points from the guide solved with SPARSE from gmin stepping. Extraction with capacitance alone moved vref_27c_v at tt by 2.1 mV against a tenth of its margin of 0.24 mV, so both configurations keep wire resistance.
+     - KLU for the whole circuit's transients and DC sweeps, SPARSE from gmin stepping where a deck starts from the operating-point guide and for the core bench; the trim bench and the model bench's whole-circuit points on DC sweeps that start at their nominal point and check the running state at every point; the edges bench at a 1 us maximum step with breakpoints at the edges. Extraction with capacitance alone moved vref_27c_v at tt by 2.1 mV against a tenth of its margin of 0.24 mV, so both configurations keep wire resistance.
      - The CPU and wall times of a clean clone's .ci/run on eight cores and held to two, in the README; design notes on the cost of CI, the trim bench on operating points and the transient time steps.
    * - D1
      - A 1 us supply dip to 1.0 V for 100 us, either mode, every corner: READY stays at 0.999 of VDD while VREF is near 0.28 V, because the comparator node keeps its charge and the start-up leg cannot act at 1.0 V.
