@@ -39,7 +39,6 @@ VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
 READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
 
 WRITTEN_FILE = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
-SPARSE = ".option sparse"  # KLU otherwise, from the sign-off options
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -184,8 +183,8 @@ def solved(settings, name, text, temps_c, read, mode, vdd):
 def guided_sparse(text, mode, vdd):
     if text.count("\n.control\n") != 1:
         raise BenchError("a deck without exactly one .control section")
-    # The guide sets pg and fd from vdd, so vdd is the supply of this deck.
-    guide = [SPARSE, f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"']
+    # The guide selects SPARSE itself, and sets pg and fd from vdd, so vdd is the supply of this deck.
+    guide = [f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"']
     return text.replace("\n.control\n", "\n" + "\n".join(guide) + "\n.control\n")
 
 

@@ -490,13 +490,6 @@ def checked_out_run():
     return f"the run of `make check` on commit {commit.stdout.strip()}{edited}"
 
 
-def shown(build):
-    try:
-        return build.resolve().relative_to(ROOT).as_posix()
-    except ValueError:
-        return build.as_posix()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("build", nargs="?", default="build/signoff", help="signoff output folder")

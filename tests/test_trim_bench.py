@@ -173,9 +173,10 @@ def test_case_files_match_generator():
 
 
 # SOLVER
-def test_sparse_and_the_guide_go_ahead_of_the_control_section():
+def test_the_guide_goes_ahead_of_the_control_section():
+    assert ".option sparse" in trim.GUIDE.read_text(encoding="utf-8")
     text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
-    guide = f'.option sparse\n.param mode=0 vdd=3\n.include "{trim.GUIDE}"\n'
+    guide = f'.param mode=0 vdd=3\n.include "{trim.GUIDE}"\n'
     assert trim.guided_sparse(text, 0, 3.0) == "* deck\nr1 a 0 1\n" + guide + ".control\nop\n.endc\n.end\n"
 
 
