@@ -53,7 +53,7 @@ The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1
 
 ## CI time
 
-A clean clone's .ci/run of commit a3020f7, with HOME unset, took 12 min 27 s on eight cores and 51.7 CPU-minutes (user and system time of the whole run). Held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone of the same commit) it took 27 min 34 s and 46.4 CPU-minutes. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the eight-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting, so the sum exceeds the CPU time (design note on the cost of CI, with the run of fd1c80f beside it).
+A clean clone's .ci/run of commit a3020f7, with HOME unset, took 12 min 27 s on eight cores and 51.7 CPU-minutes (user and system time of the whole run). Held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone of the same commit) it took 27 min 34 s and 46.4 CPU-minutes. A later clean clone of commit 4182368, whose changes touch only the trim bench's rerun deck and a helper of the plots script, passed with an empty HOME on eight cores in 11 min 16 s and 47.9 CPU-minutes. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the eight-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting, so the sum exceeds the CPU time (design note on the cost of CI, with the run of fd1c80f beside it).
 
 | bench | runs | core-minutes |
 |---|---|---|
