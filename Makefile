@@ -1,4 +1,4 @@
-CELLS := captwin_core captwin_divider captwin_switch captwin_amp captwin_bias captwin_startup captwin_ready
+CELLS := captwin_core captwin_divider captwin_switch captwin_amp captwin_bias captwin_startup captwin_ready captwin_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -9,7 +9,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture sim check test plots records ztc resistor-noise mirror switch-on mismatch clean
+.PHONY: all layout picture sim check test plots records ztc resistor-noise mirror switch-on buffer mismatch clean
 
 all: $(NETLISTS) build/captwin.osdi
 
@@ -116,6 +116,10 @@ ztc: build/captwin_core.spice
 # mirror current error between the halves over 30 mismatch samples, and the PG pole
 mirror: build/captwin_amp.spice
 	$(call block_run,mirror,mirror_lp_sigma_pct|mirror_lp_worst_pct|vref_lp_sigma_mv|mirror_ln_sigma_pct|pg_pole_lp_khz|pg_pole_ln_khz,_mismatch)
+
+# ADC buffer alone: offset, supply current, loop at 20 pF and 200 pF, waking and kick residue
+buffer: build/captwin_buffer.spice
+	$(call block_run,buffer_block,offset_mv|offset_2u_mv|idd_ua|gain_1hz_db|pm_20_deg|pm_200_deg|wake_us|kick_20_mv|kick_200_mv)
 
 # BLOCK RUNS AT THE CORNERS, outside signoff
 # $(1) is the bench, $(2) the figures, then the corner's name, MOS, passive and HBT

@@ -1,6 +1,7 @@
 captwin fast supply edges, a 1 us ramp from zero or a 1 us return from a dip
 
 .include spice/captwin.spice
+.include benches/adc_load.inc
 
 * dip = 0 ramps VDD from zero in 1 us. dip = 1 ramps it in 100 us as powerup does, drops it to
 * 1.0 V in 1 us at 1.5 ms, holds it there for 100 us and returns it in 1 us.
@@ -20,10 +21,17 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+* BUFEN is high with the supply, so the buffer wakes with the core in low-noise mode
+vbufen bufen_source 0 pwl(0 0 {t_ramp} {vdd} {t_dip} {vdd} {t_dip+1u} {low} {t_dip+101u} {low} {t_dip+102u} {vdd})
+rbufen bufen_source bufen 1k
 
-xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready captwin
+xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready bufen vrefbuf captwin
 xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
+* The largest decoupling capacitor and the full ADC current draw the most charge from the
+* buffer and so through the bias on pg while the core comes up. The ADC draws nothing in
+* low-power mode, where the buffer is held off.
+xadc vrefbuf adc_load cl_pf=200 idc={mode*2e-6} kicks=0
 
 .save v(vref) v(ready) v(vdd)
 * Q1's collector current is the drain current of its two cascode sections, which keep their

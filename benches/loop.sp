@@ -1,11 +1,10 @@
 captwin loop gain with Tian's probe between vref_drive and vref_sense
 
 .include spice/captwin.spice
-.include benches/operating_point.inc
+.include benches/adc_load.inc
 
-* the instance keeps the hierarchy names of captwin, so the operating point guide applies
-.subckt loop_fixture VDD VSS DRIVE SENSE MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY
-xopen VDD VSS DRIVE SENSE MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin_open
+.subckt loop_fixture VDD VSS DRIVE SENSE MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY BUFEN VREFBUF
+xopen VDD VSS DRIVE SENSE MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY BUFEN VREFBUF VREFBUF captwin_open
 .ends loop_fixture
 
 vsupply vdd_source 0 {vdd}
@@ -18,16 +17,24 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+vbufen bufen_source 0 {vdd}
+rbufen bufen_source bufen 1k
 
-xdut vdd 0 vref sense mode trim4 trim3 trim2 trim1 trim0 ready loop_fixture
+xdut vdd 0 vref sense mode trim4 trim3 trim2 trim1 trim0 ready bufen vrefbuf loop_fixture
 xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
+* The largest decoupling capacitor, and the ADC's full current while the buffer runs. The ADC
+* draws nothing in low-power mode, where the buffer is held off.
+xadc vrefbuf adc_load cl_pf=200 idc={mode*2e-6} kicks=0
 
 * PROBE
 vprobe vref sense dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 
 .control
+* The operating point is solved on KLU without the guide of the small-signal benches. From the
+* guide, on SPARSE, the low-power operating point at ss fell into the all-off state once
+* captwin_buffer was added.
 op
 let vref_op = v(vref)
 print vref_op

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,9 +37,23 @@ NG_SWEEP_V = (1.3, 2.7, 0.002)
 NOISE_SWEEP = "dec 10 10 100k"
 TEMP_SWEEP = "dc temp 0 70 5"  # the extracted core makes each point slow
 
+# BUFFER AND ITS LOAD
+# The model's VREFBUF carries the load that the trim bench's whole-circuit decks put on VREFBUF.
+ADC_LOAD_CALL = trim.ADC_LOAD_LINE.split(None, 2)[2]
+LOAD_A = 2e-6  # the ADC's full current
+BUFFER_VECTORS = ("v(vrefbuf)", "v(vref_in)")
+
 # RUNNING STATE
 IC_RANGE_A = {"ln": core_tc.IC_RANGE_A, "lp": (5e-9, 0.3e-6)}
 MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
+BUFFER_LIMIT_V = 0.05  # running, VREFBUF further than this from VREF is a broken run
+# Off, the pull-down carries the block run's test current, so VREFBUF sits below VSS. Beyond
+# this the junctions at VREFBUF would start to conduct, and the reading would not be the
+# pull-down's.
+OFF_LIMIT_V = 0.4
+
+# CARD
+RUN_VARIABLE = "MODEL_RUN"  # words naming the run, such as the CI run of a commit
 
 # KLU returns no noise spectrum, and under KLU the core block's first operating point at tt
 # ended in NaN, so those decks go back to SPARSE.
@@ -66,6 +81,22 @@ def error_mv(model, circuit):
     """Worst distance between the model and the circuit, in mV."""
     _, difference = worst_difference(model, circuit)
     return abs(difference) * 1e3
+
+
+def compared_mv(model, circuit):
+    """Worst distance in mV over the circuit's points, each of which the model must hold."""
+    missing = [key for key in circuit if key not in model]
+    if missing:
+        raise BenchError(f"the model was not run at {missing[0]}")
+    return error_mv({key: model[key] for key in circuit}, circuit)
+
+
+def check_buffer(label, vrefbuf, vref, running):
+    """VREFBUF must follow VREF while the buffer runs and sit near VSS while it is off."""
+    distance = vrefbuf - vref if running else vrefbuf
+    if not math.isfinite(distance) or abs(distance) > (BUFFER_LIMIT_V if running else OFF_LIMIT_V):
+        state = f"{distance * 1e3:.4g} mV from VREF" if running else f"at {vrefbuf * 1e3:.4g} mV"
+        raise BenchError(f"{label}: VREFBUF is {state}, so the buffer is not {'running' if running else 'off'}")
 
 
 # DECKS
@@ -330,6 +361,78 @@ def crossing(rows, level, path):
     raise BenchError(f"{path}: VREF never crosses {level} V in the sweep")
 
 
+def buffer_body(vdd, ic2, ng, vref):
+    return [
+        *mirror_body("ln", vdd, ic2, ng),
+        "",
+        "* BUFFER, VREF from a source",
+        f"vref_source vref_in 0 {vref:.6g}",
+        f"vbufen bufen_source 0 {vdd}",
+        "rbufen bufen_source bufen 1k",
+        "xbuffer vdd 0 pg vref_in modei modeb bufen vrefbuf vrefbuf captwin_buffer",
+        "iload vrefbuf 0 dc 0",
+    ]
+
+
+def run_buffer(settings, mirror_ln, core_ln, vref):
+    """VREFBUF at no load and at the ADC's current with the mirror's own PG, running over temperature
+    and supply and off over temperature."""
+    cases = [(temp_c, NOMINAL_VDD_V) for temp_c in MIRROR_TEMPS_C]
+    cases += [(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V if vdd != NOMINAL_VDD_V]
+    control, temps = [], []
+    for index, (temp_c, vdd) in enumerate(cases):
+        ic2 = at_temp(core_ln, temp_c, vdd, "ic2")
+        control += [
+            f"option temp={temp_c}",
+            f"alter vsupply dc = {vdd}",
+            f"alter vmode dc = {vdd}",
+            f"alter isink1 dc = {ic2:.6g}",
+            f"alter isink2 dc = {ic2:.6g}",
+            f"alter vng dc = {mirror_ln[(temp_c, vdd)]['ng']:.6g}",
+            f"alter vbufen dc = {vdd}",
+            f"dc iload 0 {LOAD_A:g} {LOAD_A:g}",
+            f"wrdata buffer_on_{index}.txt {' '.join(BUFFER_VECTORS)}",
+            "destroy all",
+        ]
+        temps.append(temp_c)
+        if vdd == NOMINAL_VDD_V:
+            control += [
+                "alter vbufen dc = 0",
+                f"dc iload 0 {LOAD_A:g} {LOAD_A:g}",
+                f"wrdata buffer_off_{index}.txt {' '.join(BUFFER_VECTORS)}",
+                "destroy all",
+            ]
+            temps.append(temp_c)
+    temp_c, vdd = cases[0]
+    body = buffer_body(vdd, at_temp(core_ln, temp_c, vdd, "ic2"), mirror_ln[cases[0]]["ng"], vref)
+    run_deck(settings, "buffer", deck(settings, "buffer with the mirror's bias", body, control), temps)
+
+    points = {}
+    for index, (temp_c, vdd) in enumerate(cases):
+        running = buffer_reading(settings.run_dir / f"buffer_on_{index}.txt", True)
+        points[(temp_c, vdd)] = {"offset": running["offset"], "rout": running["resistance"]}
+        if vdd == NOMINAL_VDD_V:
+            points[(temp_c, vdd)]["roff"] = buffer_reading(settings.run_dir / f"buffer_off_{index}.txt", False)["resistance"]
+    return points
+
+
+def buffer_reading(path, running):
+    """Offset at no load and the resistance seen at VREFBUF from the step to the load current.
+
+    Running, VREFBUF must follow VREF, and off it must sit near VSS, or the block ran in
+    another state than the one read."""
+    rows = read_columns(path, BUFFER_VECTORS)
+    if [round(row[0] / LOAD_A, 6) for row in rows] != [0, 1]:
+        raise BenchError(f"{path}: expected the loads 0 and {LOAD_A:g} A, found {' '.join(f'{row[0]:g}' for row in rows)}")
+    idle, loaded = rows[0][1:], rows[1][1:]
+    for (vrefbuf, vref), load in ((idle, 0), (loaded, LOAD_A)):
+        check_buffer(f"{path}, {load:g} A", vrefbuf, vref, running)
+    resistance = (idle[0] - loaded[0]) / LOAD_A
+    if not resistance > 0:
+        raise BenchError(f"{path}: VREFBUF rises by {-resistance * LOAD_A * 1e6:.4g} uV under load")
+    return {"offset": idle[0] - idle[1], "resistance": resistance}
+
+
 # FITS
 def kelvin(temp_c):
     return temp_c + 273.15
@@ -350,6 +453,13 @@ def temp_fit(temps, values):
     dtemp = np.asarray(temps, dtype=float) - NOMINAL_TEMP_C
     base, linear, square = least_squares([np.ones_like(dtemp), dtemp, dtemp**2], values)
     return base, linear / base, square / base
+
+
+def line_fit(temps, values):
+    """value = value0 (1 + tc1 dT) about 27 C"""
+    dtemp = np.asarray(temps, dtype=float) - NOMINAL_TEMP_C
+    base, linear = least_squares([np.ones_like(dtemp), dtemp], values)
+    return base, linear / base
 
 
 def supply_slope(values_by_vdd):
@@ -453,6 +563,27 @@ def fit_mirror(mode, mirror):
     return {f"{mode}_mirror": base, f"{mode}_mirror_kv": kv, f"{mode}_mirror_tc1": tc1}
 
 
+def fit_buffer(buffer):
+    temps = sorted({temp for temp, vdd in buffer if vdd == NOMINAL_VDD_V})
+    nominal = [buffer[(temp, NOMINAL_VDD_V)] for temp in temps]
+    dtemp = np.array(temps, dtype=float) - NOMINAL_TEMP_C
+    offset, offset_tc1, offset_tc2 = least_squares([np.ones_like(dtemp), dtemp, dtemp**2], [p["offset"] for p in nominal])
+    rout, rout_tc1 = line_fit(temps, [p["rout"] for p in nominal])
+    roff, roff_tc1 = line_fit(temps, [p["roff"] for p in nominal])
+    low, high = SUPPLIES_V[0], SUPPLIES_V[-1]
+    offset_kv = (buffer[(NOMINAL_TEMP_C, high)]["offset"] - buffer[(NOMINAL_TEMP_C, low)]["offset"]) / (high - low)
+    return {
+        "buf_offset": offset,
+        "buf_offset_tc1": offset_tc1,
+        "buf_offset_tc2": offset_tc2,
+        "buf_offset_kv": offset_kv,
+        "buf_rout": rout,
+        "buf_rout_tc1": rout_tc1,
+        "buf_roff": roff,
+        "buf_roff_tc1": roff_tc1,
+    }
+
+
 # NOISE
 def run_noise(settings, code, mirror_ln, core_ln, parameters):
     """Noise at VREF from the block runs: the core at the bases, the divider, and the mirror's ratio."""
@@ -476,10 +607,12 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
                      "xddivider vref db dtap dfoot 0 captwin_divider", "vref_source vref 0 1.2"], "v(db)"),
         ("mirror", mirror_body("ln", vdd, ic2, ng), "v(mirror_out)"),
     ):
-        control = [f"option temp={temp_c:g}", "op", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
+        # .noise solves its own operating point from the nodesets, so an op before it only doubled
+        # the gmin stepping, about 50 s on the drawn core.
+        control = [f"option temp={temp_c:g}", f"noise {output} vsupply {NOISE_SWEEP}", "setplot noise1",
                    f"wrdata noise_{name}.txt onoise_spectrum"]
         text = deck(settings, f"{name} noise, low-noise mode", body, control, solver=SPARSE)
-        run_deck(settings, f"noise_{name}", text, [temp_c, temp_c])
+        run_deck(settings, f"noise_{name}", text, [temp_c])
         spectra[name] = read_columns(settings.run_dir / f"noise_{name}.txt", ("onoise_spectrum",))
     return spectra, ic2
 
@@ -509,20 +642,23 @@ def model_card(parameters):
     return lines
 
 
-def model_instance(name, vdd_node, mode, code):
+def model_instance(name, vdd_node, mode, code, bufen=False):
     bits = [(f"{vdd_node}" if code >> bit & 1 else "0") for bit in reversed(range(TRIM_BITS))]
     mode_node = vdd_node if mode == "ln" else "0"
-    return f"n{name} {vdd_node} 0 vref_{name} {mode_node} {' '.join(bits)} captwin_fit"
+    bufen_node = vdd_node if bufen else "0"
+    return f"n{name} {vdd_node} 0 vref_{name} {mode_node} {' '.join(bits)} {bufen_node} vrefbuf_{name} captwin_fit"
 
 
 def run_model(settings, parameters, code):
-    """The model at every point that the whole circuit is run at."""
-    body = model_card(parameters)
+    """The model at every point that the whole circuit is run at, VREF and VREFBUF."""
+    body = [f'.include "{trim.ADC_LOAD}"', *model_card(parameters)]
     vectors = []
     for index, vdd in enumerate(SUPPLIES_V):
-        body += [f"vsupply{index} supply{index} 0 {vdd}", model_instance(f"ln{index}", f"supply{index}", "ln", code)]
-        body.append(model_instance(f"lp{index}", f"supply{index}", "lp", code))
-        vectors += [f"v(vref_ln{index})", f"v(vref_lp{index})"]
+        body.append(f"vsupply{index} supply{index} 0 {vdd}")
+        for mode in MODES:
+            name = f"{mode}{index}"
+            body += [model_instance(name, f"supply{index}", mode, code, bufen=True), f"xadc_{name} vrefbuf_{name} {ADC_LOAD_CALL}"]
+            vectors += [f"v(vref_{name})", f"v(vrefbuf_{name})"]
     nominal = SUPPLIES_V.index(NOMINAL_VDD_V)
     for each in range(CODE_COUNT):
         body.append(model_instance(f"code{each}", f"supply{nominal}", "ln", each))
@@ -531,15 +667,16 @@ def run_model(settings, parameters, code):
     run_deck(settings, "model", deck(settings, "model points", body, control, osdi=True))
     rows = read_columns(settings.run_dir / "model_points.txt", vectors)
 
-    points = {}
+    points, buffered = {}, {}
     for temp_c in range(0, 71):
         values = dict(zip(vectors, at_scale(rows, temp_c, "model_points.txt")))
         for index, vdd in enumerate(SUPPLIES_V):
-            points[("ln", temp_c, vdd, code)] = values[f"v(vref_ln{index})"]
-            points[("lp", temp_c, vdd, code)] = values[f"v(vref_lp{index})"]
+            for mode in MODES:
+                points[(mode, temp_c, vdd, code)] = values[f"v(vref_{mode}{index})"]
+                buffered[(mode, temp_c, vdd, code)] = values[f"v(vrefbuf_{mode}{index})"]
         for each in range(CODE_COUNT):
             points[("ln", temp_c, NOMINAL_VDD_V, each)] = values[f"v(vref_code{each})"]
-    return points
+    return points, buffered
 
 
 def model_sensitivity(settings, parameters, code):
@@ -566,30 +703,59 @@ def model_sensitivity(settings, parameters, code):
 def model_noise(settings, parameters):
     temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
     body = model_card(parameters) + [f"vsupply supply 0 dc {settings.vdd} ac 1", model_instance("noise", "supply", "ln", NOISE_CODE)]
-    control = [f"option temp={temp_c:g}", "op", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
+    control = [f"option temp={temp_c:g}", f"noise v(vref_noise) vsupply {NOISE_SWEEP}", "setplot noise1",
                "wrdata model_noise.txt onoise_spectrum"]
     run_deck(settings, "model_noise", deck(settings, "model noise", body, control, osdi=True, solver=SPARSE))
     return at_scale(read_columns(settings.run_dir / "model_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "model_noise.txt")[0]
 
 
 # WHOLE CIRCUIT
+def read_buffered(settings, sweep, vref, running):
+    """VREFBUF over the sweep from both halves of the trim bench's files, which must agree at their shared start."""
+    if "v(vrefbuf)" not in trim.VECTORS:
+        raise BenchError(f"the trim bench writes {' '.join(trim.VECTORS)}, without VREFBUF")
+    column = trim.VECTORS.index("v(vrefbuf)")
+    halves = []
+    for index, (_, wanted) in enumerate(trim.outward(*sweep.grid)):
+        path = settings.run_dir / f"{sweep.stem}_{index}.txt"
+        rows = read_columns(path, trim.VECTORS, sweep.scale)
+        halves.append({key: values[column] for key, values in trim.points_at(rows, wanted, path).items()})
+    start = round(sweep.grid[1], 6)
+    trim.check_agreement(f"{sweep.stem} VREFBUF at {start:g}, both halves", halves[0][start], halves[1][start],
+                         "the two sweeps found two states")
+    points = dict(sorted((halves[0] | halves[1]).items()))
+    if set(points) != set(vref):
+        raise BenchError(f"{sweep.stem}: VREFBUF and VREF were read at other points")
+    for key, level in points.items():
+        check_buffer(f"{sweep.stem}, {key:g}", level, vref[key], running)
+    return points
+
+
 def circuit_points(settings, code):
-    """The whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
+    """VREF and VREFBUF of the whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
     grid = (trim.TRIM_TEMP_C, trim.TC_TEMPS_C[0], trim.TC_TEMPS_C[-1], 1)
     decks = [(f"circuit_ln_{index}", trim.LOW_NOISE, vdd) for index, vdd in enumerate(SUPPLIES_V)]
     decks.append(("circuit_lp", trim.LOW_POWER, settings.vdd))
-    vref = {}
+    vref, buffered = {}, {}
     for stem, mode, vdd in decks:
         sweep = trim.Sweep(stem, "temp-sweep", ("temp", *grid))
         title = f"model comparison at code {code}, {'low-noise' if mode == trim.LOW_NOISE else 'low-power'} mode, {vdd:g} V"
         text = trim.deck_text(settings, title, mode, code, vdd, trim.sweep_analyses(sweep, NOMINAL_TEMP_C))
-        vref[stem] = trim.solved(settings, stem, text, [NOMINAL_TEMP_C] * 2, lambda: trim.read_outward(settings, sweep, mode), mode, vdd)
 
-    points = {}
+        def read():
+            levels = trim.read_outward(settings, sweep, mode)
+            return levels, read_buffered(settings, sweep, levels, mode == trim.LOW_NOISE)
+
+        vref[stem], buffered[stem] = trim.solved(settings, stem, text, [NOMINAL_TEMP_C] * 2, read, mode, vdd)
+
+    points, buffer_points = {}, {}
     for index, vdd in enumerate(SUPPLIES_V):
-        points |= {("ln", temp_c, vdd, code): vref[f"circuit_ln_{index}"][temp_c] for temp_c in TEMPS_C}
+        stem = f"circuit_ln_{index}"
+        points |= {("ln", temp_c, vdd, code): vref[stem][temp_c] for temp_c in TEMPS_C}
+        buffer_points |= {("ln", temp_c, vdd, code): buffered[stem][temp_c] for temp_c in TEMPS_C}
     points |= {("lp", temp_c, settings.vdd, code): vref["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
-    return points
+    buffer_points |= {("lp", temp_c, settings.vdd, code): buffered["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
+    return points, buffer_points
 
 
 def circuit_noise(settings):
@@ -605,7 +771,6 @@ def circuit_noise(settings):
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            "op",
             f"noise v(vref) vsupply {NOISE_SWEEP}",
             "setplot noise1",
             "wrdata circuit_noise.txt onoise_spectrum",
@@ -617,8 +782,33 @@ def circuit_noise(settings):
     return at_scale(read_columns(settings.run_dir / "circuit_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "circuit_noise.txt")[0]
 
 
+# CARD
+def commit_text():
+    try:
+        result = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True, check=False)
+    except FileNotFoundError:
+        return "no git"
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "no git"
+
+
+def run_name(environment):
+    name = " ".join(environment.get(RUN_VARIABLE, "").split())
+    return name or f"unnamed ({RUN_VARIABLE} was not set)"
+
+
+def card_text(corner, code, run, commit, parameters):
+    # A card leaves this machine with the model, so it names a run and a commit and never a folder.
+    lines = [
+        f"* fitted at {corner}, trim code {code}",
+        f"* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit {commit}",
+        f"* run: {run}",
+        *model_card(parameters),
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # FIGURES
-def fit_parameters(settings):
+def fit_parameters(settings, vref):
     segments = run_segments(settings)
     parameters = fit_segments(segments)
     core = {mode: run_core(settings, mode) for mode in MODES}
@@ -628,6 +818,7 @@ def fit_parameters(settings):
     mirror = {mode: run_mirror(settings, mode, core[mode]) for mode in MODES}
     for mode in MODES:
         parameters |= fit_mirror(mode, mirror[mode])
+    parameters |= fit_buffer(run_buffer(settings, mirror["ln"], core["ln"], vref))
     return parameters, core, mirror
 
 
@@ -635,32 +826,33 @@ def run(settings):
     sweep_path, vref_by_code = trim.sweep_codes(settings)
     code, _ = pick_code(sweep_path, trim.TARGET_V)
 
-    parameters, core, mirror = fit_parameters(settings)
+    parameters, core, mirror = fit_parameters(settings, vref_by_code[code])
     sensitivity = model_sensitivity(settings, parameters, code)
     spectra, ic = run_noise(settings, NOISE_CODE, mirror["ln"], core["ln"], parameters)
     white, flicker, _ = fit_noise(spectra, ic, parameters["ln_gain"], sensitivity)
     parameters |= {"ln_white": white, "ln_flicker": flicker}
-    card = settings.run_dir / "captwin_model.lib"
-    card.write_text(f"* fitted at {settings.corner}, trim code {code}\n" + "\n".join(model_card(parameters)) + "\n", encoding="utf-8")
+    card = card_text(settings.corner, code, run_name(settings.environment), commit_text(), parameters)
+    (settings.run_dir / "captwin_model.lib").write_text(card, encoding="utf-8")
 
-    model = run_model(settings, parameters, code)
-    circuit = circuit_points(settings, code)
+    model, model_buffered = run_model(settings, parameters, code)
+    circuit, buffered = circuit_points(settings, code)
     low_noise = {key: value for key, value in circuit.items() if key[0] == "ln"}
     low_power = {key: value for key, value in circuit.items() if key[0] == "lp"}
     codes = {("ln", NOMINAL_TEMP_C, NOMINAL_VDD_V, each): vref for each, vref in vref_by_code.items()}
     ends = {key: codes[key] for key in codes if key[3] in (0, CODE_COUNT - 1)}
-
-    def against(points):
-        return error_mv({key: model[key] for key in points}, points)
+    running = {key: value for key, value in buffered.items() if key[0] == "ln"}
+    off = {key: value for key, value in buffered.items() if key[0] == "lp"}
 
     noise_model = model_noise(settings, parameters)
     noise_circuit = circuit_noise(settings)
     return {
         "trim_code": f"{code}",
-        "vref_err_mv": f"{against(low_noise):.4f}",
-        "lp_err_mv": f"{against(low_power):.4f}",
-        "code_err_mv": f"{against(codes):.4f}",
-        "code_end_err_mv": f"{against(ends):.4f}",
+        "vref_err_mv": f"{compared_mv(model, low_noise):.4f}",
+        "lp_err_mv": f"{compared_mv(model, low_power):.4f}",
+        "code_err_mv": f"{compared_mv(model, codes):.4f}",
+        "code_end_err_mv": f"{compared_mv(model, ends):.4f}",
+        "vrefbuf_err_mv": f"{compared_mv(model_buffered, running):.4f}",
+        "vrefbuf_off_err_mv": f"{compared_mv(model_buffered, off):.4f}",
         "noise_model_nv": f"{noise_model * 1e9:.2f}",
         "noise_circuit_nv": f"{noise_circuit * 1e9:.2f}",
         "noise_err_pct": f"{abs(noise_model / noise_circuit - 1) * 100:.2f}",

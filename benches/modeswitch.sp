@@ -1,6 +1,7 @@
 captwin mode change from low-power to low-noise and back
 
 .include spice/captwin.spice
+.include benches/adc_load.inc
 
 .param t_rise=1.5m t_fall=2.0m
 vsupply vdd_source 0 pwl(0 0 100u {vdd})
@@ -13,12 +14,18 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+* BUFEN is high throughout, so the buffer wakes when MODE rises, and MODE alone holds it off
+vbufen bufen_source 0 pwl(0 0 100u {vdd})
+rbufen bufen_source bufen 1k
 
-xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready captwin
+xdut vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 ready bufen vrefbuf captwin
 xload vref 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
+* The largest decoupling capacitor and the full ADC current make the buffer's largest pull on
+* its bias while VREF settles.
+xadc vrefbuf adc_load cl_pf=200 idc=2u kicks=0
 
-.save v(vref) v(ready) v(vdd) v(mode)
+.save v(vref) v(ready) v(vdd) v(mode) v(vrefbuf)
 * Q1's collector current is the drain current of its two cascode sections, because the
 * extracted core merges the four parallel Q1 units and their device names are lost.
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
@@ -33,6 +40,8 @@ meas tran vref_lp avg v(vref) from=1.4m to=1.5m
 meas tran vref_ln avg v(vref) from=1.95m to=2.0m
 meas tran ic1_ln avg ic1 from=1.95m to=2.0m
 meas tran vref_back avg v(vref) from=2.9m to=3.0m
+meas tran vrefbuf_ln avg v(vrefbuf) from=1.95m to=2.0m
+meas tran vrefbuf_at_rise find v(vrefbuf) at=1.5m
 
 * WINDOWS
 let after_rise = (time gt t_rise) * (time lt t_fall)
@@ -55,7 +64,12 @@ let ready_end = v(ready)[length(v(ready))-1]
 let lp_return_mv = vecmax(after_fall * abs(v(vref) - vref_ln)) * 1000
 let fall_error_mv = vecmax(after_fall * abs(v(vref) - 1.2)) * 1000
 
-print vref_lp vref_ln vref_back lp_return_mv fall_error_mv
+* VREFBUF SETTLING TO 0.3 MV
+let vrefbuf_off = abs(v(vrefbuf) - vrefbuf_ln) gt 0.3m
+let t_vrefbuf = vecmax(after_rise * vrefbuf_off * time)
+let vrefbuf_us = (max(t_vrefbuf, t_rise) - t_rise) * 1e6
+
+print vref_lp vref_ln vref_back lp_return_mv fall_error_mv vrefbuf_ln vrefbuf_at_rise
 * a reference that was not running before the change, or that leaves 1.200 V by more than
 * the function row's 45 mV after MODE falls, has no settling figure
 if abs(vref_lp - 1.2) < 0.045
@@ -63,6 +77,10 @@ if abs(vref_lp - 1.2) < 0.045
     print settle_us
   end
   print ready_us
+  * the buffer must have been held off before MODE rose and run after it
+  if (vrefbuf_at_rise < 0.05) * (abs(vrefbuf_ln - 1.2) < 0.045)
+    print vrefbuf_us
+  end
 end
 
 * WAVEFORMS

@@ -29,3 +29,9 @@
 .nodeset v(xdut.xopen.l0)={mode*0.0486 + (1-mode)*0.0365} v(xdut.xopen.l1)={mode*0.0486 + (1-mode)*0.0364}
 .nodeset v(xdut.xopen.l2)={mode*0.0486 + (1-mode)*0.0364} v(xdut.xopen.l3)={mode*0.0486 + (1-mode)*0.0363}
 .nodeset v(xdut.xopen.l4)={mode*0.0486 + (1-mode)*0.0363}
+
+* BUFFER
+* Only VREFBUF is guided. Any one nodeset on a net inside captwin_buffer, even at its true low-power
+* level, sent the low-power operating point at ss into the all-off state, and in low-noise mode
+* they saved no time.
+.nodeset v(vrefbuf)={mode*1.2001}

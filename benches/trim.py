@@ -14,6 +14,7 @@ from spice_run import BenchError, print_figures, read_columns, read_settings, ru
 
 TOP = ROOT / "spice" / "captwin.spice"
 GUIDE = ROOT / "benches" / "operating_point.inc"
+ADC_LOAD = ROOT / "benches" / "adc_load.inc"
 TARGET_V = 1.2
 NOMINAL_CODE = 16
 TRIM_BITS = 5
@@ -33,10 +34,13 @@ SCALE_TOLERANCE = 1e-6
 # Q1's collector is fed only through the two cascode sections, whose drain currents keep
 # their names when the core is extracted.
 IC1_PROBES = ("@n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids]", "@n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]")
-VECTORS = ("v(vref)", "ic1")
+VECTORS = ("v(vref)", "ic1", "v(vrefbuf)")
 
 VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
 READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
+# VREFBUF is read with the ADC drawing its full current, as while it converts. In low-power mode
+# the ADC draws nothing, since the buffer is held off.
+ADC_CURRENT = {LOW_NOISE: "2u", LOW_POWER: "0"}
 
 WRITTEN_FILE = re.compile(r"^wrdata\s+(\S+)", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -45,7 +49,7 @@ INSTANCE_LINE = re.compile(r"^\s*x[^\n]*?\s(\w+)\s*$", re.IGNORECASE | re.MULTIL
 
 # SETTINGS
 def captwin_settings():
-    settings = read_settings(extra_files=(("top level", TOP), ("operating point guide", GUIDE)))
+    settings = read_settings(extra_files=(("top level", TOP), ("operating point guide", GUIDE), ("ADC load", ADC_LOAD)))
     check_cells(settings.netlist)
     return settings
 
@@ -65,6 +69,13 @@ def check_cells(netlist):
 
 
 # DECKS
+def adc_load_line(mode):
+    return f"XADC VREFBUF adc_load cl_pf=200 idc={ADC_CURRENT[mode]} kicks=0"
+
+
+ADC_LOAD_LINE = adc_load_line(LOW_NOISE)
+
+
 def deck_text(settings, title, mode, code, vdd, control):
     seed = f", sample {settings.seed}" if settings.seed else ""
     lines = [
@@ -72,6 +83,7 @@ def deck_text(settings, title, mode, code, vdd, control):
         f'.include "{settings.header}"',
         f'.include "{settings.netlist}"',
         f'.include "{TOP}"',
+        f'.include "{ADC_LOAD}"',
         "",
         "* SUPPLY AND CONTROLS",
         f"VSUP supply 0 dc {vdd:g}",
@@ -79,6 +91,8 @@ def deck_text(settings, title, mode, code, vdd, control):
         f"VCODE code 0 dc {code}",
         f"EMODE mode_drive 0 supply 0 {mode}",
         "RMODE mode_drive MODE 1k",
+        "EBUFEN bufen_drive 0 supply 0 1",
+        "RBUFEN bufen_drive BUFEN 1k",
     ]
     for bit in reversed(range(TRIM_BITS)):
         lines += [
@@ -94,9 +108,10 @@ def deck_text(settings, title, mode, code, vdd, control):
         VREF_LOAD,
         READY_LOAD,
         "",
-        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY captwin",
+        "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY BUFEN VREFBUF captwin",
+        adc_load_line(mode),
         "",
-        f".save v(VREF) {' '.join(IC1_PROBES)}",
+        f".save v(VREF) v(VREFBUF) {' '.join(IC1_PROBES)}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -108,7 +123,7 @@ def deck_text(settings, title, mode, code, vdd, control):
 
 
 def analysis(command, temp_c, file_name):
-    """One operating point or DC sweep, written to file_name as VREF and IC1 against its scale."""
+    """One operating point or DC sweep, written to file_name as VREF, IC1 and VREFBUF against its scale."""
     return [
         f"option temp={temp_c:g}",
         command,
@@ -120,7 +135,7 @@ def analysis(command, temp_c, file_name):
 
 # RUNNING STATE
 def points_at(rows, wanted, path):
-    """VREF and IC1 at each wanted scale value, from rows of scale, VREF and IC1."""
+    """The vectors at each wanted scale value, from rows of the scale and the vectors."""
     points = {}
     for scale, *values in rows:
         matches = [key for key in wanted if abs(scale - key) <= SCALE_TOLERANCE]
@@ -144,13 +159,22 @@ def check_running(label, vref, ic1, mode):
         raise BenchError(f"{label}: IC1 is {ic1:.4g} A, outside {low:g} to {high:g} A, so the core is not running")
 
 
-def read_points(settings, file_name, scale, wanted, mode):
-    """VREF at each wanted point of a written analysis, once every point shows the running state."""
+def check_buffer(label, vrefbuf):
+    low, high = WORKING_VREF_V
+    if not low <= vrefbuf <= high:
+        raise BenchError(f"{label}: VREFBUF is {vrefbuf:.6f} V, outside {low} to {high} V, so the buffer is not running")
+
+
+def read_points(settings, file_name, scale, wanted, mode, buffer=False):
+    """VREF, or VREFBUF where buffer is set, at each wanted point of a written analysis, once every
+    point shows the running state."""
     path = settings.run_dir / file_name
     points = points_at(read_columns(path, VECTORS, scale), wanted, path)
-    for key, (vref, ic1) in points.items():
+    for key, (vref, ic1, vrefbuf) in points.items():
         check_running(f"{file_name}, {key:g}", vref, ic1, mode)
-    return {key: vref for key, (vref, _) in points.items()}
+        if buffer:
+            check_buffer(f"{file_name}, {key:g}", vrefbuf)
+    return {key: vrefbuf if buffer else vref for key, (vref, _, vrefbuf) in points.items()}
 
 
 def check_agreement(label, first, second, meaning):
@@ -209,11 +233,12 @@ def sweep_analyses(sweep, temp_c):
     return control
 
 
-def read_outward(settings, sweep, mode):
-    """VREF over the whole range from both halves, which must agree at their shared start."""
+def read_outward(settings, sweep, mode, buffer=False):
+    """VREF, or VREFBUF where buffer is set, over the whole range from both halves, which must agree
+    at their shared start."""
     halves = []
     for index, (_, wanted) in enumerate(outward(*sweep.grid)):
-        halves.append(read_points(settings, f"{sweep.stem}_{index}.txt", sweep.scale, wanted, mode))
+        halves.append(read_points(settings, f"{sweep.stem}_{index}.txt", sweep.scale, wanted, mode, buffer))
     start = round(sweep.grid[1], 6)
     check_agreement(f"{sweep.stem} at {start:g}, both halves", halves[0][start], halves[1][start], "the two sweeps found two states")
     return dict(sorted((halves[0] | halves[1]).items()))
@@ -242,14 +267,17 @@ def sweep_codes(settings):
 
 # HELD CODE
 def held_code(settings, code):
-    """VREF at code over temperature at the corner's supply, and over supply at 27 C."""
+    """VREF at code over temperature at the corner's supply, and VREF and VREFBUF over supply at 27 C."""
     temps = Sweep("temps", "temp-sweep", ("temp", TRIM_TEMP_C, TC_TEMPS_C[0], TC_TEMPS_C[-1], 1))
     supplies = Sweep("supplies", "v-sweep", ("vsup", settings.vdd, SUPPLIES_V[0], SUPPLIES_V[-1], SUPPLY_STEP_V))
     control = sweep_analyses(temps, TRIM_TEMP_C) + sweep_analyses(supplies, TRIM_TEMP_C)
     text = deck_text(settings, f"at code {code}", LOW_NOISE, code, settings.vdd, control)
-    return solved(settings, "held", text, [TRIM_TEMP_C] * 4,
-                  lambda: (read_outward(settings, temps, LOW_NOISE), read_outward(settings, supplies, LOW_NOISE)),
-                  LOW_NOISE, settings.vdd)
+    read = lambda: (  # noqa: E731
+        read_outward(settings, temps, LOW_NOISE),
+        read_outward(settings, supplies, LOW_NOISE),
+        read_outward(settings, supplies, LOW_NOISE, buffer=True),
+    )
+    return solved(settings, "held", text, [TRIM_TEMP_C] * 4, read, LOW_NOISE, settings.vdd)
 
 
 def low_power_vref(settings, code):
@@ -266,7 +294,7 @@ def run(settings):
     code, _ = pick_code(sweep_path, TARGET_V)
     untrimmed_err_mv = (vref_by_code[NOMINAL_CODE] - TARGET_V) * 1e3
 
-    temp_vref, supply_vref = held_code(settings, code)
+    temp_vref, supply_vref, supply_vrefbuf = held_code(settings, code)
     low_power = low_power_vref(settings, code)
 
     # The two runs must draw the same mismatch sample, and VREF must not depend on the
@@ -287,10 +315,13 @@ def run(settings):
 
     supply_path = settings.run_dir / "supply_vref.txt"
     write_table(supply_path, f"vdd_v vref_volts at code {code} and {TRIM_TEMP_C} C", supply_vref)
+    buffer_path = settings.run_dir / "supply_vrefbuf.txt"
+    write_table(buffer_path, f"vdd_v vrefbuf_volts at code {code} and {TRIM_TEMP_C} C", supply_vrefbuf)
     tc_path = settings.run_dir / "temp_vref.txt"
     write_table(tc_path, f"temp_c vref_volts at code {code} and {settings.vdd:g} V", temp_vref)
 
     vref_27c = farthest(list(supply_vref.values()), TARGET_V)
+    vrefbuf_27c = farthest(list(supply_vrefbuf.values()), TARGET_V)
     tc_ppm = box_tc(tc_path)
     lp_delta_mv = abs(low_power - temp_vref[TRIM_TEMP_C]) * 1e3
     lp_err_mv = abs(low_power - TARGET_V) * 1e3
@@ -299,6 +330,7 @@ def run(settings):
         "trim_code": f"{code}",
         "untrimmed_err_mv": f"{untrimmed_err_mv:.3f}",
         "vref_27c_v": f"{vref_27c:.6f}",
+        "vrefbuf_27c_v": f"{vrefbuf_27c:.6f}",
         "tc_ppm": f"{tc_ppm:.3f}",
         "lp_delta_mv": f"{lp_delta_mv:.3f}",
         "lp_err_mv": f"{lp_err_mv:.3f}",

@@ -245,3 +245,59 @@ A clean clone's .ci/run of the landed circuit was timed, and the landed circuit 
      - serious
      - A dip detector in captwin_ready: a level held a threshold below VDD on CH is passed onto MRD, which empties the comparator node, once VDD falls about 1.5 V below it.
      - Own row dip_ready on the edges bench (READY below half of VDD from 5 us into the dip through the return); other depths, lengths and corners in the design note on READY through a supply dip.
+
+
+Buffered output for the ADC
+---------------------------
+
+The plan gained captwin_buffer, which copies VREF to VREFBUF for the ADC while MODE = 1 and BUFEN = 1. The buffer's section of the plan was read by a reviewer with no part in it, who worked each case by hand from the kit's mismatch, oxide and MIM figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A single-stage buffer in unity gain has an output resistance of 1/gm, near 17 kohm at 60 uS, so the ADC's 2 uA leaves 33 mV between VREF and VREFBUF at tt and 42 mV at ss. The load was also defined twice, as 2 uA and as 1.2 pC a conversion.
+     - serious
+     - An error amplifier with its dominant pole at its own output drives an NMOS source follower at VREFBUF, which carries the load. The load is defined once, in benches/adc_load.inc, and every buffer bench applies all of it: CL, the DC current and the DAC's charge.
+     - Own row buffer_offset, at no load and at 2 uA, every corner.
+   * - B2
+     - At 200 pF a kick is 6 mV, and a 3.3 us recovery leaves 0.31 mV at tt and 0.41 mV at ss after 10 us. A bench at 100 pF would pass it.
+     - serious
+     - The follower absorbs the kick locally, and the buffer is sized at 200 pF and ss. The kick train runs at 20 pF and at 200 pF.
+     - Own rows kick_residue and kick_vref at both loads, every corner.
+   * - B3
+     - 40 um2 devices with a weakly inverted NMOS load give an offset sigma of 1.86 mV, and VREF's trim residual adds up to 1.55 mV, so VREFBUF can leave 1.196 V to 1.204 V.
+     - serious
+     - A strongly inverted load and about 150 um2 a device for the pair and the load.
+     - Own rows vrefbuf_trim at every corner and vrefbuf_trim_mismatch over the 30 samples.
+   * - B5
+     - A copy of the mirror current taken from pg through a drain switch releases about 12 fC a microampere when the switch closes, and 6 fC on ng is 1 mV at VREF, so a 4 uA copy moves VREF by 7 mV at each BUFEN edge.
+     - serious
+     - One small copy on pg into an NMOS diode runs whenever MODE = 1, and BUFEN gates the buffer below that diode.
+     - Own row bufen_vref on the waking bench, at BUFEN's rising and falling edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix or reason for none
+     - Test or run
+   * - A class-A stage needs more than 7 uA to bring 200 pF from 0 V within 0.3 mV in 50 us.
+     - The follower's gate gets a bounded slew assist.
+     - Own row buffer_wake after BUFEN rises at 200 pF.
+   * - A DC bench can converge on the balanced point of a buffer with its inputs exchanged and pass.
+     - The buffer's planted fault is aimed at a transient row.
+     - The buffer's [[fault]] in signoff/captwin.toml.
+   * - VREFBUF had no figure after MODE rises with BUFEN already high, or at power-up with both high.
+     - Both orders are measured.
+     - Own rows on the waking bench.
+   * - A kick of 57 mV at 20 pF couples about 6 fC onto VREF through the input pair's well if the well is tied to the pair's sources.
+     - The well is tied elsewhere.
+     - Own row kick_vref at 20 pF.

@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
-    inout VDD, VSS, VREF;
-    input MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BUFEN, VREFBUF);
+    inout VDD, VSS, VREF, VREFBUF;
+    input MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BUFEN;
+    electrical VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BUFEN, VREFBUF;
 
     // REFERENCE CONDITIONS
     parameter real tnom = 27 from [-50:150];
@@ -85,7 +85,17 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real lp_white = 0 from [0:inf);
     parameter real lp_flicker = 0 from [0:inf);
 
-    real temp, dtemp, ratio_t, vt, supply, low_noise;
+    // BUFFER AT VREFBUF, VREFBUF = VREF + offset behind rout while running, else roff to VSS
+    parameter real buf_offset = 0;                     // V, no load
+    parameter real buf_offset_tc1 = 0;                 // V/K
+    parameter real buf_offset_tc2 = 0;                 // V/K^2
+    parameter real buf_offset_kv = 0;                  // V/V
+    parameter real buf_rout = 100 from (0:inf);
+    parameter real buf_rout_tc1 = 0;
+    parameter real buf_roff = 1e3 from (0:inf);
+    parameter real buf_roff_tc1 = 0;
+
+    real temp, dtemp, ratio_t, vt, supply, low_noise, buffer_on, offset, rout, roff;
     real bit0, bit1, bit2, bit3, bit4, inserted, bypassed, trim_ln, trim_lp, re_ln, re_lp, vref_ln, vref_lp;
 
     analog function real level;
@@ -161,5 +171,13 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         V(VREF, VSS) <+ low_noise * vref_ln + (1 - low_noise) * vref_lp;
         V(VREF, VSS) <+ white_noise(low_noise * ln_white + (1 - low_noise) * lp_white, "white");
         V(VREF, VSS) <+ flicker_noise(low_noise * ln_flicker + (1 - low_noise) * lp_flicker, 1, "flicker");
+
+        // BUFFER, running only with MODE and BUFEN both high
+        buffer_on = low_noise * level(V(BUFEN, VSS), V(VDD, VSS), logic_width);
+        offset = buf_offset + buf_offset_tc1 * dtemp + buf_offset_tc2 * dtemp * dtemp + buf_offset_kv * supply;
+        rout = buf_rout * (1 + buf_rout_tc1 * dtemp);
+        roff = buf_roff * (1 + buf_roff_tc1 * dtemp);
+        I(VREFBUF, VSS) <+ buffer_on * (V(VREFBUF, VSS) - V(VREF, VSS) - offset) / rout
+            + (1 - buffer_on) * V(VREFBUF, VSS) / roff;
     end
 endmodule

@@ -197,7 +197,7 @@ def integrated_rms(spectrum, low_hz, high_hz):
 def instance(name, mode, code):
     bits = ["supply" if code >> bit & 1 else "0" for bit in reversed(range(TRIM_BITS))]
     mode_node = "supply" if mode == "ln" else "0"
-    return f"n{name} supply 0 vref_{name} {mode_node} {' '.join(bits)} {CARD_MODEL}"
+    return f"n{name} supply 0 vref_{name} {mode_node} {' '.join(bits)} 0 vrefbuf_{name} {CARD_MODEL}"
 
 
 def deck(title, card_path, osdi_path, body, control):

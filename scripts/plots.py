@@ -281,8 +281,10 @@ class Curve:
     files: list  # names inside each corner's run folder
 
 
-def run_folder(build, curve, corner, mode=None):
+def run_folder(build, curve, corner, mode=None, case=None):
     folder = f"{corner}_mode_{mode}" if mode is not None else corner
+    if case is not None:
+        folder = f"{folder}_{case}"
     return build / curve.config / "spec" / curve.bench / folder
 
 
@@ -411,6 +413,32 @@ def draw_modeswitch(build, curve, png, footer):
     finish(pyplot, figure, png, footer)
 
 
+def draw_kick(build, curve, png, footer):
+    waves = []
+    for load in KICK_LOADS_PF:
+        path = run_folder(build, curve, TYPICAL, case=f"cl_pf_{load}") / "buffer_kick.txt"
+        waves.append((load, read_waveforms(path, ["time", "vrefbuf", "vref"])))
+
+    # each trace against its own value before the first kick at 150 us, with the 0.3 mV band
+    pyplot, figure, axes = new_figure(2)
+    for panel, (load, wave) in zip(axes, waves):
+        time_us = [t * 1e6 for t in wave["time"]]
+        for name, label in (("vrefbuf", "VREFBUF"), ("vref", "VREF")):
+            rest = wave[name][0]
+            panel.plot(time_us, [(v - rest) * 1e3 for v in wave[name]], label=label)
+        panel.axhspan(-0.3, 0.3, color="0.5", alpha=0.2, label="within 0.3 mV")
+        panel.set_title(f"CL = {load} pF, 2 uA", fontsize=9)
+        panel.set_xlabel("Time (us)")
+        panel.grid(True, alpha=0.3)
+    axes[0].set_ylabel("Change from the value before the train (mV)")
+    axes[1].set_ylim(-7, 1)
+    axes[0].legend(fontsize=8, loc="lower right")
+    figure.suptitle(f"The DAC's kick train on VREFBUF, {TYPICAL}", fontsize=10)
+    finish(pyplot, figure, png, footer)
+
+
+KICK_LOADS_PF = (20, 200)
+
 CURVES = [
     (Curve("vref_temperature", "VREF against temperature after trim at the three corners", "captwin", "trim",
            ["tt_3v3_27c", "ss_3v0_0c", "ff_3v6_70c"], ["temp_vref.txt"]), draw_temperature),
@@ -423,12 +451,15 @@ CURVES = [
      draw_powerup),
     (Curve("modeswitch", "Mode change waveform", "captwin", "modeswitch", [TYPICAL],
            ["modeswitch.txt", "modeswitch_rise.txt"]), draw_modeswitch),
+    (Curve("buffer_kick", "VREFBUF and VREF through the DAC's kick train at 20 pF and 200 pF", "captwin",
+           "buffer_kick", [TYPICAL], ["buffer_kick.txt"]), draw_kick),
 ]
 
 
 def first_file(build, curve):
     mode = 0 if curve.bench == "powerup" else None
-    return run_folder(build, curve, curve.corners[0], mode) / curve.files[0]
+    case = f"cl_pf_{KICK_LOADS_PF[0]}" if curve.bench == "buffer_kick" else None
+    return run_folder(build, curve, curve.corners[0], mode, case) / curve.files[0]
 
 
 def draw_curves(build, run_label, plot_folder, datasheet):

@@ -9,10 +9,12 @@ import pytest
 
 import make_record_cases
 from model_records import (
+    MODEL_SOURCE,
     RecordError,
     corner_hz,
     corner_text,
     density_at,
+    instance,
     integrated_rms,
     noise_parts,
     read_card,
@@ -297,3 +299,12 @@ def test_card_outside_the_project_needs_its_run(stand_in, tmp_path):
     assert result.returncode == 0, result.stderr
     trim = (stand_in.records / "model-trim-codes.md").read_text(encoding="utf-8")
     assert "from the model card fitted by the CI run of commit 0123abc (" in trim and str(tmp_path) not in trim
+
+
+# INSTANCES
+def test_instance_fills_every_pin_of_the_model():
+    ports = re.search(r"\bmodule\s+captwin_model\s*\(([^)]*)\)", MODEL_SOURCE.read_text(encoding="utf-8")).group(1).split(",")
+    assert [port.strip() for port in ports][-2:] == ["BUFEN", "VREFBUF"]
+    # code 5 sets TRIM2 and TRIM0, and BUFEN stays low
+    assert instance("ln5", "ln", 5) == "nln5 supply 0 vref_ln5 supply 0 0 supply 0 supply 0 vrefbuf_ln5 captwin_fit"
+    assert len(instance("lp5", "lp", 5).split()) == len(ports) + 2

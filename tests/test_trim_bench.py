@@ -60,9 +60,46 @@ def test_supply_steps_match_within_rounding():
     assert vref == {3.0: pytest.approx(1.19837), 3.3: pytest.approx(1.198891), 3.6: pytest.approx(1.199285)}
 
 
+# VREFBUF
+def test_buffer_column_is_read_apart_from_vref():
+    vrefbuf = trim.read_points(cases(), "dc_supplies.txt", "v-sweep", trim.SUPPLIES_V, trim.LOW_NOISE, buffer=True)
+    assert vrefbuf == {3.0: pytest.approx(1.20061), 3.3: pytest.approx(1.20112), 3.6: pytest.approx(1.20173)}
+
+
+@pytest.mark.parametrize("name", ["dc_codes_ascending.txt", "dc_codes_descending.txt"])
+def test_buffer_code_sweep_in_either_order(name):
+    vrefbuf = trim.read_points(cases(), name, "v-sweep", CODES, trim.LOW_NOISE, buffer=True)
+    assert vrefbuf[0] == pytest.approx(1.1511, abs=1e-9)
+    assert vrefbuf[31] == pytest.approx(1.2472, abs=1e-9)
+
+
+def test_buffer_off_fails_only_where_vrefbuf_is_read():
+    vref = trim.read_points(cases(), "dc_codes_buffer_off.txt", "v-sweep", CODES, trim.LOW_NOISE)
+    assert vref[9] == pytest.approx(1.1786, abs=1e-9)
+    with pytest.raises(BenchError, match="9: VREFBUF"):
+        trim.read_points(cases(), "dc_codes_buffer_off.txt", "v-sweep", CODES, trim.LOW_NOISE, buffer=True)
+
+
+def test_farthest_vrefbuf_is_not_farthest_vref():
+    from pick_trim import farthest
+
+    vref = trim.read_points(cases(), "dc_supplies.txt", "v-sweep", trim.SUPPLIES_V, trim.LOW_NOISE)
+    vrefbuf = trim.read_points(cases(), "dc_supplies.txt", "v-sweep", trim.SUPPLIES_V, trim.LOW_NOISE, buffer=True)
+    assert farthest(list(vref.values()), trim.TARGET_V) == pytest.approx(1.19837)
+    assert farthest(list(vrefbuf.values()), trim.TARGET_V) == pytest.approx(1.20173)
+
+
+@pytest.mark.parametrize("vrefbuf", [0.0, 0.6, 1.79])
+def test_buffer_away_from_its_range_fails(vrefbuf):
+    with pytest.raises(BenchError, match="VREFBUF"):
+        trim.check_buffer("point", vrefbuf)
+
+
 def test_low_power_point():
     vref = trim.read_points(cases(), "dc_low_power.txt", "temp-sweep", [27], trim.LOW_POWER)
     assert vref == {27: pytest.approx(1.198583)}
+    with pytest.raises(BenchError, match="VREFBUF"):
+        trim.read_points(cases(), "dc_low_power.txt", "temp-sweep", [27], trim.LOW_POWER, buffer=True)
     with pytest.raises(BenchError, match="IC1"):
         trim.read_points(cases(), "dc_low_power.txt", "temp-sweep", [27], trim.LOW_NOISE)
 
@@ -74,8 +111,9 @@ def test_low_power_point():
         ("dc_codes_duplicate.txt", "two points at 7"),
         ("dc_codes_between.txt", "should not hold"),
         ("dc_codes_garbled.txt", "cannot read"),
-        ("dc_codes_short_line.txt", "expected 3 columns"),
+        ("dc_codes_short_line.txt", "expected 4 columns"),
         ("dc_codes_other_vector.txt", "expected the columns"),
+        ("dc_codes_no_buffer.txt", "expected the columns"),
         ("dc_codes_all_off.txt", "9: IC1"),
         ("dc_codes_half_started.txt", "9: IC1"),
     ],
@@ -112,7 +150,17 @@ def test_drivers_follow_the_supply(tmp_path):
     assert "EMODE mode_drive 0 supply 0 1" in lines
     assert "BTRIM4 trim4_drive 0 v='v(supply) * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))'" in lines
     assert "VCODE code 0 dc 16" in lines
+    assert "EBUFEN bufen_drive 0 supply 0 1" in lines
     assert f'.include "{trim.GUIDE}"' not in lines
+
+
+def test_deck_loads_vrefbuf_after_the_circuit(tmp_path):
+    lines = trim.deck_text(settings(tmp_path), "code sweep", trim.LOW_NOISE, 16, 3.3, ["op"]).splitlines()
+    circuit = lines.index("XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY BUFEN VREFBUF captwin")
+    assert lines[circuit + 1] == "XADC VREFBUF adc_load cl_pf=200 idc=2u kicks=0"
+    assert f'.include "{trim.ADC_LOAD}"' in lines
+    low_power = trim.deck_text(settings(tmp_path), "low-power mode", trim.LOW_POWER, 16, 3.3, ["op"]).splitlines()
+    assert "XADC VREFBUF adc_load cl_pf=200 idc=0 kicks=0" in low_power
 
 
 def test_low_power_deck_guides_low_power(tmp_path):
@@ -126,7 +174,7 @@ def test_analysis_writes_vref_and_both_cascode_sections():
     lines = trim.analysis("dc temp 0 70 1", 27, "temps.txt")
     assert lines[0] == "option temp=27"
     assert lines[2] == f"let ic1 = {trim.IC1_PROBES[0]} + {trim.IC1_PROBES[1]}"
-    assert lines[3] == "wrdata temps.txt v(vref) ic1"
+    assert lines[3] == "wrdata temps.txt v(vref) ic1 v(vrefbuf)"
     assert lines[-1] == "destroy all"
 
 
@@ -152,16 +200,37 @@ def test_halves_must_agree(tmp_path):
     sweep = trim.Sweep("supplies", "v-sweep", ("vsup", 3.3, 3.0, 3.6, 0.3))
     rows = {0: [(3.3, 1.2001), (3.0, 1.2000)], 1: [(3.3, 1.2001), (3.6, 1.2002)]}
     for index, points in rows.items():
-        body = "".join(f" {level:.6e} {vref:.6e} 5.0e-06\n" for level, vref in points)
-        (tmp_path / f"supplies_{index}.txt").write_text(" v-sweep v(vref) ic1\n" + body, encoding="utf-8")
+        body = "".join(f" {level:.6e} {vref:.6e} 5.0e-06 {vref + 4e-4:.6e}\n" for level, vref in points)
+        (tmp_path / f"supplies_{index}.txt").write_text(" v-sweep v(vref) ic1 v(vrefbuf)\n" + body, encoding="utf-8")
     vref = trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE)
     assert list(vref) == [3.0, 3.3, 3.6] and vref[3.6] == pytest.approx(1.2002)
 
     # the same start found in another state by the second half
-    (tmp_path / "supplies_1.txt").write_text(" v-sweep v(vref) ic1\n 3.3e+00 1.2010e+00 5.0e-06\n 3.6e+00 1.2002e+00 5.0e-06\n",
-                                             encoding="utf-8")
+    (tmp_path / "supplies_1.txt").write_text(
+        " v-sweep v(vref) ic1 v(vrefbuf)\n 3.3e+00 1.2010e+00 5.0e-06 1.2014e+00\n 3.6e+00 1.2002e+00 5.0e-06 1.2006e+00\n",
+        encoding="utf-8",
+    )
     with pytest.raises(BenchError):
         trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE)
+
+
+def test_buffer_halves_must_agree(tmp_path):
+    sweep = trim.Sweep("supplies", "v-sweep", ("vsup", 3.3, 3.0, 3.6, 0.3))
+    rows = {0: [(3.3, 1.2001, 1.2005), (3.0, 1.2000, 1.2004)], 1: [(3.3, 1.2001, 1.2005), (3.6, 1.2002, 1.2006)]}
+    for index, points in rows.items():
+        body = "".join(f" {level:.6e} {vref:.6e} 5.0e-06 {vrefbuf:.6e}\n" for level, vref, vrefbuf in points)
+        (tmp_path / f"supplies_{index}.txt").write_text(" v-sweep v(vref) ic1 v(vrefbuf)\n" + body, encoding="utf-8")
+    vrefbuf = trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE, buffer=True)
+    assert vrefbuf == {3.0: pytest.approx(1.2004), 3.3: pytest.approx(1.2005), 3.6: pytest.approx(1.2006)}
+
+    # VREF agrees at the shared start and VREFBUF does not
+    (tmp_path / "supplies_1.txt").write_text(
+        " v-sweep v(vref) ic1 v(vrefbuf)\n 3.3e+00 1.2001e+00 5.0e-06 1.2012e+00\n 3.6e+00 1.2002e+00 5.0e-06 1.2006e+00\n",
+        encoding="utf-8",
+    )
+    trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE)
+    with pytest.raises(BenchError):
+        trim.read_outward(SimpleNamespace(run_dir=tmp_path), sweep, trim.LOW_NOISE, buffer=True)
 
 
 # CASE FILES

@@ -156,17 +156,71 @@ def model_cases():
     cases["mirror_rising.txt"] = mirror(range(16))
     cases["mirror_falling.txt"] = mirror(reversed(range(16)))
     cases["mirror_no_crossing.txt"] = mirror(range(5))
+
+    # BUFFER BLOCK, VREF at 1.200 V, loads of 0 and 2 uA
+    # Running: 0.4 mV offset and 50 ohm. Off: 1200 ohm to VSS.
+    def block(idle, loaded, vref=1.2):
+        return [" i-sweep v(vrefbuf) v(vref_in)", f" 0.0000000000e+00 {idle:.10e} {vref:.10e}",
+                f" 2.0000000000e-06 {loaded:.10e} {vref:.10e}"]
+
+    running = block(1.2004, 1.2003)
+    cases["model_buffer_on.txt"] = running
+    cases["model_buffer_off.txt"] = block(1e-12, -2.4e-3)
+    cases["model_buffer_rising.txt"] = block(1.2003, 1.2004)
+    cases["model_buffer_not_running.txt"] = block(0.0, -1e-4)
+    cases["model_buffer_one_load.txt"] = running[:2]
+    cases["model_buffer_other_load.txt"] = replaced(running, 2, " 1.0000000000e-06 1.2003000000e+00 1.2000000000e+00")
+    cases["model_buffer_garbled.txt"] = replaced(running, 2, " 2.0000000000e-06 1.2003e+0x 1.2000000000e+00")
+
+    # VREFBUF IN THE TRIM BENCH'S LAYOUT, the halves of a sweep from 30 C down to 0 C and up to 70 C
+    # VREFBUF is 0.4 mV above VREF except at one temperature.
+    below, above = [30, 20, 10, 0], [30, 40, 50, 60, 70]
+
+    def buffered(temps, vrefbuf_of_temp):
+        lines = [" temp-sweep v(vref) ic1 v(vrefbuf)"]
+        for temp in temps:
+            vref = 1.2 + 20e-6 * (temp - 35)
+            lines.append(f" {temp:.10e} {vref:.10e} 4.9500000000e-06 {vrefbuf_of_temp(temp, vref):.10e}")
+        return lines
+
+    def offset_except(worst_temp, worst_offset):
+        return lambda temp, vref: vref + (worst_offset if temp == worst_temp else 0.4e-3)
+
+    # 0.9 mV below VREF at 10 C, in the falling half
+    low = offset_except(10, -0.9e-3)
+    cases["model_vrefbuf_low_0.txt"] = buffered(below, low)
+    cases["model_vrefbuf_low_1.txt"] = buffered(above, low)
+    # 1.7 mV above VREF at 60 C, in the rising half
+    high = offset_except(60, 1.7e-3)
+    cases["model_vrefbuf_high_0.txt"] = buffered(below, high)
+    cases["model_vrefbuf_high_1.txt"] = buffered(above, high)
+
+    even = offset_except(None, 0)
+    cases["model_vrefbuf_garbled_0.txt"] = buffered(below, even)
+    cases["model_vrefbuf_garbled_1.txt"] = replaced(buffered(above, even), 2, " 4.0000000000e+01 1.2001000000e+00 4.9500000000e-06 1.2e-")
+    cases["model_vrefbuf_missing_0.txt"] = buffered(below, even)
+    cases["model_vrefbuf_missing_1.txt"] = buffered([30, 40, 60, 70], even)
+    cases["model_vrefbuf_split_0.txt"] = buffered(below, even)
+    cases["model_vrefbuf_split_1.txt"] = buffered(above, lambda temp, vref: vref + (0.9e-3 if temp == 30 else 0.4e-3))
+    cases["model_vrefbuf_stopped_0.txt"] = buffered(below, even)
+    cases["model_vrefbuf_stopped_1.txt"] = buffered(above, lambda temp, vref: 0.0 if temp == 50 else vref + 0.4e-3)
+    # low-power mode, VREFBUF pulled 2.4 mV below VSS by the ADC's current
+    cases["model_vrefbuf_off_0.txt"] = buffered(below, lambda temp, vref: -2.4e-3)
+    cases["model_vrefbuf_off_1.txt"] = buffered(above, lambda temp, vref: -2.4e-3)
     return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
 
 
 def dc_cases():
     cases = {}
 
-    # CODE SWEEP, in the trim bench's wrdata layout, VREF 1.1507 V + 3.1 mV a code, IC1 4.95 uA
-    def sweep(order=CODES, ic1=lambda code: 4.95e-6):
-        lines = [" v-sweep v(vref) ic1"]
+    # CODE SWEEP, in the trim bench's wrdata layout, VREF 1.1507 V + 3.1 mV a code, IC1 4.95 uA,
+    # VREFBUF 0.4 mV above VREF
+    def sweep(order=CODES, ic1=lambda code: 4.95e-6, offset=lambda code: 0.4e-3):
+        lines = [" v-sweep v(vref) ic1 v(vrefbuf)"]
         for code in order:
-            lines.append(f" {code:.10e} {1.1507 + 3.1e-3 * code:.10e} {ic1(code):.10e}")
+            vref = 1.1507 + 3.1e-3 * code
+            vrefbuf = vref + offset(code)
+            lines.append(f" {code:.10e} {vref:.10e} {ic1(code):.10e} {vrefbuf:.10e}")
         return lines
 
     ascending = sweep()
@@ -174,24 +228,31 @@ def dc_cases():
     cases["dc_codes_descending.txt"] = sweep(list(reversed(CODES)))
     cases["dc_codes_missing.txt"] = ascending[:8] + ascending[9:]
     cases["dc_codes_duplicate.txt"] = ascending[:9] + ascending[8:]
-    cases["dc_codes_between.txt"] = replaced(ascending, 8, " 7.5000000000e+00 1.1739500000e+00 4.9500000000e-06")
-    cases["dc_codes_garbled.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.17e- 4.9500000000e-06")
-    cases["dc_codes_short_line.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.1724000000e+00")
-    cases["dc_codes_other_vector.txt"] = [" v-sweep v(vref) i(vsup)"] + ascending[1:]
+    cases["dc_codes_between.txt"] = replaced(ascending, 8, " 7.5000000000e+00 1.1739500000e+00 4.9500000000e-06 1.1743500000e+00")
+    cases["dc_codes_garbled.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.17e- 4.9500000000e-06 1.1728000000e+00")
+    cases["dc_codes_short_line.txt"] = replaced(ascending, 8, " 7.0000000000e+00 1.1724000000e+00 4.9500000000e-06")
+    cases["dc_codes_other_vector.txt"] = [" v-sweep v(vref) i(vsup) v(vrefbuf)"] + ascending[1:]
+    cases["dc_codes_no_buffer.txt"] = [" v-sweep v(vref) ic1"] + [line.rsplit(" ", 1)[0] for line in ascending[1:]]
     cases["dc_codes_all_off.txt"] = sweep(ic1=lambda code: 1e-15 if code == 9 else 4.95e-6)
     # only the one-unit cascode section conducts, as in a core that started halfway
     cases["dc_codes_half_started.txt"] = sweep(ic1=lambda code: 5.0e-8 if code == 9 else 4.95e-6)
+    # the buffer held off at code 9, VREFBUF pulled to VSS
+    cases["dc_codes_buffer_off.txt"] = sweep(offset=lambda code: -(1.1507 + 3.1e-3 * code) if code == 9 else 0.4e-3)
 
-    # SUPPLY SWEEP, whose steps land a few ulp off the nominal supplies
+    # SUPPLY SWEEP, whose steps land a few ulp off the nominal supplies; VREFBUF is furthest
+    # from 1.200 V at 3.6 V, where VREF is nearest
     cases["dc_supplies.txt"] = [
-        " v-sweep v(vref) ic1",
-        " 3.0000000000e+00 1.1983700000e+00 4.9430000000e-06",
-        " 3.3000000001e+00 1.1988910000e+00 4.9514000000e-06",
-        " 3.5999999999e+00 1.1992850000e+00 4.9577000000e-06",
+        " v-sweep v(vref) ic1 v(vrefbuf)",
+        " 3.0000000000e+00 1.1983700000e+00 4.9430000000e-06 1.2006100000e+00",
+        " 3.3000000001e+00 1.1988910000e+00 4.9514000000e-06 1.2011200000e+00",
+        " 3.5999999999e+00 1.1992850000e+00 4.9577000000e-06 1.2017300000e+00",
     ]
 
-    # LOW-POWER MODE, one point at 27 C with Q1 near 45 nA
-    cases["dc_low_power.txt"] = [" temp-sweep v(vref) ic1", " 2.7000000000e+01 1.1985830000e+00 4.4780000000e-08"]
+    # LOW-POWER MODE, one point at 27 C with Q1 near 45 nA and the buffer off
+    cases["dc_low_power.txt"] = [
+        " temp-sweep v(vref) ic1 v(vrefbuf)",
+        " 2.7000000000e+01 1.1985830000e+00 4.4780000000e-08 -3.1000000000e-06",
+    ]
     return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
 
 

@@ -1,6 +1,6 @@
 # captwin
 
-captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery radio SoC. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V with under 300 nV/rtHz at 10 kHz for the synthesizer and ADC. In low-power mode (MODE = 0) it keeps the wake-up timer and supply monitors biased on under 600 nA. Five TRIM pins set the output. It runs from 3.0 V to 3.6 V over 0 C to 70 C with sg13_hv MOS and npn13G2.
+captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery radio SoC. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V with under 300 nV/rtHz at 10 kHz for the synthesizer and ADC. In low-power mode (MODE = 0) it keeps the wake-up timer and supply monitors biased on under 600 nA. Five TRIM pins set the output. A buffer copies VREF to VREFBUF for the ADC while MODE = 1 and BUFEN = 1, so the ADC's DC current and the charge its DAC takes at every conversion never reach VREF. It runs from 3.0 V to 3.6 V over 0 C to 70 C with sg13_hv MOS and npn13G2.
 
 The core compares collector currents: a PMOS mirror forces equal currents into Q1 (4 npn13G2 units) and Q2 (32 units), and the loop that does it drives the bases through an NMOS follower and a divider. Low-power mode opens switches across rhigh segments in R1 and RE, so the core runs near 45 nA a branch instead of 5 uA, and cuts the 99-unit sections of the mirror, cascodes and follower so that every device keeps its current density.
 
@@ -14,7 +14,24 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
                   VREF ─► captwin_divider ─► b ─► captwin_core
                               ▲                 Q1 4, Q2 32, R1, RE, trim string
  MODE, TRIM[4:0] ─► captwin_switch ───────────────────┘
+ VREF, pg, MODE ─► captwin_buffer ─► VREFBUF (ADC)
+ BUFEN ───────────► (folded cascode, NMOS follower, slew assist)
 ```
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0 V to 3.6 V | |
+| VSS | ground | 0 V | also the substrate |
+| VREF | output | 1.200 V | reference for the synthesizer, 2 pF and no DC load |
+| MODE | input | VDD CMOS | 1 low-noise, 0 low-power |
+| TRIM4 to TRIM0 | input | VDD CMOS | binary trim code, 16 nominal |
+| READY | output | VDD CMOS | high once the core current has passed half its nominal value |
+| BUFEN | input | VDD CMOS | 1 runs the buffer while MODE = 1 |
+| VREFBUF | output | 1.200 V | ADC reference for 20 pF to 200 pF, 0 to 2 uA DC and the DAC's charge; pulled to VSS while the buffer is off |
+
+BUFEN and VREFBUF follow READY in the port order of captwin and captwin_open. captwin_open also brings out VREFBUF_SENSE, the buffer's feedback input, which captwin ties to VREFBUF, so the buffer's loop bench can break that loop as the loop bench breaks the core's.
 
 ## Results
 
