@@ -19,6 +19,8 @@ SUPPLIES_V = trim.SUPPLIES_V
 NOMINAL_TEMP_C = 27
 NOMINAL_VDD_V = 3.3
 LOW_POWER_TEMPS_C = (0, 27, 70)
+LOW_POWER_RUN_S = (100e-6, 1.5e-3, 100e-6)  # supply ramp, run, averaging window
+LOW_POWER_DRIFT_V = 20e-6  # VREF settled over the window
 MIRROR_TEMPS_C = (0, 27, 70)
 NOISE_HZ = 10e3
 NOISE_CODE = 16
@@ -735,7 +737,6 @@ def circuit_points(settings, code):
     """VREF and VREFBUF of the whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
     grid = (trim.TRIM_TEMP_C, trim.TC_TEMPS_C[0], trim.TC_TEMPS_C[-1], 1)
     decks = [(f"circuit_ln_{index}", trim.LOW_NOISE, vdd) for index, vdd in enumerate(SUPPLIES_V)]
-    decks.append(("circuit_lp", trim.LOW_POWER, settings.vdd))
     vref, buffered = {}, {}
     for stem, mode, vdd in decks:
         sweep = trim.Sweep(stem, "temp-sweep", ("temp", *grid))
@@ -753,9 +754,58 @@ def circuit_points(settings, code):
         stem = f"circuit_ln_{index}"
         points |= {("ln", temp_c, vdd, code): vref[stem][temp_c] for temp_c in TEMPS_C}
         buffer_points |= {("ln", temp_c, vdd, code): buffered[stem][temp_c] for temp_c in TEMPS_C}
-    points |= {("lp", temp_c, settings.vdd, code): vref["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
-    buffer_points |= {("lp", temp_c, settings.vdd, code): buffered["circuit_lp"][temp_c] for temp_c in LOW_POWER_TEMPS_C}
+    low_power = low_power_points(settings, code)
+    points |= {("lp", temp_c, settings.vdd, code): low_power[temp_c][0] for temp_c in LOW_POWER_TEMPS_C}
+    buffer_points |= {("lp", temp_c, settings.vdd, code): low_power[temp_c][1] for temp_c in LOW_POWER_TEMPS_C}
     return points, buffer_points
+
+
+def low_power_points(settings, code):
+    """Low-power VREF and VREFBUF at each of LOW_POWER_TEMPS_C, averaged over the end of a power-up
+    transient from all nodes at zero.
+
+    DC sweeps of the extracted core in low-power mode lost the running state at ss near 15 C, where
+    npn13G2's self-heating nodes carry almost no current, and no solver setting held it at every
+    corner, while power-up transients reach it at every corner."""
+    ramp_s, stop_s, window_s = LOW_POWER_RUN_S
+    vectors = ("vref", "ic1", "vrefbuf")
+    control = []
+    for index, temp_c in enumerate(LOW_POWER_TEMPS_C):
+        control += [
+            f"option temp={temp_c:g}",
+            f"tran 1u {stop_s:g} uic",
+            f"let ic1 = {' + '.join(trim.IC1_PROBES)}",
+            "set run_plot = $curplot",
+            "setplot new",
+            f"compose time start={stop_s - window_s:g} stop={stop_s:g} step={window_s / 10:g}",
+            "setscale time",
+            "let vref = interpolate({$run_plot}.v(vref))",
+            "let ic1 = interpolate({$run_plot}.ic1)",
+            "let vrefbuf = interpolate({$run_plot}.v(vrefbuf))",
+            f"wrdata circuit_lp_{index}.txt {' '.join(vectors)}",
+            "destroy all",
+        ]
+    title = f"model comparison at code {code}, low-power mode, {settings.vdd:g} V, power-up"
+    text = trim.deck_text(settings, title, trim.LOW_POWER, code, settings.vdd, control)
+    steady = f"VSUP supply 0 dc {settings.vdd:g}\n"
+    if text.count(steady) != 1:
+        raise BenchError("the trim bench's deck has no supply line to ramp")
+    text = text.replace(steady, f"VSUP supply 0 pwl(0 0 {ramp_s:g} {settings.vdd:g})\n")
+    run_deck(settings, "circuit_lp", text, list(LOW_POWER_TEMPS_C))
+
+    points = {}
+    for index, temp_c in enumerate(LOW_POWER_TEMPS_C):
+        path = settings.run_dir / f"circuit_lp_{index}.txt"
+        rows = read_columns(path, vectors, "time")
+        levels = [[row[column] for row in rows] for column in (1, 2, 3)]
+        vref, ic1, vrefbuf = (sum(level) / len(level) for level in levels)
+        trim.check_running(f"{path.name}, {temp_c:g} C", vref, ic1, trim.LOW_POWER)
+        drift = max(levels[0]) - min(levels[0])
+        if drift > LOW_POWER_DRIFT_V:
+            raise BenchError(f"{path}: VREF moves {drift * 1e6:.3g} uV over the last {window_s * 1e6:g} us, so it has not settled")
+        check_buffer(f"{path.name}, {temp_c:g} C", vrefbuf, vref, False)
+        points[temp_c] = (vref, vrefbuf)
+    return points
 
 
 def circuit_noise(settings):

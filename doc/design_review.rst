@@ -269,18 +269,18 @@ The plan gained captwin_buffer, which copies VREF to VREFBUF for the ADC while M
    * - B2
      - At 200 pF a kick is 6 mV, and a 3.3 us recovery leaves 0.31 mV at tt and 0.41 mV at ss after 10 us. A bench at 100 pF would pass it.
      - serious
-     - The follower absorbs the kick locally, and the buffer is sized at 200 pF and ss. The kick train runs at 20 pF and at 200 pF.
+     - The follower absorbs the kick locally, and the buffer is sized at 200 pF and ss. The kick train runs at 20 pF and at 200 pF with 2 uA drawn.
      - Own rows kick_residue and kick_vref at both loads, every corner.
    * - B3
      - 40 um2 devices with a weakly inverted NMOS load give an offset sigma of 1.86 mV, and VREF's trim residual adds up to 1.55 mV, so VREFBUF can leave 1.196 V to 1.204 V.
      - serious
-     - A strongly inverted load and about 150 um2 a device for the pair and the load.
+     - A weakly inverted PMOS pair of 160 um2 a device above strongly inverted NMOS sinks of 360 um2 each, so the sinks add 0.17 mV of sigma at the input.
      - Own rows vrefbuf_trim at every corner and vrefbuf_trim_mismatch over the 30 samples.
    * - B5
      - A copy of the mirror current taken from pg through a drain switch releases about 12 fC a microampere when the switch closes, and 6 fC on ng is 1 mV at VREF, so a 4 uA copy moves VREF by 7 mV at each BUFEN edge.
      - serious
-     - One small copy on pg into an NMOS diode runs whenever MODE = 1, and BUFEN gates the buffer below that diode.
-     - Own row bufen_vref on the waking bench, at BUFEN's rising and falling edges.
+     - One copy of six mirror fingers on pg (0.3 uA) into the NMOS diode NB runs whenever MODE = 1, and BUFEN opens the drains of NB's copies below that diode.
+     - Own row bufen_vref on the buffer_wake bench, at BUFEN's rising and falling edges.
 
 .. list-table::
    :header-rows: 1
@@ -291,13 +291,13 @@ The plan gained captwin_buffer, which copies VREF to VREFBUF for the ADC while M
      - Test or run
    * - A class-A stage needs more than 7 uA to bring 200 pF from 0 V within 0.3 mV in 50 us.
      - The follower's gate gets a bounded slew assist.
-     - Own row buffer_wake after BUFEN rises at 200 pF.
+     - Own rows buffer_wake (BUFEN rising) and buffer_wake_mode (MODE rising with BUFEN high), from VSS at 200 pF with 2 uA.
    * - A DC bench can converge on the balanced point of a buffer with its inputs exchanged and pass.
      - The buffer's planted fault is aimed at a transient row.
-     - The buffer's [[fault]] in signoff/captwin.toml.
+     - The fault buffer_cc_return (the compensation capacitor returned to VREFBUF), aimed at kick_residue.
    * - VREFBUF had no figure after MODE rises with BUFEN already high, or at power-up with both high.
      - Both orders are measured.
-     - Own rows on the waking bench.
+     - Own rows buffer_wake_mode on the modeswitch bench and buffer_startup on the powerup bench.
    * - A kick of 57 mV at 20 pF couples about 6 fC onto VREF through the input pair's well if the well is tied to the pair's sources.
-     - The well is tied elsewhere.
+     - The pair's well is tied to VDD, and 2 pF on the tail keeps it from following SENSE.
      - Own row kick_vref at 20 pF.

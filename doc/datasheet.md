@@ -1,6 +1,6 @@
 # captwin datasheet
 
-captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V at VREF for the synthesizer and ADC. In low-power mode (MODE = 0) the same core runs about a hundredth of its low-noise current, so the wake-up timer and supply monitors stay biased on under 600 nA. Five TRIM pins set VREF in 3.1 mV steps, and READY rises once the core current has passed half its nominal value. Every device is an sg13_hv MOS, an npn13G2 or one of the kit's resistors and capacitors.
+captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V at VREF for the synthesizer and ADC. In low-power mode (MODE = 0) the same core runs about a hundredth of its low-noise current, so the wake-up timer and supply monitors stay biased on under 600 nA. Five TRIM pins set VREF in 3.1 mV steps, and READY rises once the core current has passed half its nominal value. A buffer copies VREF to VREFBUF for the ADC while MODE = 1 and BUFEN = 1, so the ADC's current and its DAC's charge never reach VREF. Every device is an sg13_hv MOS, an npn13G2 or one of the kit's resistors and capacitors.
 
 ## Pins
 
@@ -12,8 +12,10 @@ captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on
 | MODE | input | VDD CMOS | 1 low-noise, 0 low-power |
 | TRIM4 to TRIM0 | input | VDD CMOS | trim code, binary with TRIM4 the MSB, 16 nominal, 0 the lowest VREF |
 | READY | output | VDD CMOS | high once the core current has passed half its nominal value in the present mode |
+| BUFEN | input | VDD CMOS | 1 runs the buffer while MODE = 1 |
+| VREFBUF | output | 1.200 V | ADC reference, pulled to VSS while the buffer is off |
 
-MODE and TRIM4 to TRIM0 feed CMOS inverters and must be driven, never left open.
+MODE, TRIM4 to TRIM0 and BUFEN feed CMOS inverters and must be driven, never left open.
 
 READY falls within a few microseconds when VDD drops about 1.5 V below its level, as in a 1 us dip to 1.0 V, and stays low until VREF is back (own row dip_ready). Shallower or slower falls are left to the comparator, which drops READY once the core current collapses. A dip to 1.5 V from 3.0 V at ss and 0 C in low-power mode is caught only after 21 us, and a dip to 2.0 V there not at all (design note on READY through a supply dip).
 
@@ -26,6 +28,9 @@ READY falls within a few microseconds when VDD drops about 1.5 V below its level
 | VREF load capacitance | | 2 | | pF |
 | VREF DC load | | | 0 | A |
 | READY load capacitance | | 0.1 | | pF |
+| VREFBUF load capacitance | 20 | | 200 | pF |
+| VREFBUF DC load | 0 | | 2 | uA |
+| VREFBUF charge taken by the ADC's DAC | | 1.2 | | pC every 10 us |
 
 We simulate at three corners of process, supply, temperature and passives.
 
@@ -35,7 +40,7 @@ We simulate at three corners of process, supply, temperature and passives.
 | ss | ss | 3.0 V | 0 C | wcs |
 | ff | ff | 3.6 V | 70 C | bcs |
 
-The benches load VREF with a 2 pF cap_cmim and READY with a 0.1 pF cap_cmim, and drive MODE and TRIM through 1 kohm. Rows with samples run 30 fixed-seed mismatch samples at tt.
+The benches load VREF with a 2 pF cap_cmim and READY with a 0.1 pF cap_cmim, and drive MODE, TRIM and BUFEN through 1 kohm. VREFBUF carries the ADC's load: a cap_cmim of 20 pF or 200 pF, a DC current of 0 or 2 uA drawn by a mirror of kit NMOS devices, and in the kick bench a 1 pF cap_cmim at 0 V joined to VREFBUF through 1 kohm every 10 us by kit switches. BUFEN is high in every low-noise case. Rows with samples run 30 fixed-seed mismatch samples at tt.
 
 ## Electrical characteristics
 
@@ -84,6 +89,10 @@ From `signoff run signoff/captwin_core.toml`.
 | core_tc | box temperature coefficient of 1.15 times the base voltage, 0 to 70 C, core alone in low-noise mode with equal collector currents held by the bench, trimmed once at 27 C | tt, ss, ff | 4.251 | 4.251 | 5.278 | ppm/C | at most 60 | extracted layout | core |
 
 <!-- END CHARACTERISTICS -->
+
+## Buffered output
+
+captwin_buffer is a folded-cascode error amplifier whose dominant pole sits at the gate of an NMOS source follower (21 pF), and the follower drives VREFBUF. The follower runs near 4.5 uA in weak inversion and absorbs the DAC's kicks locally, so the amplifier only trims its gate. The PMOS input pair has its well on VDD, so a kick on VREFBUF does not reach VREF through it. The bias is a copy of six mirror fingers on pg that runs whenever MODE = 1, and BUFEN gates the buffer below it, so BUFEN's edges move VREF by a fraction of a millivolt. While the buffer is off its currents are cut, the follower's drain is open and VREFBUF is pulled to VSS. A bounded slew assist brings VREFBUF up from VSS at 200 pF in under 50 us. Its rows are the own rows buffer_offset to buffer_startup in the table above.
 
 ## Model
 
