@@ -21,6 +21,7 @@ NOMINAL_VDD_V = 3.3
 LOW_POWER_TEMPS_C = (0, 27, 70)
 LOW_POWER_RUN_S = (100e-6, 1.5e-3, 100e-6)  # supply ramp, run, averaging window
 LOW_POWER_DRIFT_V = 20e-6  # VREF settled over the window
+LOW_POWER_VECTORS = ("vref", "ic1", "vrefbuf")
 MIRROR_TEMPS_C = (0, 27, 70)
 NOISE_HZ = 10e3
 NOISE_CODE = 16
@@ -768,7 +769,6 @@ def low_power_points(settings, code):
     npn13G2's self-heating nodes carry almost no current, and no solver setting held it at every
     corner, while power-up transients reach it at every corner."""
     ramp_s, stop_s, window_s = LOW_POWER_RUN_S
-    vectors = ("vref", "ic1", "vrefbuf")
     control = []
     for index, temp_c in enumerate(LOW_POWER_TEMPS_C):
         control += [
@@ -782,7 +782,7 @@ def low_power_points(settings, code):
             "let vref = interpolate({$run_plot}.v(vref))",
             "let ic1 = interpolate({$run_plot}.ic1)",
             "let vrefbuf = interpolate({$run_plot}.v(vrefbuf))",
-            f"wrdata circuit_lp_{index}.txt {' '.join(vectors)}",
+            f"wrdata circuit_lp_{index}.txt {' '.join(LOW_POWER_VECTORS)}",
             "destroy all",
         ]
     title = f"model comparison at code {code}, low-power mode, {settings.vdd:g} V, power-up"
@@ -793,19 +793,22 @@ def low_power_points(settings, code):
     text = text.replace(steady, f"VSUP supply 0 pwl(0 0 {ramp_s:g} {settings.vdd:g})\n")
     run_deck(settings, "circuit_lp", text, list(LOW_POWER_TEMPS_C))
 
-    points = {}
-    for index, temp_c in enumerate(LOW_POWER_TEMPS_C):
-        path = settings.run_dir / f"circuit_lp_{index}.txt"
-        rows = read_columns(path, vectors, "time")
-        levels = [[row[column] for row in rows] for column in (1, 2, 3)]
-        vref, ic1, vrefbuf = (sum(level) / len(level) for level in levels)
-        trim.check_running(f"{path.name}, {temp_c:g} C", vref, ic1, trim.LOW_POWER)
-        drift = max(levels[0]) - min(levels[0])
-        if drift > LOW_POWER_DRIFT_V:
-            raise BenchError(f"{path}: VREF moves {drift * 1e6:.3g} uV over the last {window_s * 1e6:g} us, so it has not settled")
-        check_buffer(f"{path.name}, {temp_c:g} C", vrefbuf, vref, False)
-        points[temp_c] = (vref, vrefbuf)
-    return points
+    return {temp_c: read_low_power(settings.run_dir / f"circuit_lp_{index}.txt", temp_c)
+            for index, temp_c in enumerate(LOW_POWER_TEMPS_C)}
+
+
+def read_low_power(path, temp_c):
+    """VREF and VREFBUF averaged over the end of a low-power power-up, once the core runs, VREF has
+    settled and the buffer is off."""
+    rows = read_columns(path, LOW_POWER_VECTORS, "time")
+    levels = [[row[column] for row in rows] for column in (1, 2, 3)]
+    vref, ic1, vrefbuf = (sum(level) / len(level) for level in levels)
+    trim.check_running(f"{path.name}, {temp_c:g} C", vref, ic1, trim.LOW_POWER)
+    drift = max(levels[0]) - min(levels[0])
+    if drift > LOW_POWER_DRIFT_V:
+        raise BenchError(f"{path}: VREF moves {drift * 1e6:.3g} uV over the window, so it has not settled")
+    check_buffer(f"{path.name}, {temp_c:g} C", vrefbuf, vref, False)
+    return vref, vrefbuf
 
 
 def circuit_noise(settings):

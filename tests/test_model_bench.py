@@ -249,3 +249,25 @@ def test_model_instance_pins():
 def test_case_files_match_generator():
     for name, text in make_cases.model_cases().items():
         assert (CASES / name).read_text(encoding="utf-8") == text, name
+
+
+# LOW-POWER POWER-UP
+def test_low_power_average():
+    vref, vrefbuf = model.read_low_power(CASES / "model_lp_settled.txt", 27)
+    assert vref == pytest.approx(1.199 + 4e-6 * 5 / 11, abs=1e-12)
+    assert vrefbuf == pytest.approx(1e-6, abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("model_lp_drifting.txt", "not settled"),
+        ("model_lp_dead.txt", "not running"),
+        ("model_lp_buffer_on.txt", "not off"),
+        ("model_lp_garbled.txt", "expected 4 columns"),
+        ("absent.txt", "no such file"),
+    ],
+)
+def test_broken_low_power_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        model.read_low_power(CASES / name, 27)

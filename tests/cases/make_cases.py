@@ -207,6 +207,20 @@ def model_cases():
     # low-power mode, VREFBUF pulled 2.4 mV below VSS by the ADC's current
     cases["model_vrefbuf_off_0.txt"] = buffered(below, lambda temp, vref: -2.4e-3)
     cases["model_vrefbuf_off_1.txt"] = buffered(above, lambda temp, vref: -2.4e-3)
+
+    # LOW-POWER POWER-UP, the last 100 us on a 10 us grid: VREF 1.1990 V with 4 uV of ripple,
+    # IC1 45 nA, VREFBUF 1 uV
+    def low_power(vref=lambda step: 1.199 + (4e-6 if step % 2 else 0.0), ic1=45e-9, vrefbuf=1e-6):
+        lines = [" time vref ic1 vrefbuf"]
+        for step in range(11):
+            lines.append(f" {1.4e-3 + step * 10e-6:.10e} {vref(step):.10e} {ic1:.10e} {vrefbuf:.10e}")
+        return lines
+
+    cases["model_lp_settled.txt"] = low_power()
+    cases["model_lp_drifting.txt"] = low_power(vref=lambda step: 1.199 + step * 5e-6)
+    cases["model_lp_dead.txt"] = low_power(vref=lambda step: 0.28, ic1=2e-9)
+    cases["model_lp_buffer_on.txt"] = low_power(vrefbuf=1.199)
+    cases["model_lp_garbled.txt"] = replaced(low_power(), 4, " 1.4300000000e-03 1.199 4.5e-08")
     return {name: HEADER + "".join(line + "\n" for line in lines) for name, lines in cases.items()}
 
 

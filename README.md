@@ -35,7 +35,7 @@ BUFEN and VREFBUF follow READY in the port order of captwin and captwin_open. ca
 
 ## Results
 
-Figures from the CI run of commit a3020f7 (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml` in a clean clone's .ci/run), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS, and signoff/pending lists only the parts not built yet. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
+Figures from a clean clone's .ci/run of commit 08e89df (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS, and signoff/pending lists only the curvature-corrected core, which is not built yet. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
 
 | Row | Figure | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|---|
@@ -48,46 +48,64 @@ Figures from the CI run of commit a3020f7 (`signoff run signoff/captwin.toml` an
 | tc_trim | trim.tc_ppm | at most 60 ppm/C | 8.8 ppm/C | ff | 5.7 to 8.8 ppm/C | extracted core |
 | noise | noise.vn_10k_nv | at most 300 nV/rtHz | 197 nV/rtHz | ff | 192 to 197 nV/rtHz | extracted core |
 | psrr | psrr.psrr_1k_db | at least 40 dB | 54.6 dB | ss | 54.6 to 56.7 dB | extracted core |
-| switch_settle | modeswitch.settle_us | at most 50 us | 1.83 us | ss | 0.64 to 1.83 us | extracted core |
-| switch_ready | modeswitch.ready_us | at most 50 us | 0.017 us | ss | 0.014 to 0.017 us | extracted core |
-| idd_lp | supply.idd_lp_na | at most 600 nA | 310 nA | tt | tt only | extracted core |
-| idd_ln | supply.idd_ln_ua | at most 35 uA | 20.1 uA | tt | tt only | extracted core |
-| model | model.vref_err_mv | at most 1.5 mV | 0.193 mV | ff | 0.088 to 0.193 mV | model against extracted core |
+| switch_settle | modeswitch.settle_us | at most 50 us | 1.85 us | ss | 0.73 to 1.85 us | extracted core |
+| switch_ready | modeswitch.ready_us | at most 50 us | 0.024 us | ss | 0.018 to 0.024 us | extracted core |
+| idd_lp | supply.idd_lp_na | at most 600 nA | 322 nA | tt | tt only | extracted core |
+| idd_ln | supply.idd_ln_ua | at most 35 uA | 20.5 uA | tt, BUFEN = 0 | tt only | extracted core |
+| model | model.vref_err_mv | at most 1.5 mV | 0.19 mV | ff | 0.088 to 0.19 mV | model against extracted core |
 | core_tc (core alone) | core.tc_ppm | at most 60 ppm/C | 5.3 ppm/C | ss | 4.3 to 5.3 ppm/C | extracted layout |
 | tc_mismatch (stretch) | trim.tc_ppm | at most 100 ppm/C | 13.8 ppm/C | tt, 30 samples | 4.3 to 13.8 ppm/C | extracted core |
 | lp_vref (stretch) | trim.lp_delta_mv | at most 4 mV | 3.25 mV | ff | 1.06 to 3.25 mV | extracted core |
 | ready_early (own) | powerup.ready_ic1_pct | at least 50 % | 99.1 % | ff, low-power | 99.1 to 100 % | extracted core |
-| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 41.1 mV | ff | 19.9 to 41.1 mV | extracted core |
+| sleep_entry (own) | modeswitch.fall_error_mv | at most 45 mV | 42.9 mV | ff | 24.8 to 42.9 mV | extracted core |
 | edge_peak (own) | edges.peak_mv | at most 45 mV | 13.6 mV | ss, low-noise ramp | 0 to 13.6 mV | extracted core |
-| edge_settle (own) | edges.settle_us | at most 1000 us | 310 us | ss, low-power ramp | 3.6 to 310 us | extracted core |
+| edge_settle (own) | edges.settle_us | at most 1000 us | 309 us | ss, low-power ramp | 3.7 to 309 us | extracted core |
 | edge_ready (own) | edges.ready_pct | at most 50 % | 0.0005 % | ff | 0.0003 to 0.0005 % | extracted core |
-| dip_ready (own) | edges.dip_ready_pct | at most 50 % | 0.0037 % | ff, low-power | 0.0035 to 0.0037 % | extracted core |
+| dip_ready (own) | edges.dip_ready_pct | at most 50 % | 0.0037 % | ff, low-power | 0.0034 to 0.0037 % | extracted core |
 | lp_vref_mismatch (own) | trim.lp_err_mv | at most 45 mV | 33.9 mV | tt, 30 samples | 0.15 to 33.9 mV | extracted core |
+| idd_ln_buf (own) | supply.idd_ln_buf_ua | at most 35 uA | 27.8 uA | tt, BUFEN = 1 | tt only | extracted core |
+| vrefbuf_trim (own) | trim.vrefbuf_27c_v | 1.196 to 1.204 V | 1.1978 V | ff | 1.1978 to 1.2017 V | extracted core |
+| vrefbuf_trim_mismatch (own) | trim.vrefbuf_27c_v | 1.196 to 1.204 V | 1.1965 V | tt, 30 samples | 1.1965 to 1.2023 V | extracted core |
+| buffer_offset (own) | buffer_dc.offset_mv | at most 1 mV | 0.035 mV | ss, 2 uA | 0.002 to 0.035 mV | extracted core |
+| kick_residue (own) | buffer_kick.residue_mv | at most 0.3 mV | 0.135 mV | ss, 200 pF | 0.009 to 0.135 mV | extracted core |
+| kick_vref (own) | buffer_kick.vref_move_mv | at most 1 mV | 0.25 mV | ff, 20 pF | 0.013 to 0.25 mV | extracted core |
+| buffer_stability (own) | buffer_loop.pm_deg | at least 45 deg | 59.8 deg | ff, 200 pF | 59.8 to 80.2 deg | extracted core |
+| buffer_noise (own) | noise.vrefbuf_10k_nv | at most 300 nV/rtHz | 210 nV/rtHz | ff | 202 to 210 nV/rtHz | extracted core |
+| buffer_psrr (own) | psrr.vrefbuf_1k_db | at least 40 dB | 53.9 dB | ss | 53.9 to 56.2 dB | extracted core |
+| buffer_wake (own) | buffer_wake.settle_us | at most 50 us | 38.3 us | ss | 24.9 to 38.3 us | extracted core |
+| buffer_wake_mode (own) | modeswitch.vrefbuf_us | at most 50 us | 43.2 us | ss | 29.6 to 43.2 us | extracted core |
+| bufen_vref (own) | buffer_wake.vref_edge_mv | at most 1 mV | 0.21 mV | ff | 0.10 to 0.21 mV | extracted core |
+| buffer_startup (own) | powerup.vrefbuf_us | at most 1000 us | 151 us | ss | 110 to 151 us | extracted core |
 
-The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the two planted circuit faults, the divider's tap switch gated by MODEB fails the function row (low-power VREF 151 mV to 157 mV low) and TRIM3 swapped with TRIM4 fails the model row (31.4 mV to 31.9 mV over the three corners, model against the extracted core with schematic cells; design note on the planted faults). Both were caught in the CI run. Over the 30 mismatch samples the chosen codes run from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V from a DC sweep of the 32 codes and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V (design note on the trim bench on operating points).
+The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the three planted circuit faults, the divider's tap switch gated by MODEB fails the function row, TRIM3 swapped with TRIM4 fails the model row (design note on the planted faults), and the buffer's compensation capacitor returned to VREFBUF instead of VSS fails kick_residue (design note on the ADC buffer). All three were caught in the CI run. Over the 30 mismatch samples the chosen codes run from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V from a DC sweep of the 32 codes and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V (design note on the trim bench on operating points).
 
 The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. Inside the dip READY falls within a few microseconds, because captwin_ready empties its comparator node once VDD drops about 1.5 V below a level held on a capacitor (design note on READY through a supply dip, which also lists the dips it does not catch). READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
 ## CI time
 
-A clean clone's .ci/run of commit a3020f7, with HOME unset, took 12 min 27 s on eight cores and 51.7 CPU-minutes (user and system time of the whole run). Held to two cores (`taskset -c 0,1 bash .ci/run`, another clean clone of the same commit) it took 27 min 34 s and 46.4 CPU-minutes. A later clean clone of commit 4182368, whose changes touch only the trim bench's rerun deck and a helper of the plots script, passed with an empty HOME on eight cores in 11 min 16 s and 47.9 CPU-minutes. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the eight-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting, so the sum exceeds the CPU time (design note on the cost of CI, with the run of fd1c80f beside it).
+A clean clone's .ci/run of commit 08e89df, with HOME unset and a copy of shared/ beside it, passed in 16 min 17 s held to six cores (`taskset -c 2-7`) and used 66.6 CPU-minutes (user and system time of the whole run). A second clean clone of the same commit ran at the same time, held to the other two cores (`taskset -c 0,1 bash .ci/run`), and took TWO_CORE_WALL. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). The buffer's own benches and the VREFBUF readings added to noise and psrr take about 7 core-minutes, and its planted fault 2.8 more.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| trim | 33 | 15.8 |
-| model | 3 | 10.4 |
-| model, rerun by the fault trim_swap | 3 | 8.2 |
-| modeswitch | 3 | 7.0 |
-| edges | 12 | 3.5 |
-| loop | 6 | 3.3 |
-| core (captwin_core) | 3 | 2.8 |
+| trim | 33 | 12.4 |
+| model | 3 | 11.2 |
+| model, rerun by the fault trim_swap | 3 | 11.7 |
+| modeswitch | 3 | 6.7 |
+| edges | 12 | 3.8 |
+| core (captwin_core) | 3 | 3.0 |
+| buffer_kick | 6 | 2.5 |
+| buffer_kick, rerun by the fault buffer_cc_return | 6 | 2.8 |
 | supply | 1 | 1.7 |
-| powerup | 6 | 1.3 |
-| powerup, rerun by the fault tap_polarity | 6 | 0.9 |
-| noise | 3 | 0.9 |
-| psrr | 3 | 0.9 |
+| buffer_wake | 3 | 1.7 |
+| powerup | 6 | 1.4 |
+| powerup, rerun by the fault tap_polarity | 6 | 1.7 |
+| noise | 3 | 1.4 |
+| buffer_dc | 6 | 1.2 |
+| psrr | 3 | 1.0 |
+| buffer_loop | 6 | 0.7 |
+| loop | 6 | 0.5 |
 | powerup at tt for `make sim` | 2 | 0.3 |
-| all benches | 84 | 56.9 |
+| all benches | 111 | 65.7 |
 
 ![captwin_core, drawn by layout/captwin_core.tcl (`make picture`)](doc/captwin_core.png)
 
@@ -102,9 +120,22 @@ make check    # pytest on the product scripts, then signoff run on each configur
 
 `make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mirror` prints the current error between the mirror's halves over 30 mismatch samples and the PG pole, and `make switch-on` prints the on-resistance of the MODE switches in R1 and RE at the three corners, as a share of the resistor each serves. `make mismatch` runs the trim bench over 300 mismatch samples. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
 
+`make buffer` runs the buffer alone at tt, with VREF from a source and pg from a diode like the mirror's, and prints its offset, supply current, loop gain, phase margin at 20 pF and 200 pF, waking time and kick residue.
+
 `make records` runs the model over every trim code and over the noise spectrum with the card of a finished signoff run (MODEL_CARD=file reads another card) and writes doc/records/, whose README says how. Without a finished run it first runs the model bench at tt for its card, and `make plots` first runs `signoff run` on both configurations. `make sim`, `make mismatch` and `make check` build the drawn core first, and `make check` installs pytest and NumPy.
 
 The project needs `signoff`, the sign-off command installed on the build machines, besides xschem, ngspice, OpenVAF, Magic, KLayout's Python module (run as `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+
+## Model for SoC simulation
+
+model/captwin.va gives VREF and VREFBUF against temperature, supply, MODE, BUFEN and the trim code, with VREF's noise. model/cards/ holds the cards that the model bench fitted at tt, ss and ff in the CI run of commit 08e89df; each card's first lines name the command and the run that wrote it. A deck needs the compiled model and one card:
+
+```
+pre_osdi captwin.osdi                      (in the deck's .control section, or in .spiceinit)
+.include model/cards/captwin_tt_3v3_27c.lib
+```
+
+and an instance such as `ncaptwin vdd vss vref mode trim4 trim3 trim2 trim1 trim0 bufen vrefbuf captwin_fit`. `make` compiles build/captwin.osdi with OpenVAF. The model follows the transistors within 0.19 mV at VREF and 0.19 mV at VREFBUF over 0 C to 70 C at 3.0 V to 3.6 V in that run (datasheet, Model).
 
 ## Layout of the repository
 
@@ -112,7 +143,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 |---|---|
 | cells/ | leaf cells as xschem schematics |
 | spice/ | hand-written top level (captwin_open and captwin) |
-| model/ | Verilog-A model of VREF, compiled by OpenVAF into build/captwin.osdi |
+| model/ | Verilog-A model of VREF and VREFBUF, compiled by OpenVAF into build/captwin.osdi, and its cards from a CI run |
 | benches/ | ngspice decks and the trim and model command benches |
 | layout/ | core placement map, the Magic script that draws it, and the GDS fix-up and picture scripts |
 | scripts/ | trim code pick, box temperature coefficient, placement map reader and the datasheet's curves |

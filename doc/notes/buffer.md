@@ -33,6 +33,8 @@ From 0 V at 200 pF the amplifier alone would slew FG at about 20 V/ms. A slew as
 
 ## Figures
 
+The table holds the figures of the design runs. The rows as signed off, from the CI run of commit 08e89df, are in the README and the datasheet, where waking after MODE rises takes 29.6 us to 43.2 us and after BUFEN rises 24.9 us to 38.3 us.
+
 Block runs use VREF from a source and PG from a diode built like the core mirror's input (99 fingers and one) at 5 uA (4.5 uA at ss, 5.5 uA at ff), with the ADC load of benches/adc_load.inc. `make buffer` runs the tt case. The corners and the whole-circuit runs were scratch decks outside the repository. The whole circuit is on the schematic netlists of every cell, the core included (not its extracted layout), in low-noise mode at code 16, and starts from the operating point guide.
 
 | figure | tt | ss | ff | source |
@@ -46,7 +48,7 @@ Block runs use VREF from a source and PG from a diode built like the core mirror
 | VREF move in the kick train at 20 pF (mV) | 0.19 | 0.14 | 0.25 | whole circuit |
 | VREF move at BUFEN's fall and rise (mV) | 0.10, 0.16 | 0.08, 0.11 | 0.13, 0.22 | whole circuit, 200 pF |
 | waking after BUFEN rises (us) | 35.5 | 45.3 | 26.5 | whole circuit, 200 pF, no DC load |
-| waking after MODE rises, BUFEN high (us) | 45.8 | 56.5 | 35.4 | whole circuit, 200 pF, no DC load |
+| waking after MODE rises, BUFEN high (us), before MBL and CK | 45.8 | 56.5 | 35.4 | whole circuit, 200 pF, no DC load |
 | noise at VREFBUF, 10 kHz (nV/rtHz) | 204 | 203 | 210 | whole circuit .noise, 20 pF |
 | PSRR at VREFBUF, 1 kHz (dB) | 55.8 | 53.9 | 56.1 | whole circuit .ac, 20 pF |
 | buffer supply current with its bias copy (uA) | 7.50 | | | block, `make buffer` |
@@ -55,7 +57,7 @@ VREF at the same points gave 193, 192 and 197 nV/rtHz and 56.4, 54.5 and 56.7 dB
 
 The operating points at ss with 2 uA leave the sinks 0.13 V above their saturation voltage (0.49 V against 0.35 V), the top mirror output 0.51 V (0.88 V against 0.37 V) and the tail 0.60 V. The follower is in weak inversion at every corner, and every device sees at most VDD.
 
-With VREF's trim residual of up to 1.55 mV, the worst sample's 1.50 mV leaves VREFBUF within 3.1 mV of 1.200 V. VREFBUF after the trim bench has not been run.
+With VREF's trim residual of up to 1.55 mV, the worst sample's 1.50 mV leaves VREFBUF within 3.1 mV of 1.200 V. The trim bench in the CI run of commit 08e89df put VREFBUF at 1.1965 V to 1.2023 V over the 30 samples (row vrefbuf_trim_mismatch), so that row has 0.5 mV in hand.
 
 ## Waking after MODE rises
 
@@ -70,7 +72,8 @@ Doubling the slew assist (MPA2 at 8 um) was tried as well. It cut waking at ss b
 
 ## Open
 
-- Waking at power-up with both BUFEN and MODE high has not been run in this note's decks.
+- Waking at power-up with both BUFEN and MODE high was not run in this note's decks. The powerup bench measures it (row buffer_startup, 110 us to 151 us in the CI run of commit 08e89df).
+- Nets of the switched-off buffer (its tail, the top of the fold, the cascode bias, the follower's drain) rest on subthreshold currents. In low-power mode at ss this leaves DC sweeps of the whole circuit sensitive to the solver's path (design note on simulator options). Minimum switches that hold three of them at a rail were tried and did not change that, so they were not kept.
 
 ## Failures met
 
@@ -83,4 +86,4 @@ Doubling the slew assist (MPA2 at 8 um) was tried as well. It cut waking at ss b
 
 ## Planted fault
 
-tests/faults/buffer_cc_return.patch returns CC to VREFBUF instead of VSS. The offset stays as it was (-0.001 mV, -0.034 mV and 0.030 mV at tt, ss and ff), while the phase margin at 200 pF falls to about 10 degrees (8.5 at tt, 10.2 at ss) and the kick residue at 200 pF becomes 3.85 mV, 1.64 mV and 7.85 mV (block kick deck, 2 uA), against 0.3 mV.
+tests/faults/buffer_cc_return.patch returns CC to VREFBUF instead of VSS. The offset stays as it was (-0.001 mV, -0.034 mV and 0.030 mV at tt, ss and ff), while the phase margin at 200 pF falls to about 10 degrees (8.5 at tt, 10.2 at ss) and the kick residue at 200 pF becomes 3.85 mV, 1.64 mV and 7.85 mV (block kick deck, 2 uA), against 0.3 mV. In the CI run of commit 08e89df it failed kick_residue at every corner of the whole circuit (design note on the planted faults).

@@ -44,3 +44,18 @@ The same crossings were run again on the circuit of commit a3020f7 (the dip dete
 | edges dip_ready_pct, worst | 0.0029 | 0.0046 | 0.0036 | 0.0037 |
 
 Every run met its rows. The slowest start-up is again low-power mode at ss and 0 C with 3.6 V (738 us against 1000 us).
+
+## The ADC buffer
+
+The buffer's benches were run once, outside CI, at the same crossings on the circuit of commit 08e89df (extracted core, the other cells as schematics). Supply crossings used `signoff sim signoff/captwin.toml buffer_dc buffer_kick buffer_loop buffer_wake --corner C --at vdd=...`, and the passive crossings the same scratch configuration as before. Figures at 20 pF and 200 pF are given in that order.
+
+| figure | ff, 70 C, 3.0 V | ss, 0 C, 3.6 V | ss with bcs passives | ff with wcs passives |
+|---|---|---|---|---|
+| buffer_dc offset_mv, 0 and 2 uA | 0.028, 0.029 | 0.013, 0.012 | 0.040, 0.042 | 0.032, 0.031 |
+| buffer_kick residue_mv | 0.011, 0.059 | 0.076, 0.128 | 0.014, 0.041 | 0.072, 0.129 |
+| buffer_kick vref_move_mv | 0.236, 0.024 | 0.156, 0.015 | 0.209, 0.021 | 0.174, 0.017 |
+| buffer_loop pm_deg | 77.9, 60.0 | 80.2, 62.2 | 78.6, 61.1 | 79.6, 61.0 (see below) |
+| buffer_wake settle_us | 25.1 | 37.6 | 29.6 | 33.1 |
+| buffer_wake vref_edge_mv | 0.168 | 0.129 | 0.145 | 0.149 |
+
+Every figure met its row. The loop bench found no operating point at ff with wcs passives: its deck solves .op on KLU without the guide, which ended in "Transient op failed" at both loads. The same deck with the operating-point guide added (SPARSE), run by hand from the run folder, reached the running state (VREF 1.1876 V) and gave the phase margins in the table. We list this case rather than change the bench, since the locked corners converge on KLU and the guide costs several times the run time there (design note on the buffer benches).

@@ -43,3 +43,9 @@ The trim bench gives:
 Code 8 on the patched circuit inserts the same 16 units that code 16 inserts on the clean one, so the trimmed figures agree to the last digit and the code moves by eight steps. Only a model whose trim law follows the documented binary code sees the difference.
 
 At code 8 the model, which follows the binary code, inserts 8 units where the transistors insert 16. `signoff sim signoff/captwin.toml model --corner tt_3v3_27c` on a patched copy picked code 8 and gave vref_err_mv = 31.6 mV against the row's 1.5 mV (0.09 mV to 0.19 mV on the clean circuit at ss and ff), and code_err_mv = 27.6 mV over the 32 codes. Codes 0 and 31 set bits 3 and 4 alike, so they agree within 0.08 mV and cannot show the swap.
+
+## buffer_cc_return
+
+The buffer's compensation capacitor CC (21 pF) is the one large capacitor beside the follower, and returning its bottom plate to VREFBUF instead of VSS reads like an ordinary pole-splitting capacitor, so it is a plausible slip. The DC offset does not change (a DC bench finds the same balanced point), while the loop at 200 pF keeps about 10 degrees of phase margin and rings after every DAC kick. The fault is aimed at kick_residue, a transient row.
+
+In the CI run of commit 08e89df the patched copy failed kick_residue at every corner. At 20 pF the residue was 0.25 mV (tt), 0.36 mV (ss) and 0.19 mV (ff). At 200 pF VREFBUF was still ringing at the end of the train, from 9.4 mV (tt) and 6.8 mV (ss) to 64 mV (ff) at the fifth kick, so the deck withheld the figure because the last two kicks differed by far more than 30 uV, and a row with no figure fails.
