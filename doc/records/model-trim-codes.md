@@ -1,6 +1,6 @@
 # VREF against trim code, from the model
 
-Made by `make records` at commit 280445b with ngspice-45, from the model card fitted by the CI run of commit a3020f7 (`* fitted at tt_3v3_27c, trim code 16`). Every figure here comes from the Verilog-A model captwin_model, not from the transistors.
+Made by `make records` at commit eb2c3fb with ngspice-45, from the model card fitted by the CI run of commit 08e89df (`* fitted at tt_3v3_27c, trim code 16`). Every figure here comes from the Verilog-A model captwin_model, not from the transistors.
 
 ## Low-noise mode
 
