@@ -45,7 +45,18 @@ T {wide cascodes, weak inversion} 900 1900 0 0 0.2 0.2 {}
 T {0.5 uA, strong inversion, 160 um2} 100 2040 0 0 0.2 0.2 {}
 T {about 21 pF, crossover near 50 kHz} 900 2040 0 0 0.2 0.2 {}
 T {0.5 pF, holds the fold nodes still at the BUFEN edges} 1300 2040 0 0 0.2 0.2 {}
-T {pole above 3 MHz} 100 2180 0 0 0.2 0.2 {}
+T {0.5 pF as CF1, fold pole stays above 3 MHz} 100 2180 0 0 0.2 0.2 {}
+T {minimum inverter for run} 100 420 0 0 0.2 0.2 {}
+T {minimum inverter for run} 500 420 0 0 0.2 0.2 {}
+T {drain switch} 500 1100 0 0 0.2 0.2 {}
+T {as MSS1} 1300 1760 0 0 0.2 0.2 {}
+T {as MFR1} 500 1900 0 0 0.2 0.2 {}
+T {as MC1} 1300 1900 0 0 0.2 0.2 {}
+T {same as MM1, the fold's output side} 500 2040 0 0 0.2 0.2 {}
+T {drain switch of the threshold} 900 2520 0 0 0.2 0.2 {}
+T {diode of the assist mirror, 1u/10u} 1300 2660 0 0 0.2 0.2 {}
+T {holds AG at VDD while off} 500 2800 0 0 0.2 0.2 {}
+T {drain switch of the follower's sink} 900 3100 0 0 0.2 0.2 {}
 T {SLEW ASSIST
 the top mirror's current above 1.65 times its idle value drives a current into FG
 it fades out as SENSE comes within about 65 mV of VREF} 0 2340 0 0 0.3 0.3 {}

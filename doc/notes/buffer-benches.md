@@ -32,7 +32,7 @@ The waking bench takes the final value of VREFBUF from its rest before BUFEN fal
 
 ## Figures
 
-From `signoff sim signoff/captwin.toml BENCH` on the cut of captwin_buffer at hand, with the extracted core and the other cells as schematics, at the three corners (the trim samples at tt).
+From `signoff sim signoff/captwin.toml BENCH` on the working tree before commit b0c1183, outside CI, with the extracted core and the other cells as schematics, at the three corners (the trim samples at tt). The CI run of commit 08e89df gave the same figures for every row, and the README and the datasheet quote that run.
 
 | row | figure | limit | worst | range |
 |---|---|---|---|---|

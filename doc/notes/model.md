@@ -27,7 +27,7 @@ benches/model.py fits every parameter at the corner it is given, from block runs
 | .noise of the core at the bases, of the divider, and of the mirror's output current | as above | white and 1/f coefficients |
 | buffer with PG from the mirror block (NG held where VREF is 1.200 V) and its VREF input from a source at the whole circuit's VREF at the picked code, VREFBUF at 0 and 2 uA, running at 0, 27 and 70 C at 3.3 V and at 3.0 and 3.6 V at 27 C, and with BUFEN low at 0, 27 and 70 C | captwin_buffer and the cells of the mirror block | offset and rout from the no-load point and the 2 uA step, roff from the 2 uA step with BUFEN low, and their terms |
 
-The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then swept over temperature by DC analysis at that code, at 3.0, 3.3 and 3.6 V, and compared at 0, 10, 20, 27, 30, 40, 50, 60 and 70 C. In low-power mode it is compared at 0, 27 and 70 C. The whole-circuit decks are those of the trim bench, with BUFEN high in both modes and the ADC's static load on VREFBUF (200 pF, 2 uA, no kicks), and the model's VREFBUF carries the same load. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints the following figures, which gate nothing:
+The code is picked by the trim bench's own search on the whole circuit. The whole circuit is then swept over temperature by DC analysis at that code, at 3.0, 3.3 and 3.6 V, and compared at 0, 10, 20, 27, 30, 40, 50, 60 and 70 C. In low-power mode it is compared at 0, 27 and 70 C, each point averaged over the last 100 us of a 1.5 ms power-up transient, because DC sweeps in low-power mode lost the running state at ss (design note on simulator options). The whole-circuit decks are those of the trim bench, with BUFEN high in both modes and the ADC's static load on VREFBUF (200 pF, 2 uA in low-noise mode and none in low-power mode, no kicks), and the model's VREFBUF carries the same load. The bench prints vref_err_mv, the worst low-noise difference, for the row model. It also prints the following figures, which gate nothing:
 
 | figure | compares |
 |---|---|
@@ -37,22 +37,23 @@ The code is picked by the trim bench's own search on the whole circuit. The whol
 | vrefbuf_off_err_mv | VREFBUF in low-power mode (BUFEN high, MODE low), at the low-power points |
 | noise_err_pct | noise at 10 kHz against the whole circuit's .noise at code 16 |
 
-## Figures at tt
+## Figures
 
-`signoff sim signoff/captwin.toml model --corner tt_3v3_27c` on the working tree of commit 55b2fd2 with captwin_buffer added (extracted core, the other cells as schematics), with MODEL_RUN set, gave:
+The model bench in the CI run of commit 08e89df (extracted core, the other cells as schematics) gave:
 
-| figure | value |
-|---|---|
-| vref_err_mv (row model, at most 1.5 mV) | 0.0952 mV |
-| vrefbuf_err_mv | 0.1036 mV |
-| vrefbuf_off_err_mv | 0.900 mV |
-| lp_err_mv | 0.0687 mV |
-| code_err_mv, code_end_err_mv | 0.1696 mV, 0.0756 mV |
-| noise_err_pct | 0.49 % |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim code | 16 | 15 | 17 |
+| vref_err_mv (row model, at most 1.5 mV) | 0.095 | 0.088 | 0.193 |
+| vrefbuf_err_mv | 0.104 | 0.098 | 0.193 |
+| vrefbuf_off_err_mv | 0.002 | 0.001 | 0.006 |
+| lp_err_mv | 0.076 | 0.114 | 0.060 |
+| code_err_mv, code_end_err_mv | 0.170, 0.076 | 0.128, 0.115 | 0.214, 0.082 |
+| noise_err_pct | 0.49 | 0.95 | 0.01 |
 
-The buffer block gave an offset of -2.1 uV, rout of 0.49 ohm and roff of 135 kohm at 27 C. VREFBUF therefore follows VREF to within a few microvolts, and vrefbuf_err_mv is VREF's own error. The off-state error comes from the pull-down, whose resistance is not linear in temperature, and from the two off states: the block reads roff with BUFEN low and MODE high, the whole circuit with MODE low. At 70 C the block gives VREFBUF at -316 mV and the whole circuit -307 mV. The ss and ff corners were not run.
+At 27 C and tt the buffer block gave an offset of -2.1 uV and rout of 0.49 ohm, so VREFBUF follows VREF within a few microvolts and vrefbuf_err_mv is VREF's own error. roff (135 kohm at tt) is read with the block's own 2 uA test current. In the whole circuit the ADC draws nothing in low-power mode, so VREFBUF sits within microvolts of VSS in both.
 
-The run took 214 s against 204 s for the bench of 55b2fd2 at tt on the same machine. The buffer block adds about 15 s, and the buffer slows each whole-circuit sweep by a few seconds. Dropping the op before every .noise saved about 45 s of the core's noise run.
+A first run at tt, before the low-power points moved to transients and while the ADC's current was an ideal sink, gave vrefbuf_off_err_mv of 0.900 mV, because the sink pulled the switched-off VREFBUF about 0.3 V below VSS through a pull-down whose resistance is not linear in temperature. That run took 214 s against 204 s for the bench of 55b2fd2 at tt on the same machine, and dropping the op before every .noise saved about 45 s of the core's noise run. The model bench took 11.2 core-minutes over the three corners in the CI run (README).
 
 ## The card
 
