@@ -83,7 +83,7 @@ The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1
 
 ## CI time
 
-A clean clone's .ci/run of commit 08e89df, with HOME unset and a copy of shared/ beside it, passed in 16 min 17 s held to six cores (`taskset -c 2-7`) and used 66.6 CPU-minutes (user and system time of the whole run). A second clean clone of the same commit ran at the same time, held to the other two cores (`taskset -c 0,1 bash .ci/run`), and passed in 36 min 41 s with 64.3 CPU-minutes. A clean clone of commit d705141, whose changes after 08e89df are a refactor of the model bench's low-power reading with its tests and documents, passed unpinned on eight cores in 15 min 32 s with 71.6 CPU-minutes, with the same figures. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). The buffer's own benches and the VREFBUF readings added to noise and psrr take about 7 core-minutes, and its planted fault 2.8 more.
+A clean clone's .ci/run of commit 08e89df, with HOME unset and a copy of shared/ beside it, passed in 16 min 17 s held to six cores (`taskset -c 2-7`) and used 66.6 CPU-minutes (user and system time of the whole run). A second clean clone of the same commit ran at the same time, held to the other two cores (`taskset -c 0,1 bash .ci/run`), and passed in 36 min 41 s with 64.3 CPU-minutes. A clean clone of commit d705141, whose changes after 08e89df are a refactor of the model bench's low-power reading with its tests and documents, passed unpinned on eight cores in 15 min 32 s with 71.6 CPU-minutes, with the same figures. A clean clone of commit da9717d, which adds size comments to the buffer's schematic (the netlist is unchanged) and moves the fault patch's line numbers, passed on eight cores in 14 min 34 s with 65.1 CPU-minutes, again with the same figures. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). The buffer's own benches and the VREFBUF readings added to noise and psrr take about 7 core-minutes, and its planted fault 2.8 more.
 
 | bench | runs | core-minutes |
 |---|---|---|
