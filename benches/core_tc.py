@@ -5,12 +5,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from box_tc import box_tc  # noqa: E402
+from box_tc import bow, box_tc  # noqa: E402
 from pick_trim import CODE_COUNT, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_settings, run_deck, write_table  # noqa: E402
 
 TARGET_V = 1.2
-DIVIDER_GAIN = 1.15  # VREF over VB, the divider's Rtop / Rbot of 0.150
+DIVIDER_GAIN = 1.1705  # VREF over VB at 27 C, the low-noise divider's Rtop / Rbot
 TRIM_BITS = 5
 TRIM_TEMP_C = 27
 TC_STEP_C = 1
@@ -46,18 +46,19 @@ def deck_text(settings, title, analysis, code=0):
         f"vcollector2 c2_source 0 {COLLECTOR_V}",
         "vsense1 c1_source c1 0",
         "vsense2 c2_source c2 0",
-        "xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 captwin_core",
+        "xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 captwin_core",
         "",
         "* LOW-NOISE MODE, the low-power parts of R1 and RE shorted",
         f"rmode_r1 r1m ne {SHORT_OHM}",
         f"rmode_re re1 re2 {SHORT_OHM}",
         "",
-        "* TRIM TAPS, a bit at 0 shorts its segment",
+        "* TRIM TAPS, a bit at 0 shorts its segment and a bit at 1 closes its series switch",
         f"vcode code 0 {code}",
     ]
     taps = ["re2", "t1", "t2", "t3", "t4", "0"]
     for bit in range(TRIM_BITS):
         lines.append(f"rtrim{bit} {taps[bit]} {taps[bit + 1]} r='{SHORT_OHM:g} + {OPEN_OHM:g} * {bit_of_code(bit)}'")
+        lines.append(f"rseries{bit} s{bit} {taps[bit + 1]} r='{SHORT_OHM:g} + {OPEN_OHM:g} * (1 - {bit_of_code(bit)})'")
 
     # The servo pulls the bases down while IC1 exceeds IC2, which is negative feedback because
     # R1 degenerates Q2. Below the working point IC2 leads, so the servo lifts an all-off core.
@@ -129,7 +130,7 @@ def run(settings):
     sweep = run_sweep(settings, "sweep", f"option temp={TRIM_TEMP_C}\ndc vcode 0 {CODE_COUNT - 1} 1", codes)
     vref_by_code = {code: DIVIDER_GAIN * sweep[code][0] for code in codes}
     sweep_path = settings.run_dir / "core_sweep.txt"
-    write_table(sweep_path, f"code vref_volts, 1.15 VB at {TRIM_TEMP_C} C, low-noise mode", vref_by_code)
+    write_table(sweep_path, f"code vref_volts, {DIVIDER_GAIN:g} VB at {TRIM_TEMP_C} C, low-noise mode", vref_by_code)
     code, _ = pick_code(sweep_path, TARGET_V)
 
     low, high = TC_RANGE_C
@@ -137,7 +138,7 @@ def run(settings):
     held = run_sweep(settings, "held", f"dc temp {low} {high} {TC_STEP_C}", temps, code)
     vref_by_temp = {temp: DIVIDER_GAIN * held[temp][0] for temp in temps}
     tc_path = settings.run_dir / "core_temp.txt"
-    write_table(tc_path, f"temp_c vref_volts, 1.15 VB at code {code}", vref_by_temp)
+    write_table(tc_path, f"temp_c vref_volts, {DIVIDER_GAIN:g} VB at code {code}", vref_by_temp)
 
     # The held run must see the code that the sweep picked.
     if abs(held[TRIM_TEMP_C][0] - sweep[code][0]) > 1e-5:
@@ -151,6 +152,7 @@ def run(settings):
         "ic_27c_ua": f"{ic1_27c * 1e6:.4f}",
         "balance_ppm": f"{balance_ppm:.3f}",
         "tc_ppm": f"{box_tc(tc_path):.3f}",
+        "bow_uv": f"{bow(tc_path) * 1e6:.2f}",
     }
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from box_tc import box_tc  # noqa: E402
+from box_tc import bow, box_tc  # noqa: E402
 from core_tc import bit_of_code  # noqa: E402
 from pick_trim import CODE_COUNT, farthest, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_columns, read_settings, run_deck, write_table  # noqa: E402
@@ -332,6 +332,7 @@ def run(settings):
         "vref_27c_v": f"{vref_27c:.6f}",
         "vrefbuf_27c_v": f"{vrefbuf_27c:.6f}",
         "tc_ppm": f"{tc_ppm:.3f}",
+        "bow_uv": f"{bow(tc_path) * 1e6:.2f}",
         "lp_delta_mv": f"{lp_delta_mv:.3f}",
         "lp_err_mv": f"{lp_err_mv:.3f}",
     }

@@ -17,16 +17,16 @@ IC = NF VT ln(8) / R1 = 5 uA at 27 C} 200 410 0 0 0.3 0.3 {}
 T {R1 low power, 11 x 110 kohm
 about 110 x R1 for 45 nA per branch
 shorted in low-noise mode} 200 550 0 0 0.3 0.3 {}
-T {RE low noise, 29 units
-bases at the zero-TC point (about 1.044 V)
-with the trim code at 16} 200 690 0 0 0.3 0.3 {}
-T {RE short unit, l=1.9u
+T {RE low noise, 26 rppd units and 3 rsil units
+the rsil share (about 7 % of RE) bends the PTAT
+term against the VBE bow, sized from VB(T) runs} 200 690 0 0 0.3 0.3 {}
+T {RE short unit, l=0.5u
 centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
 T {RE low power, 5.1 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
 larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
-T {trim string, about 300 ohm per unit
-about 3.2 mV per step at VREF
-bit k has 2^k units in series} 1380 410 0 0 0.3 0.3 {}
+T {trim string, about 267 ohm per unit
+3.1 mV per step at VREF with the 1.17 divider
+bit k has 2^k units, ended at Sk by its series switch} 1380 410 0 0 0.3 0.3 {}
 N 20 -100 20 -30 {lab=C1}
 N 20 30 20 100 {lab=NE}
 N 20 0 60 0 {lab=VSS}
@@ -127,7 +127,7 @@ m=1
 }
 C {devices/lab_pin.sym} 0 550 0 0 {name=p25 sig_type=std_logic lab=R1M,r1_power[1:10]}
 C {devices/lab_pin.sym} 0 610 0 0 {name=p26 sig_type=std_logic lab=r1_power[1:10],NE}
-C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RC[0:28]
+C {sg13g2_pr/rppd.sym} 0 720 0 0 {name=RC[0:25]
 w=1u
 l=4u
 model=rppd
@@ -136,8 +136,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:28]}
-C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:28],re_short}
+C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:25]}
+C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:25],re_sil}
 C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:45]
 w=0.5u
 l=34u
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[
 C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:45],L0}
 C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RT0
 w=2u
-l=2.05u
+l=1.79u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -159,10 +159,10 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1200 410 0 0 {name=p31 sig_type=std_logic lab=RE2}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=p32 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=p32 sig_type=std_logic lab=S0}
 C {sg13g2_pr/rppd.sym} 1200 580 0 0 {name=RT1[0:1]
 w=2u
-l=2.05u
+l=1.79u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -170,10 +170,10 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1200 550 0 0 {name=p33 sig_type=std_logic lab=T1,bit1[1]}
-C {devices/lab_pin.sym} 1200 610 0 0 {name=p34 sig_type=std_logic lab=bit1[1],T2}
+C {devices/lab_pin.sym} 1200 610 0 0 {name=p34 sig_type=std_logic lab=bit1[1],S1}
 C {sg13g2_pr/rppd.sym} 1200 720 0 0 {name=RT2[0:3]
 w=2u
-l=2.05u
+l=1.79u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -181,10 +181,10 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1200 690 0 0 {name=p35 sig_type=std_logic lab=T2,bit2[1:3]}
-C {devices/lab_pin.sym} 1200 750 0 0 {name=p36 sig_type=std_logic lab=bit2[1:3],T3}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=p36 sig_type=std_logic lab=bit2[1:3],S2}
 C {sg13g2_pr/rppd.sym} 1200 860 0 0 {name=RT3[0:7]
 w=2u
-l=2.05u
+l=1.79u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -192,10 +192,10 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1200 830 0 0 {name=p37 sig_type=std_logic lab=T3,bit3[1:7]}
-C {devices/lab_pin.sym} 1200 890 0 0 {name=p38 sig_type=std_logic lab=bit3[1:7],T4}
+C {devices/lab_pin.sym} 1200 890 0 0 {name=p38 sig_type=std_logic lab=bit3[1:7],S3}
 C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RT4[0:15]
 w=2u
-l=2.05u
+l=1.79u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -203,10 +203,10 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 1200 970 0 0 {name=p39 sig_type=std_logic lab=T4,bit4[1:15]}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=p40 sig_type=std_logic lab=bit4[1:15],VSS}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=p40 sig_type=std_logic lab=bit4[1:15],S4}
 C {sg13g2_pr/rppd.sym} 0 860 0 0 {name=RCX
 w=1u
-l=1.9u
+l=0.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -275,3 +275,22 @@ m=1
 }
 C {devices/lab_pin.sym} 1700 970 0 0 {name=p118 sig_type=std_logic lab=L4,lp4[1:15]}
 C {devices/lab_pin.sym} 1700 1030 0 0 {name=p119 sig_type=std_logic lab=lp4[1:15],RE2}
+C {sg13g2_pr/rsil.sym} 600 720 0 0 {name=RS[0:2]
+w=0.5u
+l=58u
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 600 690 0 0 {name=p120 sig_type=std_logic lab=re_sil,sil[1:2]}
+C {devices/lab_pin.sym} 600 750 0 0 {name=p121 sig_type=std_logic lab=sil[1:2],re_short}
+T {RE curvature share, 3 rsil units of 29 um2
+one geometry so that the kit's biased draws
+do not tilt the share} 700 690 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 2000 880 0 0 {name=p130 lab=S0}
+C {devices/iopin.sym} 2000 920 0 0 {name=p131 lab=S1}
+C {devices/iopin.sym} 2000 960 0 0 {name=p132 lab=S2}
+C {devices/iopin.sym} 2000 1000 0 0 {name=p133 lab=S3}
+C {devices/iopin.sym} 2000 1040 0 0 {name=p134 lab=S4}

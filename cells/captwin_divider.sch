@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {low-noise divider, 5.2 kohm units
-3 over 20 gives VREF = 1.15 VB
-10 uA at 1.2 V, twice IC} 180 -30 0 0 0.3 0.3 {}
+4 units and the rhigh share over 24 units, VREF = 1.17 VB
+a core trimmed to 1.200 V then has zero slope at 35 C} 180 -30 0 0 0.3 0.3 {}
 T {low-power divider, 570 kohm units
 3 over 20 at 92 nA, the top units 0.85 um short
 so that low-power VREF sits 0.76 mV lower and the
@@ -17,7 +17,7 @@ C {devices/iopin.sym} 1900 0 0 0 {name=p2 lab=B}
 C {devices/iopin.sym} 1900 40 0 0 {name=p3 lab=TAP}
 C {devices/iopin.sym} 1900 80 0 0 {name=p4 lab=FOOT}
 C {devices/iopin.sym} -400 0 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN[0:2]
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN[0:3]
 w=0.5u
 l=10u
 model=rppd
@@ -26,9 +26,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=VREF,top_noise[1:2]}
-C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=top_noise[1:2],TAP}
-C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RM[0:19]
+C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=top_high,top_noise[1:3]}
+C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=top_noise[1:3],TAP}
+C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RM[0:23]
 w=0.5u
 l=10u
 model=rppd
@@ -37,8 +37,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 110 0 0 {name=p8 sig_type=std_logic lab=TAP,bottom_noise[1:19]}
-C {devices/lab_pin.sym} 0 170 0 0 {name=p9 sig_type=std_logic lab=bottom_noise[1:19],FOOT}
+C {devices/lab_pin.sym} 0 110 0 0 {name=p8 sig_type=std_logic lab=TAP,bottom_noise[1:23]}
+C {devices/lab_pin.sym} 0 170 0 0 {name=p9 sig_type=std_logic lab=bottom_noise[1:23],FOOT}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RP[0:2]
 w=0.5u
 l=175.15u
@@ -68,3 +68,17 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 290 0 0 {name=p14 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 350 0 0 {name=p15 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 400 -140 0 0 {name=RH
+w=8.5u
+l=3u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=p16 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 400 -110 0 0 {name=p17 sig_type=std_logic lab=top_high}
+T {rhigh share of Rtop, about 2 %, one unit of 25 um2
+its sheet moves against rppd at the passive corners, which
+the trim turns into a slope that cancels the rsil share's tilt} 500 -170 0 0 0.3 0.3 {}

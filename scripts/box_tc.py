@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Box-method TC in ppm/C, the VREF span over the temperature span, normalised by VREF at 27 C."""
+"""Box-method TC in ppm/C, the VREF span over the temperature span, normalised by VREF at 27 C, and the bow
+of VREF from the chord through its ends."""
 import argparse
 import bisect
 import math
@@ -63,10 +64,37 @@ def box_tc_from_lists(temps, vrefs):
     return span_v / (vref_27 * span_c) * 1e6
 
 
+def bow_from_lists(temps, vrefs):
+    """Largest distance of VREF from the straight line through its values at the ends of the range, in volts."""
+    temps = [float(temp) for temp in temps]
+    vrefs = [float(vref) for vref in vrefs]
+    if len(temps) != len(vrefs):
+        raise TcError(f"{len(temps)} temperatures but {len(vrefs)} VREF values")
+    if not all(math.isfinite(value) for value in temps + vrefs):
+        raise TcError("temperatures and VREF values must be finite numbers")
+    if len(set(temps)) != len(temps):
+        raise TcError("a temperature appears twice")
+    if len(temps) < MIN_TEMPS:
+        raise TcError(f"{len(temps)} temperatures, at least {MIN_TEMPS} needed")
+
+    pairs = sorted(zip(temps, vrefs))
+    (low_temp, low_vref), (high_temp, high_vref) = pairs[0], pairs[-1]
+    slope = (high_vref - low_vref) / (high_temp - low_temp)
+    return max(abs(vref - (low_vref + slope * (temp - low_temp))) for temp, vref in pairs)
+
+
 def box_tc(path):
     temps, vrefs = read_points(path)
     try:
         return box_tc_from_lists(temps, vrefs)
+    except TcError as error:
+        raise TcError(f"{path}: {error}") from None
+
+
+def bow(path):
+    temps, vrefs = read_points(path)
+    try:
+        return bow_from_lists(temps, vrefs)
     except TcError as error:
         raise TcError(f"{path}: {error}") from None
 
@@ -78,11 +106,13 @@ def main(argv=None):
 
     try:
         tc_ppm = box_tc(options.points)
+        bow_uv = bow(options.points) * 1e6
     except TcError as error:
         print(f"box_tc: {error}", file=sys.stderr)
         return 1
 
     print(f"tc_ppm = {tc_ppm:.4f}")
+    print(f"bow_uv = {bow_uv:.2f}")
     return 0
 
 
