@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 import make_cases
-from box_tc import TcError, box_tc, box_tc_from_lists, interpolate, read_points
+from box_tc import TcError, bow, bow_from_lists, box_tc, box_tc_from_lists, interpolate, read_points
 from script_run import run_python
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -90,7 +90,7 @@ def test_lists_of_unequal_length():
 def test_script_prints_tc():
     result = run_script(CASES / "tc_parabola_ascending.txt")
     assert result.returncode == 0
-    assert result.stdout.splitlines() == ["tc_ppm = 41.9219"]
+    assert result.stdout.splitlines() == ["tc_ppm = 41.9219", "bow_uv = 2400.00"]
     assert result.stderr == ""
 
 
@@ -114,3 +114,27 @@ def test_case_files_match_generator():
     assert sorted(path.name for path in CASES.glob("tc_*.txt")) == sorted(expected)
     for name, text in expected.items():
         assert (CASES / name).read_text(encoding="utf-8") == text, name
+
+
+# BOW
+def test_bow_of_parabola():
+    # The chord through 0 C and 70 C runs 2.4 mV below the parabola at 30 C and 40 C.
+    assert bow(CASES / "tc_parabola_ascending.txt") == pytest.approx(2.4e-3, abs=2e-9)
+    assert bow(CASES / "tc_parabola_descending.txt") == pytest.approx(2.4e-3, abs=2e-9)
+
+
+def test_bow_of_line_is_zero():
+    assert bow(CASES / "tc_line_rising.txt") == pytest.approx(0, abs=2e-9)
+
+
+def test_bow_takes_the_ends_in_any_order():
+    assert bow_from_lists([70, 0, 35], [1.2, 1.2, 1.2001]) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_bow_below_the_chord_counts():
+    assert bow_from_lists([0, 20, 70], [1.2, 1.19, 1.2]) == pytest.approx(0.01, rel=1e-9)
+
+
+def test_bow_refuses_two_points():
+    with pytest.raises(TcError):
+        bow_from_lists([0, 70], [1.2, 1.2])
