@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {low-power trim string, about 25 kohm per unit
-about 2.5 mV per step, 0.77 of the low-noise step
-a step that follows the HBT area error (1.28) would
-double the mode gap at ss and ff; bit k has 2^k units} 1880 410 0 0 0.3 0.3 {}
+T {low-power trim string, about 15.5 kohm per unit
+about 1.55 mV per step, half the low-noise step; the
+corrected core moves the code over the corners while
+low-power VREF stays put; bit k has 2^k units} 1880 410 0 0 0.3 0.3 {}
 T {Q1 in four units, one area error each
 VREF sigma about 12 mV, inside the trim range} 0 -250 0 0 0.3 0.3 {}
 T {Q2 32 units
@@ -22,7 +22,7 @@ the rsil share (about 7 % of RE) bends the PTAT
 term against the VBE bow, sized from VB(T) runs} 200 690 0 0 0.3 0.3 {}
 T {RE short unit, l=0.5u
 centres the untrimmed VREF at code 16} 200 830 0 0 0.3 0.3 {}
-T {RE low power, 5.1 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
+T {RE low power, 5.2 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
 larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 267 ohm per unit
 3.1 mV per step at VREF with the 1.17 divider
@@ -138,17 +138,17 @@ m=1
 }
 C {devices/lab_pin.sym} 0 690 0 0 {name=p27 sig_type=std_logic lab=NE,re_noise[1:25]}
 C {devices/lab_pin.sym} 0 750 0 0 {name=p28 sig_type=std_logic lab=re_noise[1:25],re_sil}
-C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:45]
+C {sg13g2_pr/rhigh.sym} 0 1000 0 0 {name=RD[0:46]
 w=0.5u
-l=34u
+l=34.26u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:45]}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:45],L0}
+C {devices/lab_pin.sym} 0 970 0 0 {name=p29 sig_type=std_logic lab=RE1,re_power[1:46]}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=p30 sig_type=std_logic lab=re_power[1:46],L0}
 C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RT0
 w=2u
 l=1.79u
@@ -222,7 +222,7 @@ C {devices/iopin.sym} 2000 800 0 0 {name=p103 lab=L3}
 C {devices/iopin.sym} 2000 840 0 0 {name=p104 lab=L4}
 C {sg13g2_pr/rhigh.sym} 1700 440 0 0 {name=RL0
 w=0.5u
-l=7.6u
+l=4.7u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1700 410 0 0 {name=p110 sig_type=std_logic lab=L0}
 C {devices/lab_pin.sym} 1700 470 0 0 {name=p111 sig_type=std_logic lab=L1}
 C {sg13g2_pr/rhigh.sym} 1700 580 0 0 {name=RL1[0:1]
 w=0.5u
-l=7.6u
+l=4.7u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1700 550 0 0 {name=p112 sig_type=std_logic lab=L1,lp1[1:
 C {devices/lab_pin.sym} 1700 610 0 0 {name=p113 sig_type=std_logic lab=lp1[1:1],L2}
 C {sg13g2_pr/rhigh.sym} 1700 720 0 0 {name=RL2[0:3]
 w=0.5u
-l=7.6u
+l=4.7u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -255,7 +255,7 @@ C {devices/lab_pin.sym} 1700 690 0 0 {name=p114 sig_type=std_logic lab=L2,lp2[1:
 C {devices/lab_pin.sym} 1700 750 0 0 {name=p115 sig_type=std_logic lab=lp2[1:3],L3}
 C {sg13g2_pr/rhigh.sym} 1700 860 0 0 {name=RL3[0:7]
 w=0.5u
-l=7.6u
+l=4.7u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1700 830 0 0 {name=p116 sig_type=std_logic lab=L3,lp3[1:
 C {devices/lab_pin.sym} 1700 890 0 0 {name=p117 sig_type=std_logic lab=lp3[1:7],L4}
 C {sg13g2_pr/rhigh.sym} 1700 1000 0 0 {name=RL4[0:15]
 w=0.5u
-l=7.6u
+l=4.7u
 model=rhigh
 body=VSS
 spiceprefix=X
