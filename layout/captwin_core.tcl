@@ -396,12 +396,15 @@ foreach plan $placed_plans {
         }
     }
 }
-dict lappend places VSS {ring {} {} {}}  ;# the substrate rings, joined below
+
+# the two substrate rings, joined below
+dict lappend places VSS {ring {} {} {}} {ring {} {} {}}
 
 # SPINE
 # A net that leaves more than one place gets a metal4 stripe right of the core. Every pin sits at the
 # right edge, on its net's first track in the resistor rows or else on its array bus, so the pins of
-# the trim taps and the mode switches lie beside the rows they serve.
+# the trim segments and the mode switches lie beside the rows they serve. VSS has its pin on the
+# strap of the block's ring.
 set spine_x [expr {max($array_right, $ring_right) + 2 * $clearance}]
 set stripe [dict create]
 set stripe_width [dict create]
@@ -455,13 +458,19 @@ dict for {net where} $places {
     }
 }
 
-# substrate rings to VSS, along their bottom sides
+# substrate rings to VSS, along their bottom sides; the block ring's strap goes on to the VSS pin
 foreach {right bottom} [list $array_right $array_bottom $ring_right $ring_bottom] {
     set y [expr {$bottom + $tap / 2.0}]
     set stripe_x [dict get $stripe VSS]
     set half [expr {[dict get $stripe_width VSS] / 2.0}]
     rect m1 [expr {$right - $tap}] [expr {$y - 0.5}] [expr {$stripe_x + $half}] [expr {$y + 0.5}]
     rect m2 [expr {$stripe_x - $half}] [expr {$y - 0.5}] [expr {$stripe_x + $half}] [expr {$y + 0.5}]
+    if {$bottom == $ring_bottom} {
+        rect m2 $stripe_x [expr {$y - 0.5}] $edge [expr {$y + 0.5}]
+        box [um [expr {$edge - 0.5}]] [um [expr {$y - 0.5}]] [um $edge] [um [expr {$y + 0.5}]]
+        label VSS c metal2
+        port make
+    }
     rect m3 [expr {$stripe_x - $half}] [expr {$y - 0.5}] [expr {$stripe_x + $half}] [expr {$y + 0.5}]
     foreach layer {via1 via2 via3} {
         cuts $layer [expr {$stripe_x - $half}] [expr {$y - 0.5}] [expr {$stripe_x + $half}] [expr {$y + 0.5}]

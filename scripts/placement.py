@@ -11,7 +11,7 @@ from columns import text_lines
 SECTIONS = ("transistors", "array", "units", "resistors", "rows")
 DUMMY = "-"
 EMPTY = "."  # a place left open
-DEVICES = ("rppd", "rhigh")
+DEVICES = ("rppd", "rhigh", "rsil")
 PARTS = ("R1", "RE")
 STEP_LIMIT = 1.0  # resistor centroid offsets allowed, in grid steps
 SITE = 2  # a transistor site is SITE x SITE units
@@ -276,6 +276,31 @@ def lone_parts(placement):
     return [(row, size) for (row, size), parts in groups.items() if size in shared and len(parts) < len(PARTS)]
 
 
+# A share of RE in a device that R1 does not use has no R1 unit to match. It must stand directly
+# above or below the interleaved row of the RE string that it continues, so that both share one temperature.
+def loose_shares(placement):
+    r1_devices = {unit.device for unit in placement.resistors.values() if unit.part == "R1"}
+    interleaved = {row for (row, _), parts in resistor_groups(placement).items() if len(parts) == len(PARTS)}
+
+    found = []
+    for row, keys in enumerate(placement.rows):
+        shares = {placement.resistors[key] for key in keys if key not in (DUMMY, EMPTY)}
+        for share in sorted(shares, key=lambda unit: unit.string):
+            if share.part != "RE" or share.device in r1_devices:
+                continue
+            beside = [
+                placement.resistors[key]
+                for other in (row - 1, row + 1)
+                if other in interleaved
+                for key in placement.rows[other]
+                if key not in (DUMMY, EMPTY)
+            ]
+            nets = {share.first, share.last}
+            if not any(unit.part == "RE" and nets & {unit.first, unit.last} for unit in beside):
+                found.append((row, (share.device, share.w_um, share.l_um)))
+    return found
+
+
 def open_sides(placement):
     array = placement.array
     sides = {
@@ -306,6 +331,10 @@ def problems(placement):
             )
     for row, (device, w_um, l_um) in lone_parts(placement):
         found.append(f"resistor row {row}: {device} {w_um:g} x {l_um:g} um units of one part only, not interleaved")
+    for row, (device, w_um, l_um) in loose_shares(placement):
+        found.append(
+            f"resistor row {row}: {device} {w_um:g} x {l_um:g} um units of RE are not beside the interleaved row they continue"
+        )
     found += [f"{side} is not closed by dummies" for side in open_sides(placement)]
     return found
 

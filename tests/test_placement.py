@@ -1,5 +1,6 @@
 import math
 import re
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from placement import (
     MapError,
     lone_parts,
+    loose_shares,
     main,
     open_sides,
     problems,
@@ -48,9 +50,21 @@ def test_core_centroids_coincide():
     assert transistor_offsets(placement) == {("Q1", "Q2"): 0.0}
     assert site_problems(placement) == []
     offsets = resistor_offsets(placement)
-    # R1 and RE share the rppd 1 x 4 um row and the rhigh 0.5 x 34 um row
-    assert sorted(size for _, size in offsets) == [("rhigh", 0.5, 34.0), ("rppd", 1.0, 4.0)]
-    assert all(offset == pytest.approx(0.0, abs=1e-12) for offset in offsets.values())
+    # R1 and RE share the rppd 1 x 4 um row and the rhigh 0.5 x 34.26 um row
+    assert sorted(offsets) == [(0, ("rppd", 1.0, 4.0)), (5, ("rhigh", 0.5, 34.26))]
+    assert offsets[(0, ("rppd", 1.0, 4.0))] == pytest.approx(0.0, abs=1e-12)
+    # 11 RB units among 58 cannot mirror, so RB sits 1/22 of a step right of the row's centre
+    assert offsets[(5, ("rhigh", 0.5, 34.26))] == pytest.approx(Fraction(1, 22) * Fraction(58, 47))
+
+
+def test_core_rsil_share_stands_with_re():
+    placement = read_map(CORE_MAP)
+    # one row of its own, right under the RA and RC row
+    rows = {row for row, keys in enumerate(placement.rows) for key in keys if key == "s"}
+    assert rows == {1}
+    assert placement.resistors["s"].part == "RE"
+    assert placement.rows[1][0] == placement.rows[1][-1] == "-"
+    assert loose_shares(placement) == []
 
 
 def test_core_map_script_writes_tcl(tmp_path):
@@ -60,7 +74,8 @@ def test_core_map_script_writes_tcl(tmp_path):
     text = target.read_text()
     assert text == tcl_text(read_map(CORE_MAP))
     assert "1 {Q1 C1 B NE}" in text
-    assert "x {RCX rppd 1 1.9 re_short RE1 RE}" in text
+    assert "s {RS rsil 0.5 58 re_sil re_short RE}" in text
+    assert "x {RCX rppd 1 0.5 re_short RE1 RE}" in text
 
 
 # MISPLACED UNITS
@@ -115,6 +130,31 @@ def test_resistors_in_rows_of_their_own_fail():
     assert len(problems(placement)) == 2
 
 
+# RSIL SHARE OF RE
+def test_rsil_share_away_from_rc_fails():
+    placement = read_map(CASES / "map_share_apart.map")
+    assert loose_shares(placement) == [(2, ("rsil", 0.5, 58.0))]
+    assert problems(placement) == [
+        "resistor row 2: rsil 0.5 x 58 um units of RE are not beside the interleaved row they continue"
+    ]
+
+
+def test_rsil_share_beside_the_rhigh_row_fails():
+    placement = read_map(CASES / "map_share_beside_rhigh.map")
+    # RD interleaves with RB on both sides, but RS continues RC
+    assert loose_shares(placement) == [(3, ("rsil", 0.5, 58.0))]
+    assert len(problems(placement)) == 1
+
+
+def test_rsil_row_without_dummies_fails():
+    placement = read_map(CASES / "map_share_row_open.map")
+    assert loose_shares(placement) == []
+    assert problems(placement) == [
+        "resistor row 1 left is not closed by dummies",
+        "resistor row 1 right is not closed by dummies",
+    ]
+
+
 # OPEN DUMMY RINGS
 def test_missing_array_dummy_fails():
     placement = read_map(CASES / "map_array_dummy_missing.map")
@@ -137,6 +177,9 @@ def test_missing_row_dummy_fails():
         "map_resistors_split.map",
         "map_array_dummy_missing.map",
         "map_row_dummy_missing.map",
+        "map_share_apart.map",
+        "map_share_beside_rhigh.map",
+        "map_share_row_open.map",
     ],
 )
 def test_script_refuses_a_bad_placement(name, tmp_path):
