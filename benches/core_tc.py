@@ -46,19 +46,18 @@ def deck_text(settings, title, analysis, code=0):
         f"vcollector2 c2_source 0 {COLLECTOR_V}",
         "vsense1 c1_source c1 0",
         "vsense2 c2_source c2 0",
-        "xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 captwin_core",
+        "xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 t1 t2 t3 t4 0 captwin_core",
         "",
         "* LOW-NOISE MODE, the low-power parts of R1 and RE shorted",
         f"rmode_r1 r1m ne {SHORT_OHM}",
         f"rmode_re re1 re2 {SHORT_OHM}",
         "",
-        "* TRIM TAPS, a bit at 0 shorts its segment and a bit at 1 closes its series switch",
+        "* TRIM TAPS, a bit at 0 shorts its segment",
         f"vcode code 0 {code}",
     ]
     taps = ["re2", "t1", "t2", "t3", "t4", "0"]
     for bit in range(TRIM_BITS):
         lines.append(f"rtrim{bit} {taps[bit]} {taps[bit + 1]} r='{SHORT_OHM:g} + {OPEN_OHM:g} * {bit_of_code(bit)}'")
-        lines.append(f"rseries{bit} s{bit} {taps[bit + 1]} r='{SHORT_OHM:g} + {OPEN_OHM:g} * (1 - {bit_of_code(bit)})'")
 
     # The servo pulls the bases down while IC1 exceeds IC2, which is negative feedback because
     # R1 degenerates Q2. Below the working point IC2 leads, so the servo lifts an all-off core.

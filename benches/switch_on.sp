@@ -18,8 +18,8 @@ vbase b 0 0
 ie2 0 e2 5u
 ie1 0 q1_emitter 5u
 
-xcore 0 0 b e2 r1m q1_emitter re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 captwin_core
-xswitch vdd 0 mode trim4 trim3 trim2 trim1 trim0 modei modeb r1m q1_emitter re1 re2 t1 t2 t3 t4 tap b foot l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 captwin_switch
+xcore 0 0 b e2 r1m q1_emitter re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 t1 t2 t3 t4 0 captwin_core
+xswitch vdd 0 mode trim4 trim3 trim2 trim1 trim0 modei modeb r1m q1_emitter re1 re2 t1 t2 t3 t4 tap b foot l0 l1 l2 l3 l4 captwin_switch
 
 .control
 op

@@ -10,16 +10,15 @@ vcollector1 c1_source 0 1.3
 vcollector2 c2_source 0 1.3
 vsense1 c1_source c1 0
 vsense2 c2_source c2 0
-xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 s0 s1 s2 s3 s4 captwin_core
+xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 t1 t2 t3 t4 0 captwin_core
 
-* MODE SWITCHES AND TRIM CODE 16, as closed switches of 17 ohm where the switch cell puts them
+* MODE SWITCHES AND TRIM CODE 16, as closed switches of 1.7 ohm where the switch cell puts them
 rr1 r1m ne {100 + (1-mode)*1e12}
 rre re1 re2 {100 + (1-mode)*1e12}
-rt0 re2 t1 17
-rt1 t1 t2 17
-rt2 t2 t3 17
-rt3 t3 t4 17
-rs4 s4 0 17
+rt0 re2 t1 1.7
+rt1 t1 t2 1.7
+rt2 t2 t3 1.7
+rt3 t3 t4 1.7
 
 * SERVO: pushes current into the base node until both collector currents agree
 gservo 0 b cur='(i(vsense1) - i(vsense2)) * 1e3'

@@ -26,7 +26,7 @@ T {RE low power, 5.2 Mohm fixed, 5.5 Mohm at code 16, about 150 x RE
 larger PTAT term offsets the lower VBE at 45 nA} 200 970 0 0 0.3 0.3 {}
 T {trim string, about 267 ohm per unit
 3.1 mV per step at VREF with the 1.17 divider
-bit k has 2^k units, ended at Sk by its series switch} 1380 410 0 0 0.3 0.3 {}
+bit k has 2^k units from Tk to its own pin Sk} 1380 410 0 0 0.3 0.3 {}
 N 20 -100 20 -30 {lab=C1}
 N 20 30 20 100 {lab=NE}
 N 20 0 60 0 {lab=VSS}
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 1700 970 0 0 {name=p118 sig_type=std_logic lab=L4,lp4[1:
 C {devices/lab_pin.sym} 1700 1030 0 0 {name=p119 sig_type=std_logic lab=lp4[1:15],RE2}
 C {sg13g2_pr/rsil.sym} 600 720 0 0 {name=RS[0:2]
 w=0.5u
-l=58u
+l=62u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -286,7 +286,7 @@ m=1
 }
 C {devices/lab_pin.sym} 600 690 0 0 {name=p120 sig_type=std_logic lab=re_sil,sil[1:2]}
 C {devices/lab_pin.sym} 600 750 0 0 {name=p121 sig_type=std_logic lab=sil[1:2],re_short}
-T {RE curvature share, 3 rsil units of 29 um2
+T {RE curvature share, 3 rsil units of 31 um2
 one geometry so that the kit's biased draws
 do not tilt the share} 700 690 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 2000 880 0 0 {name=p130 lab=S0}

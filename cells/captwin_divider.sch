@@ -8,8 +8,8 @@ T {low-noise divider, 5.2 kohm units
 4 units and the rhigh share over 24 units, VREF = 1.17 VB
 a core trimmed to 1.200 V then has zero slope at 35 C} 180 -30 0 0 0.3 0.3 {}
 T {low-power divider, 570 kohm units
-3 over 20 at 92 nA, the top units 1.04 um long
-so that low-power VREF sits 1.7 mV higher and the
+3 over 20 at 92 nA, the top units 5.86 um long
+so that low-power VREF sits 5.2 mV higher and the
 mode gap at the trim code centres over the corners} 1180 -30 0 0 0.3 0.3 {}
 T {TAP routing estimate} 100 300 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -60 0 1 {name=p1 lab=VREF}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 0 110 0 0 {name=p8 sig_type=std_logic lab=TAP,bottom_noi
 C {devices/lab_pin.sym} 0 170 0 0 {name=p9 sig_type=std_logic lab=bottom_noise[1:23],FOOT}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=RP[0:2]
 w=0.5u
-l=177.04u
+l=181.86u
 model=rhigh
 body=VSS
 spiceprefix=X

@@ -10,8 +10,9 @@ T {minimum hv length
 inputs are static} -20 170 0 0 0.3 0.3 {}
 T {minimum hv length
 inputs are static} 640 170 0 0 0.3 0.3 {}
-T {shunt trim switches, about 17 ohm at 3.3 V (tt, 27 C)
-closed where the bit is 0} 220 490 0 0 0.3 0.3 {}
+T {trim switches, about 1.7 ohm at 3.3 V (tt, 27 C)
+each closed switch adds its drift (about 0.5 %/K) to RE, so they are
+wide enough that codes differ by under 0.5 ppm/C in trimmed TC} 220 490 0 0 0.3 0.3 {}
 T {R1 low-power bypass, about 75 ohm
 under 1 % of R1 (10.9 kohm)
 small gate charge at a mode change} 740 620 0 0 0.3 0.3 {}
@@ -337,8 +338,8 @@ C {devices/lab_pin.sym} 2160 0 2 0 {name=p33 sig_type=std_logic lab=bypass4}
 C {devices/lab_pin.sym} 20 460 0 0 {name=p34 sig_type=std_logic lab=RE2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MT0
 l=0.45u
-w=80u
-ng=8
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -348,8 +349,8 @@ C {devices/lab_pin.sym} 100 520 2 0 {name=p36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 580 2 0 {name=p37 sig_type=std_logic lab=T1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MT1
 l=0.45u
-w=80u
-ng=8
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -359,8 +360,8 @@ C {devices/lab_pin.sym} 100 640 2 0 {name=p39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 700 2 0 {name=p40 sig_type=std_logic lab=T2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MT2
 l=0.45u
-w=80u
-ng=8
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -370,8 +371,8 @@ C {devices/lab_pin.sym} 100 760 2 0 {name=p42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 820 2 0 {name=p43 sig_type=std_logic lab=T3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MT3
 l=0.45u
-w=80u
-ng=8
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -381,8 +382,8 @@ C {devices/lab_pin.sym} 100 880 2 0 {name=p45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 940 2 0 {name=p46 sig_type=std_logic lab=T4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MT4
 l=0.45u
-w=80u
-ng=8
+w=800u
+ng=80
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -602,193 +603,3 @@ C {devices/lab_pin.sym} 3020 1240 0 0 {name=p226 sig_type=std_logic lab=L4}
 C {devices/lab_pin.sym} 3020 1360 0 0 {name=p227 sig_type=std_logic lab=RE2}
 C {devices/lab_pin.sym} 2980 1300 0 0 {name=p228 sig_type=std_logic lab=bypass4}
 C {devices/lab_pin.sym} 3100 1300 2 0 {name=p229 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1900 0 0 {name=IP0P
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2020 0 0 {name=IP0N
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2200 0 0 {name=MS0
-l=0.45u
-w=80u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1900 0 0 {name=IP1P
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2020 0 0 {name=IP1N
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2200 0 0 {name=MS1
-l=0.45u
-w=80u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1900 0 0 {name=IP2P
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2020 0 0 {name=IP2N
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2200 0 0 {name=MS2
-l=0.45u
-w=80u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1900 0 0 {name=IP3P
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 2020 0 0 {name=IP3N
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 2200 0 0 {name=MS3
-l=0.45u
-w=80u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 1900 0 0 {name=IP4P
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 2020 0 0 {name=IP4N
-l=0.45u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2060 2200 0 0 {name=MS4
-l=0.45u
-w=80u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 1930 0 0 {name=p300 sig_type=std_logic lab=pass0}
-C {devices/lab_pin.sym} 680 1900 0 0 {name=p301 sig_type=std_logic lab=bypass0}
-C {devices/lab_pin.sym} 720 1870 0 0 {name=p302 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1900 0 0 {name=p303 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 1990 0 0 {name=p304 sig_type=std_logic lab=pass0}
-C {devices/lab_pin.sym} 680 2020 0 0 {name=p305 sig_type=std_logic lab=bypass0}
-C {devices/lab_pin.sym} 720 2050 0 0 {name=p306 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 2020 0 0 {name=p307 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 2170 0 0 {name=p308 sig_type=std_logic lab=S0}
-C {devices/lab_pin.sym} 680 2200 0 0 {name=p309 sig_type=std_logic lab=pass0}
-C {devices/lab_pin.sym} 720 2230 0 0 {name=p310 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 720 2200 0 0 {name=p311 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 1930 0 0 {name=p312 sig_type=std_logic lab=pass1}
-C {devices/lab_pin.sym} 1020 1900 0 0 {name=p313 sig_type=std_logic lab=bypass1}
-C {devices/lab_pin.sym} 1060 1870 0 0 {name=p314 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 1900 0 0 {name=p315 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 1990 0 0 {name=p316 sig_type=std_logic lab=pass1}
-C {devices/lab_pin.sym} 1020 2020 0 0 {name=p317 sig_type=std_logic lab=bypass1}
-C {devices/lab_pin.sym} 1060 2050 0 0 {name=p318 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 2020 0 0 {name=p319 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 2170 0 0 {name=p320 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 1020 2200 0 0 {name=p321 sig_type=std_logic lab=pass1}
-C {devices/lab_pin.sym} 1060 2230 0 0 {name=p322 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 1060 2200 0 0 {name=p323 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1400 1930 0 0 {name=p324 sig_type=std_logic lab=pass2}
-C {devices/lab_pin.sym} 1360 1900 0 0 {name=p325 sig_type=std_logic lab=bypass2}
-C {devices/lab_pin.sym} 1400 1870 0 0 {name=p326 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1400 1900 0 0 {name=p327 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1400 1990 0 0 {name=p328 sig_type=std_logic lab=pass2}
-C {devices/lab_pin.sym} 1360 2020 0 0 {name=p329 sig_type=std_logic lab=bypass2}
-C {devices/lab_pin.sym} 1400 2050 0 0 {name=p330 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1400 2020 0 0 {name=p331 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1400 2170 0 0 {name=p332 sig_type=std_logic lab=S2}
-C {devices/lab_pin.sym} 1360 2200 0 0 {name=p333 sig_type=std_logic lab=pass2}
-C {devices/lab_pin.sym} 1400 2230 0 0 {name=p334 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 1400 2200 0 0 {name=p335 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1740 1930 0 0 {name=p336 sig_type=std_logic lab=pass3}
-C {devices/lab_pin.sym} 1700 1900 0 0 {name=p337 sig_type=std_logic lab=bypass3}
-C {devices/lab_pin.sym} 1740 1870 0 0 {name=p338 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1740 1900 0 0 {name=p339 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1740 1990 0 0 {name=p340 sig_type=std_logic lab=pass3}
-C {devices/lab_pin.sym} 1700 2020 0 0 {name=p341 sig_type=std_logic lab=bypass3}
-C {devices/lab_pin.sym} 1740 2050 0 0 {name=p342 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1740 2020 0 0 {name=p343 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1740 2170 0 0 {name=p344 sig_type=std_logic lab=S3}
-C {devices/lab_pin.sym} 1700 2200 0 0 {name=p345 sig_type=std_logic lab=pass3}
-C {devices/lab_pin.sym} 1740 2230 0 0 {name=p346 sig_type=std_logic lab=T4}
-C {devices/lab_pin.sym} 1740 2200 0 0 {name=p347 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 1930 0 0 {name=p348 sig_type=std_logic lab=pass4}
-C {devices/lab_pin.sym} 2040 1900 0 0 {name=p349 sig_type=std_logic lab=bypass4}
-C {devices/lab_pin.sym} 2080 1870 0 0 {name=p350 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 1900 0 0 {name=p351 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 1990 0 0 {name=p352 sig_type=std_logic lab=pass4}
-C {devices/lab_pin.sym} 2040 2020 0 0 {name=p353 sig_type=std_logic lab=bypass4}
-C {devices/lab_pin.sym} 2080 2050 0 0 {name=p354 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 2020 0 0 {name=p355 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 2170 0 0 {name=p356 sig_type=std_logic lab=S4}
-C {devices/lab_pin.sym} 2040 2200 0 0 {name=p357 sig_type=std_logic lab=pass4}
-C {devices/lab_pin.sym} 2080 2230 0 0 {name=p358 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 2200 0 0 {name=p359 sig_type=std_logic lab=VSS}
-C {devices/iopin.sym} 2700 400 0 0 {name=p360 lab=S0}
-C {devices/iopin.sym} 2700 440 0 0 {name=p361 lab=S1}
-C {devices/iopin.sym} 2700 480 0 0 {name=p362 lab=S2}
-C {devices/iopin.sym} 2700 520 0 0 {name=p363 lab=S3}
-C {devices/iopin.sym} 2700 560 0 0 {name=p364 lab=S4}
-T {series trim switches, one a bit, same size as the shunt switches
-RE holds five closed switches at every code, so the string's
-drift and resistance do not change with the code} 700 2300 0 0 0.3 0.3 {}
-T {pass inverters, TRIMk buffered twice
-minimum hv length, inputs are static} 700 1800 0 0 0.3 0.3 {}
