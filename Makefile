@@ -9,7 +9,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture sim check test plots records ztc resistor-noise mirror switch-on buffer mismatch clean
+.PHONY: all layout picture sim check test plots records ztc resistor-noise mirror switch-on buffer mismatch mismatch-blocks clean
 
 all: $(NETLISTS) build/captwin.osdi
 
@@ -148,6 +148,19 @@ resistor-noise:
 # LONGER SWEEPS
 mismatch: all layout
 	signoff sim signoff/captwin.toml trim --corner tt_3v3_27c --samples 300
+
+# Mismatch of one block at a time through the trim at 27 C, over the 30 samples of a signoff
+# trim run. MISMATCH_FROM names the --out folder of a finished run. By default one is made first.
+# MISMATCH_OPTIONS=--reuse reads finished run folders again instead of simulating them.
+MISMATCH_SIGNOFF := build/mismatch_blocks_signoff
+MISMATCH_FROM ?= $(MISMATCH_SIGNOFF)
+MISMATCH_OPTIONS ?=
+
+mismatch-blocks: all layout
+ifeq ($(MISMATCH_FROM),$(MISMATCH_SIGNOFF))
+	signoff sim signoff/captwin.toml trim --corner tt_3v3_27c --samples 30 -j 3 --out $(MISMATCH_SIGNOFF)
+endif
+	python3 benches/mismatch_blocks.py $(MISMATCH_FROM) --out build/mismatch_blocks -j 3 $(MISMATCH_OPTIONS)
 
 clean:
 	rm -rf build
