@@ -74,7 +74,7 @@ def test_core_map_script_writes_tcl(tmp_path):
     text = target.read_text()
     assert text == tcl_text(read_map(CORE_MAP))
     assert "1 {Q1 C1 B NE}" in text
-    assert "s {RS rsil 0.5 58 re_sil re_short RE}" in text
+    assert "s {RS rsil 0.5 62 re_sil re_short RE}" in text
     assert "x {RCX rppd 1 0.5 re_short RE1 RE}" in text
 
 
