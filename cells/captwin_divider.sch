@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {low-noise divider, 5.2 kohm units
+T {low-noise divider, 3.8 kohm units, 11 uA at 1.2 V
+short units keep small the charge that FOOT takes
+from VREF when MODE falls
 4 units and the rhigh share over 24 units, VREF = 1.17 VB
 a core trimmed to 1.200 V then has zero slope at 35 C} 180 -30 0 0 0.3 0.3 {}
 T {low-power divider, 570 kohm units
@@ -19,7 +21,7 @@ C {devices/iopin.sym} 1900 80 0 0 {name=p4 lab=FOOT}
 C {devices/iopin.sym} -400 0 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RN[0:3]
 w=0.5u
-l=10u
+l=7u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -30,7 +32,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=p6 sig_type=std_logic lab=top_high,top_n
 C {devices/lab_pin.sym} 0 30 0 0 {name=p7 sig_type=std_logic lab=top_noise[1:3],TAP}
 C {sg13g2_pr/rppd.sym} 0 140 0 0 {name=RM[0:23]
 w=0.5u
-l=10u
+l=7u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -69,7 +71,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 0 290 0 0 {name=p14 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 0 350 0 0 {name=p15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 400 -140 0 0 {name=RH
-w=8.5u
+w=12u
 l=3u
 model=rhigh
 body=VSS
@@ -79,6 +81,6 @@ m=1
 }
 C {devices/lab_pin.sym} 400 -170 0 0 {name=p16 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 400 -110 0 0 {name=p17 sig_type=std_logic lab=top_high}
-T {rhigh share of Rtop, about 2 %, one unit of 25 um2
+T {rhigh share of Rtop, about 2 %, one unit of 36 um2
 its sheet moves against rppd at the passive corners, which
 the trim turns into a slope that cancels the rsil share's tilt} 500 -170 0 0 0.3 0.3 {}

@@ -18,6 +18,7 @@ CONFIGS = ("captwin", "captwin_core")
 TYPICAL = "tt_3v3_27c"
 PLOT_FOLDER = ROOT / "doc" / "plots"
 DATASHEET = ROOT / "doc" / "datasheet.md"
+UNCORRECTED = ROOT / "doc" / "records" / "vref_temperature_uncorrected.txt"
 
 # PNG SIZE
 WIDTH_IN = 6.4
@@ -307,6 +308,25 @@ def draw_temperature(build, curve, png, footer):
     finish(pyplot, figure, png, footer)
 
 
+def draw_correction(build, curve, png, footer):
+    before = read_sweep(UNCORRECTED, "temperature in C and VREF in volts")
+    after = read_sweep(run_folder(build, curve, TYPICAL) / "temp_vref.txt", "temperature in C and VREF in volts")
+
+    pyplot, figure, axes = new_figure()
+    for label, points in (("before the correction (commit a3020f7)", before), ("after the correction", after)):
+        at_27c = dict(points).get(27.0)
+        if at_27c is None:
+            raise PlotError(f"{label}: no point at 27 C")
+        axes.plot([t for t, _ in points], [(v - at_27c) * 1e3 for _, v in points], marker="o", markersize=3,
+                  label=label)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VREF less its 27 C value (mV)")
+    axes.set_title(f"Trimmed VREF against temperature, {TYPICAL}, low-noise mode", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(pyplot, figure, png, footer)
+
+
 def draw_trim(build, curve, png, footer):
     path = run_folder(build, curve, TYPICAL) / "trim_sweep.txt"
     points = read_sweep(path, "trim code and VREF in volts")
@@ -442,6 +462,8 @@ KICK_LOADS_PF = (20, 200)
 CURVES = [
     (Curve("vref_temperature", "VREF against temperature after trim at the three corners", "captwin", "trim",
            ["tt_3v3_27c", "ss_3v0_0c", "ff_3v6_70c"], ["temp_vref.txt"]), draw_temperature),
+    (Curve("vref_correction", "Trimmed VREF against temperature at tt before and after the curvature correction",
+           "captwin", "trim", [TYPICAL], ["temp_vref.txt"]), draw_correction),
     (Curve("vref_trim_code", "VREF against trim code at 27 C", "captwin", "trim", [TYPICAL], ["trim_sweep.txt"]),
      draw_trim),
     (Curve("noise", "Output noise density against frequency", "captwin", "noise", [TYPICAL], ["noise.txt"]),
