@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import core_tc  # noqa: E402
 import trim  # noqa: E402
+from box_tc import bow_from_lists  # noqa: E402
 from pick_trim import CODE_COUNT, pick_code  # noqa: E402
 from spice_run import BenchError, print_figures, read_columns, run_deck  # noqa: E402
 
@@ -34,7 +35,12 @@ AREA_RATIO = 8
 COLLECTOR_V = 1.3
 SERVO_GAIN = 1e3  # base current per unit of collector current difference
 TIE_OHM = 1e9  # holds the switch cell's channel nodes that no resistor reaches in a block run
+CHANNEL_NODES = ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")
 SEGMENT_CURRENT_A = {"ln": 20e-6, "lp": 0.5e-6}
+EMITTER_CURRENT_A = 10e-6  # IC1 + IC2 in low-noise mode, through RE
+FOOT_CURRENT_A = 8e-6  # the low-noise divider's current at 1.2 V
+DIVIDER_DRIVE_V = 1.2
+RESISTOR_TEMPS_C = (0, 27, 70)
 BASE_TEST_CURRENT_A = {"ln": 100e-9, "lp": 1e-9}
 NG_SWEEP_V = (1.3, 2.7, 0.002)
 NOISE_SWEEP = "dec 10 10 100k"
@@ -49,6 +55,8 @@ BUFFER_VECTORS = ("v(vrefbuf)", "v(vref_in)")
 # RUNNING STATE
 IC_RANGE_A = {"ln": core_tc.IC_RANGE_A, "lp": (5e-9, 0.3e-6)}
 MIRROR_LIMIT = 0.05  # a mirror ratio further from one than this is a broken block run
+MODE_SWITCH_LIMIT = 0.01  # share of RE left to the MODE switch once its resistors and trim switches are known
+DIVIDER_LIMIT = 20e-6  # relative distance between the low-noise divider's law and its block run
 BUFFER_LIMIT_V = 0.05  # running, VREFBUF further than this from VREF is a broken run
 # Off, the pull-down carries the block run's test current, so VREFBUF sits below VSS. Beyond
 # this the junctions at VREFBUF would start to conduct, and the reading would not be the
@@ -118,17 +126,29 @@ def mode_level(mode, vdd):
     return vdd if mode == "ln" else 0.0
 
 
+def string_nodes(prefix):
+    """Taps of the low-power string, L0 to L4, and ends of the low-noise segments at their series switches, S0 to S4"""
+    return [f"{prefix}l{index}" for index in range(TRIM_BITS)], [f"{prefix}s{index}" for index in range(TRIM_BITS)]
+
+
 def switch_cell(prefix, mode_node, trim_nodes, ties=True):
     """captwin_switch with its channel nodes named after prefix; trim_nodes run TRIM4 to TRIM0."""
-    nodes = [f"{prefix}{name}" for name in ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")]
-    lower = [f"{prefix}l{index}" for index in range(5)]
+    nodes = [f"{prefix}{name}" for name in CHANNEL_NODES]
+    lower, series = string_nodes(prefix)
     line = (
         f"x{prefix}switch vdd 0 {mode_node} {' '.join(trim_nodes)} {prefix}modei {prefix}modeb "
-        f"{' '.join(nodes)} {prefix}tap {prefix}b {prefix}foot {' '.join(lower)} captwin_switch"
+        f"{' '.join(nodes)} {prefix}tap {prefix}b {prefix}foot {' '.join(lower)} {' '.join(series)} captwin_switch"
     )
     if not ties:
         return [line]
-    return [line] + [f"r{node}_tie {node} 0 {TIE_OHM:g}" for node in nodes + lower]
+    return [line] + [f"r{node}_tie {node} 0 {TIE_OHM:g}" for node in nodes + lower + series]
+
+
+def core_cell(prefix, c1, c2, b, vss="0"):
+    """captwin_core on the channel nodes of switch_cell with the same prefix"""
+    nodes = [f"{prefix}{name}" for name in CHANNEL_NODES]
+    lower, series = string_nodes(prefix)
+    return f"x{prefix}core {c1} {c2} {b} {prefix}e2 {' '.join(nodes)} {vss} {' '.join(lower)} {' '.join(series)} captwin_core"
 
 
 def core_block(mode, vdd, code, guide=None):
@@ -139,7 +159,7 @@ def core_block(mode, vdd, code, guide=None):
         *switch_cell("", "mode", trims, ties=False),
         f"rtap_tie tap 0 {TIE_OHM:g}",
         f"rfoot_tie foot 0 {TIE_OHM:g}",
-        "xcore c1 c2 b e2 r1m q1e re1 re2 t1 t2 t3 t4 0 l0 l1 l2 l3 l4 captwin_core",
+        core_cell("", "c1", "c2", "b"),
         "",
         "* COLLECTORS AT THE CASCODES' LEVEL",
         f"vcollector1 c1_source 0 {COLLECTOR_V}",
@@ -201,36 +221,38 @@ def run_core(settings, mode):
 
 
 def run_segments(settings):
-    """Unit segment and bypass switch of each trim string, over temperature and supply.
+    """Unit segment and closed switches of each trim string, and the MODE switch at FOOT, over
+    temperature and supply.
 
-    The first segment carries its own end straps, 1.7 % of a unit on the drawn core, so the
-    unit is the whole string's resistance over 31 with every switch open, and the switch is
-    read across the first segment."""
+    The first segment carries its own end straps, 1.7 % of a unit on the drawn core, so each unit
+    is read from the whole string over 31."""
     body = ["vsupply vdd 0 3.3"]
     cases = {
-        # prefix: mode, TRIM0, node driven, node grounded
-        "a": ("ln", "vdd", "re2", None),
-        "s": ("ln", "0", "re2", None),
-        "c": ("lp", "vdd", "l0", "re2"),
-        "d": ("lp", "0", "l0", "re2"),
+        # prefix: mode, code, node driven, node grounded
+        "a": ("ln", CODE_COUNT - 1, "re2", None),
+        "s": ("ln", 0, "re2", None),
+        "c": ("lp", CODE_COUNT - 1, "l0", "re2"),
+        "d": ("lp", CODE_COUNT - 2, "l0", "re2"),
     }
-    for prefix, (mode, bit0, driven, grounded) in cases.items():
-        trims = ["vdd", "vdd", "vdd", "vdd", bit0]
+    for prefix, (mode, code, driven, grounded) in cases.items():
+        trims = ["vdd" if code >> bit & 1 else "0" for bit in reversed(range(TRIM_BITS))]
         mode_node = "vdd" if mode == "ln" else "0"
-        names = [f"{prefix}{name}" for name in ("r1m", "q1e", "re1", "re2", "t1", "t2", "t3", "t4")]
-        lower = [f"{prefix}l{index}" for index in range(5)]
         body += [
-            f"* {prefix.upper()}: {MODE_NAMES[mode]} string, TRIM0 at {bit0}",
+            f"* {prefix.upper()}: {MODE_NAMES[mode]} string at code {code}",
             *switch_cell(prefix, mode_node, trims, ties=False),
             f"r{prefix}tap_tie {prefix}tap 0 {TIE_OHM:g}",
             f"r{prefix}foot_tie {prefix}foot 0 {TIE_OHM:g}",
             f"r{prefix}b_tie {prefix}b 0 {TIE_OHM:g}",
-            f"x{prefix}core 0 0 0 {prefix}e2 {' '.join(names)} 0 {' '.join(lower)} captwin_core",
+            core_cell(prefix, "0", "0", "0"),
             f"i{prefix} 0 {prefix}{driven} dc {SEGMENT_CURRENT_A[mode]:g}",
         ]
         if grounded:
             body.append(f"v{prefix}ground {prefix}{grounded} 0 0")
-    vectors = ("v(are2)", "v(at1)", "v(sre2)", "v(st1)", "v(cl0)", "v(cl1)", "v(dl0)", "v(dl1)")
+    body.append(f"ifoot 0 sfoot dc {FOOT_CURRENT_A:g}")
+
+    string = ["re2", *(name for bit in range(1, TRIM_BITS) for name in (f"s{bit - 1}", f"t{bit}")), f"s{TRIM_BITS - 1}"]
+    full = [f"v(a{name})" for name in string]
+    vectors = (*full, "v(sre2)", "v(sfoot)", "v(cl0)", "v(cl1)", "v(dl0)", "v(dl1)")
     control = []
     for index, vdd in enumerate(SUPPLIES_V):
         control += [f"alter vsupply dc = {vdd}", TEMP_SWEEP, f"wrdata segments_{index}.txt {' '.join(vectors)}", "destroy all"]
@@ -240,18 +262,39 @@ def run_segments(settings):
     for index, vdd in enumerate(SUPPLIES_V):
         path = settings.run_dir / f"segments_{index}.txt"
         for temp_c, *levels in read_columns(path, vectors):
-            string_ln, first_ln, both_ln, string_lp, first_lp, both_lp = (
-                level / SEGMENT_CURRENT_A[mode] for level, mode in
-                ((levels[0], "ln"), (levels[0] - levels[1], "ln"), (levels[2] - levels[3], "ln"),
-                 (levels[4], "lp"), (levels[4] - levels[5], "lp"), (levels[6] - levels[7], "lp"))
-            )
+            unit, series, shunt = low_noise_string(levels[: len(full)], levels[len(full)], SEGMENT_CURRENT_A["ln"], path)
+            foot, string_lp, first_end, both_top, both_end = levels[len(full) + 1 :]
+            current_lp = SEGMENT_CURRENT_A["lp"]
+            first_lp, both_lp = (string_lp - first_end) / current_lp, (both_top - both_end) / current_lp
             points[(round(temp_c), vdd)] = {
-                "unit_ln": string_ln / (2**TRIM_BITS - 1),
-                "switch_ln": parallel_part(both_ln, first_ln, path),
-                "unit_lp": string_lp / (2**TRIM_BITS - 1),
+                "unit_ln": unit,
+                "series_ln": series,
+                "shunt_ln": shunt,
+                "foot_ln": foot / FOOT_CURRENT_A,
+                "unit_lp": string_lp / current_lp / (2**TRIM_BITS - 1),
                 "switch_lp": parallel_part(both_lp, first_lp, path),
             }
     return points
+
+
+def low_noise_string(code_31, code_0, current, path):
+    """Unit, series switch and shunt switch of the low-noise string, in ohm.
+
+    code_31 holds the levels at RE2, S0, T1, S1, T2, S2, T3, S3, T4 and S4 with every bit at 1, where
+    the current runs through every unit and series switch, and code_0 the level at RE2 with every bit
+    at 0, where it runs through the five shunt switches alone."""
+    tops = [code_31[0], *code_31[2::2]]
+    ends = code_31[1::2]
+    bottoms = [*tops[1:], 0.0]
+    if len(tops) != TRIM_BITS or len(ends) != TRIM_BITS:
+        raise BenchError(f"{path}: {len(code_31)} levels of the low-noise string, expected {2 * TRIM_BITS}")
+    unit = sum(top - end for top, end in zip(tops, ends)) / current / (2**TRIM_BITS - 1)
+    series = sum(end - bottom for end, bottom in zip(ends, bottoms)) / current / TRIM_BITS
+    shunt = code_0 / current / TRIM_BITS
+    for name, value in (("series", series), ("shunt", shunt)):
+        if not 0 < value < unit:
+            raise BenchError(f"{path}: a {name} switch reads {value:.6g} ohm against a unit of {unit:.6g} ohm, so it is not closed")
+    return unit, series, shunt
 
 
 def parallel_part(both, known, path):
@@ -288,6 +331,54 @@ def run_divider(settings):
                 "rth_lp": (open_lp - loaded_lp) / BASE_TEST_CURRENT_A["lp"],
             }
     return points
+
+
+def run_resistors(settings):
+    """The low-noise parts of RE and of the divider at RESISTOR_TEMPS_C, each material apart.
+
+    RE's rppd part is RC with RCX and its rsil part RS, split at the cell's nodes re_sil and
+    re_short. Rtop's rhigh part is RH and its rppd part RN, split at top_high, and Rbot is RM."""
+    _, series = string_nodes("")
+    body = [
+        f"iemitters 0 q1e dc {EMITTER_CURRENT_A:g}",
+        "vre1 re1 0 0",
+        core_cell("", "0", "0", "0"),
+        *(f"r{node}_tie {node} 0 {TIE_OHM:g}" for node in ("t1", "t2", "t3", "t4", *series)),
+        f"vdrive vref 0 {DIVIDER_DRIVE_V:g}",
+        "vfoot foot 0 0",
+        "xdivider vref b tap foot 0 captwin_divider",
+    ]
+    vectors = ("v(q1e)", "v(xcore.re_sil)", "v(xcore.re_short)", "v(xdivider.top_high)", "v(tap)", "i(vfoot)")
+    control = []
+    for temp_c in RESISTOR_TEMPS_C:
+        control += [f"option temp={temp_c}", f"dc temp {temp_c} {temp_c} 1", f"wrdata resistors_{temp_c}.txt {' '.join(vectors)}", "destroy all"]
+    run_deck(settings, "resistors", deck(settings, "low-noise resistors", body, control), RESISTOR_TEMPS_C)
+
+    points = {}
+    for temp_c in RESISTOR_TEMPS_C:
+        path = settings.run_dir / f"resistors_{temp_c}.txt"
+        rows = read_columns(path, vectors)
+        if len(rows) != 1 or abs(rows[0][0] - temp_c) > 1e-6:
+            raise BenchError(f"{path}: expected one point at {temp_c} C")
+        points[temp_c] = resistor_parts(*rows[0][1:], path)
+    return points
+
+
+def resistor_parts(emitter, silicide, short, high, tap, divider_current, path):
+    """Each part in ohm from the levels of the resistor block"""
+    if not divider_current > 0:
+        raise BenchError(f"{path}: {divider_current:.4g} A through the low-noise divider, so FOOT is not its return")
+    parts = {
+        "re_rppd": (emitter - silicide + short) / EMITTER_CURRENT_A,
+        "re_rsil": (silicide - short) / EMITTER_CURRENT_A,
+        "top_rppd": (high - tap) / divider_current,
+        "top_rhigh": (DIVIDER_DRIVE_V - high) / divider_current,
+        "bottom_rppd": tap / divider_current,
+    }
+    for name, value in parts.items():
+        if not value > 0:
+            raise BenchError(f"{path}: {name} reads {value:.6g} ohm")
+    return parts
 
 
 def loop_cells(mode_node):
@@ -471,36 +562,69 @@ def supply_slope(values_by_vdd):
     return (values_by_vdd[high] - values_by_vdd[low]) / ((high - low) * values_by_vdd[NOMINAL_VDD_V])
 
 
+# parameter stems by block reading
+SWITCHES = {"series_ln": "trim_series", "shunt_ln": "trim_shunt", "switch_lp": "lp_trim_switch", "foot_ln": "ln_foot"}
+UNITS = {"unit_ln": "trim_unit", "unit_lp": "lp_trim_unit"}
+RESISTORS = {"re_rppd": "ln_re", "re_rsil": "ln_re_sil", "top_rppd": "ln_top", "top_rhigh": "ln_top_high", "bottom_rppd": "ln_bottom"}
+
+
 def fit_segments(segments):
     temps = sorted({temp for temp, _ in segments})
     nominal = [segments[(temp, NOMINAL_VDD_V)] for temp in temps]
     parameters = {}
-    for name, stem in (("ln", "trim"), ("lp", "lp_trim")):
-        unit, unit_tc1, unit_tc2 = temp_fit(temps, [point[f"unit_{name}"] for point in nominal])
-        switch, switch_tc1, _ = temp_fit(temps, [point[f"switch_{name}"] for point in nominal])
-        at_27c = {vdd: at_temp(segments, NOMINAL_TEMP_C, vdd, f"switch_{name}") for vdd in SUPPLIES_V}
-        parameters |= {
-            f"{stem}_unit": unit,
-            f"{stem}_unit_tc1": unit_tc1,
-            f"{stem}_unit_tc2": unit_tc2,
-            f"{stem}_switch": switch,
-            f"{stem}_switch_tc1": switch_tc1,
-            f"{stem}_switch_kv": supply_slope(at_27c),
-        }
+    for name, stem in UNITS.items():
+        unit, unit_tc1, unit_tc2 = temp_fit(temps, [point[name] for point in nominal])
+        parameters |= {stem: unit, f"{stem}_tc1": unit_tc1, f"{stem}_tc2": unit_tc2}
+    for name, stem in SWITCHES.items():
+        switch, switch_tc1, _ = temp_fit(temps, [point[name] for point in nominal])
+        at_27c = {vdd: at_temp(segments, NOMINAL_TEMP_C, vdd, name) for vdd in SUPPLIES_V}
+        parameters |= {stem: switch, f"{stem}_tc1": switch_tc1, f"{stem}_kv": supply_slope(at_27c)}
+    return parameters
+
+
+def fit_resistors(resistors):
+    """Value at 27 C, TC1 and TC2 of each part, from its three temperatures"""
+    temps = sorted(resistors)
+    if len(temps) != 3 or NOMINAL_TEMP_C not in temps:
+        raise BenchError(f"the resistors were run at {temps} C; their laws need three temperatures with {NOMINAL_TEMP_C} C among them")
+    parameters = {}
+    for name, stem in RESISTORS.items():
+        value, tc1, tc2 = temp_fit(temps, [resistors[temp][name] for temp in temps])
+        parameters |= {stem: value, f"{stem}_tc1": tc1, f"{stem}_tc2": tc2}
     return parameters
 
 
 def switch_law(parameters, stem, temp_c, vdd):
     dtemp = temp_c - NOMINAL_TEMP_C
-    return (
-        parameters[f"{stem}_switch"]
-        * (1 + parameters[f"{stem}_switch_tc1"] * dtemp)
-        * (1 + parameters[f"{stem}_switch_kv"] * (vdd - NOMINAL_VDD_V))
-    )
+    return parameters[stem] * (1 + parameters[f"{stem}_tc1"] * dtemp) * (1 + parameters[f"{stem}_kv"] * (vdd - NOMINAL_VDD_V))
 
 
-def fit_core(mode, core, segments_fit):
-    """Q1's saturation current law, NF(T), beta(T), R1 and RE at code 0 from the core block."""
+def resistor_law(parameters, stem, temp_c):
+    dtemp = temp_c - NOMINAL_TEMP_C
+    return parameters[stem] * (1 + parameters[f"{stem}_tc1"] * dtemp + parameters[f"{stem}_tc2"] * dtemp**2)
+
+
+def trim_string(parameters, code, temp_c, vdd):
+    """The low-noise trim string in ohm: bit k inserts 2^k units, and closes its series switch where
+    it is 1 and its shunt switch where it is 0."""
+    ones = bin(code).count("1")
+    return (code * resistor_law(parameters, "trim_unit", temp_c) + ones * switch_law(parameters, "trim_series", temp_c, vdd)
+            + (TRIM_BITS - ones) * switch_law(parameters, "trim_shunt", temp_c, vdd))
+
+
+def low_noise_gain(parameters, temp_c, vdd):
+    """VREF over VB in low-noise mode, with the low-power divider on B, as the model computes it"""
+    dtemp = temp_c - NOMINAL_TEMP_C
+    top = resistor_law(parameters, "ln_top", temp_c) + resistor_law(parameters, "ln_top_high", temp_c)
+    bottom = resistor_law(parameters, "ln_bottom", temp_c) + switch_law(parameters, "ln_foot", temp_c, vdd)
+    share = parameters["ln_rth"] * (1 + parameters["ln_rth_tc1"] * dtemp) / (parameters["lp_rth"] * (1 + parameters["lp_rth_tc1"] * dtemp))
+    gain_lp = parameters["lp_gain"] * (1 + parameters["lp_gain_tc1"] * dtemp)
+    return 1 / ((1 - share) / (1 + top / bottom) + share / gain_lp)
+
+
+def fit_core(mode, core, fitted):
+    """Q1's saturation current law, NF(T), beta(T), R1 and RE at code 0 from the core block, with
+    the trim switches and the low-noise resistors already fitted."""
     temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
     points = [core[(temp, NOMINAL_VDD_V)] for temp in temps]
     temp_k = np.array([kelvin(temp) for temp in temps])
@@ -512,50 +636,96 @@ def fit_core(mode, core, segments_fit):
     nf_t = np.array([p["dvbe"] for p in points]) / (vt * np.log([AREA_RATIO * p["ic1"] / p["ic2"] for p in points]))
     nf, slope = least_squares([np.ones_like(dtemp), dtemp], nf_t)
 
-    # VBE1 = NF VT ln IC1 - NF VT ln IS - XTI VT ln(T/T0) - EG (T/T0 - 1)
+    # VBE1 = NF VT ln IC1 - NF VT ln IS - XTI VT ln(T/T0) - EG (1 + EG_TC1 dT) (T/T0 - 1)
     nf_law = nf + slope * dtemp
     target = nf_law * vt * np.log([p["ic1"] for p in points]) - np.array([p["vbe1"] for p in points])
-    log_is, xti, eg = least_squares([nf_law * vt, vt * np.log(ratio_t), ratio_t - 1], target)
+    log_is, xti, eg, eg_slope = least_squares([nf_law * vt, vt * np.log(ratio_t), ratio_t - 1, (ratio_t - 1) * dtemp], target)
 
-    # beta(T) = beta (T/T0)^XTB
+    # beta(T) = beta (T/T0)^XTB exp(BETA_EG (1/VT0 - 1/VT))
     beta_t = np.array([(p["ic1"] + p["ic2"]) / p["ib"] for p in points])
-    log_beta, xtb = least_squares([np.ones_like(dtemp), np.log(ratio_t)], np.log(beta_t))
-
-    # RE at code 0 less its five closed bypass switches
-    strings = ("trim",) if mode == "ln" else ("trim", "lp_trim")
-
-    def fixed_re(temp_c, vdd):
-        return at_temp(core, temp_c, vdd, "re") - 5 * sum(switch_law(segments_fit, stem, temp_c, vdd) for stem in strings)
+    activation = 1 / thermal_voltage(NOMINAL_TEMP_C) - 1 / vt
+    log_beta, xtb, beta_eg = least_squares([np.ones_like(dtemp), np.log(ratio_t), activation], np.log(beta_t))
 
     r1, r1_tc1, r1_tc2 = temp_fit(temps, [p["r1"] for p in points])
-    re, re_tc1, re_tc2 = temp_fit(temps, [fixed_re(temp, NOMINAL_VDD_V) for temp in temps])
-    return {
+    parameters = {
         f"{mode}_is": math.exp(log_is),
         f"{mode}_eg": eg,
+        f"{mode}_eg_tc1": eg_slope / eg,
         f"{mode}_xti": xti,
         f"{mode}_nf": nf,
         f"{mode}_tnf": slope / nf,
         f"{mode}_beta": math.exp(log_beta),
         f"{mode}_xtb": xtb,
+        f"{mode}_beta_eg": beta_eg,
         f"{mode}_r1": r1,
         f"{mode}_r1_tc1": r1_tc1,
         f"{mode}_r1_tc2": r1_tc2,
         f"{mode}_r1_kv": supply_slope({vdd: at_temp(core, NOMINAL_TEMP_C, vdd, "r1") for vdd in SUPPLIES_V}),
-        f"{mode}_re": re,
-        f"{mode}_re_tc1": re_tc1,
-        f"{mode}_re_tc2": re_tc2,
-        f"{mode}_re_kv": supply_slope({vdd: fixed_re(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
+    }
+    return parameters | (mode_switch(core, fitted) if mode == "ln" else low_power_re(core, fitted))
+
+
+def mode_switch(core, fitted):
+    """The MODE switch in low-noise RE: RE at code 0 less its rppd and rsil parts and five shunt switches"""
+
+    def left(temp_c, vdd):
+        re = at_temp(core, temp_c, vdd, "re")
+        switch = (re - resistor_law(fitted, "ln_re", temp_c) - resistor_law(fitted, "ln_re_sil", temp_c)
+                  - TRIM_BITS * switch_law(fitted, "trim_shunt", temp_c, vdd))
+        if not 0 < switch < MODE_SWITCH_LIMIT * re:
+            raise BenchError(f"RE at code 0 leaves {switch:.4g} ohm of its {re:.6g} ohm at {temp_c:g} C and {vdd:g} V "
+                             "to the MODE switch, so its resistors or trim switches were misread")
+        return switch
+
+    temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
+    for temp_c, vdd in core:
+        left(temp_c, vdd)  # every point must leave a plausible switch
+    switch, tc1, tc2 = temp_fit(temps, [left(temp, NOMINAL_VDD_V) for temp in temps])
+    return {
+        "ln_re_switch": switch,
+        "ln_re_switch_tc1": tc1,
+        "ln_re_switch_tc2": tc2,
+        "ln_re_switch_kv": supply_slope({vdd: left(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
+    }
+
+
+def low_power_re(core, fitted):
+    """Low-power RE at code 0 less its ten closed switches, five shunt switches in each string"""
+
+    def fixed(temp_c, vdd):
+        switches = switch_law(fitted, "trim_shunt", temp_c, vdd) + switch_law(fitted, "lp_trim_switch", temp_c, vdd)
+        return at_temp(core, temp_c, vdd, "re") - TRIM_BITS * switches
+
+    temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
+    re, tc1, tc2 = temp_fit(temps, [fixed(temp, NOMINAL_VDD_V) for temp in temps])
+    return {
+        "lp_re": re,
+        "lp_re_tc1": tc1,
+        "lp_re_tc2": tc2,
+        "lp_re_kv": supply_slope({vdd: fixed(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
     }
 
 
 def fit_divider(divider):
+    """Resistance seen from the bases in each mode, and the low-power gain; the low-noise gain
+    follows from the resistors."""
     temps = sorted({temp for temp, _ in divider})
-    parameters = {}
+    nominal = [divider[(temp, NOMINAL_VDD_V)] for temp in temps]
+    gain, gain_tc1, _ = temp_fit(temps, [point["gain_lp"] for point in nominal])
+    parameters = {"lp_gain": gain, "lp_gain_tc1": gain_tc1}
     for mode in MODES:
-        gain, gain_tc1, _ = temp_fit(temps, [divider[(temp, NOMINAL_VDD_V)][f"gain_{mode}"] for temp in temps])
-        rth, rth_tc1, _ = temp_fit(temps, [divider[(temp, NOMINAL_VDD_V)][f"rth_{mode}"] for temp in temps])
-        parameters |= {f"{mode}_gain": gain, f"{mode}_gain_tc1": gain_tc1, f"{mode}_rth": rth, f"{mode}_rth_tc1": rth_tc1}
+        rth, rth_tc1, _ = temp_fit(temps, [point[f"rth_{mode}"] for point in nominal])
+        parameters |= {f"{mode}_rth": rth, f"{mode}_rth_tc1": rth_tc1}
     return parameters
+
+
+def check_divider(parameters, divider):
+    """The low-noise gain from the resistors must match the divider block at every point."""
+    for (temp_c, vdd), point in sorted(divider.items()):
+        law = low_noise_gain(parameters, temp_c, vdd)
+        if abs(law / point["gain_ln"] - 1) > DIVIDER_LIMIT:
+            raise BenchError(f"the low-noise divider's resistors give a gain of {law:.7f} at {temp_c:g} C and {vdd:g} V, "
+                             f"and its block {point['gain_ln']:.7f}, so its law misses a part")
 
 
 def fit_mirror(mode, mirror):
@@ -599,10 +769,10 @@ def run_noise(settings, code, mirror_ln, core_ln, parameters):
     vb = at_temp(core_ln, temp_c, supply, "vb")
     q1e = vb - at_temp(core_ln, temp_c, supply, "vbe1")
     emitters = at_temp(core_ln, temp_c, supply, "ic1") + at_temp(core_ln, temp_c, supply, "ic2")
-    inserted = sum(2**bit for bit in range(TRIM_BITS) if code >> bit & 1)
-    string = emitters * (inserted * parameters["trim_unit"] + (TRIM_BITS - bin(code).count("1")) * parameters["trim_switch"])
+    string = emitters * trim_string(parameters, code, temp_c, supply)
+    lower, series = string_nodes("")
     guide = {"b": vb, "bdrive": vb, "q1e": q1e, "r1m": q1e, "e2": q1e + at_temp(core_ln, temp_c, supply, "dvbe")}
-    guide |= {node: string for node in ("re1", "re2", "t1", "t2", "t3", "t4", "l0", "l1", "l2", "l3", "l4")}
+    guide |= {node: string for node in ("re1", "re2", "t1", "t2", "t3", "t4", *lower, *series)}
     spectra = {}
     for name, body, output in (
         ("core", core_block("ln", vdd, code, guide), "v(b)"),
@@ -735,7 +905,8 @@ def read_buffered(settings, sweep, vref, running):
 
 
 def circuit_points(settings, code):
-    """VREF and VREFBUF of the whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode."""
+    """VREF and VREFBUF of the whole circuit at the picked code: 0 C to 70 C at each supply, and low-power mode,
+    and low-noise VREF at every degree by supply."""
     grid = (trim.TRIM_TEMP_C, trim.TC_TEMPS_C[0], trim.TC_TEMPS_C[-1], 1)
     decks = [(f"circuit_ln_{index}", trim.LOW_NOISE, vdd) for index, vdd in enumerate(SUPPLIES_V)]
     vref, buffered = {}, {}
@@ -750,15 +921,16 @@ def circuit_points(settings, code):
 
         vref[stem], buffered[stem] = trim.solved(settings, stem, text, [NOMINAL_TEMP_C] * 2, read, mode, vdd)
 
-    points, buffer_points = {}, {}
+    points, buffer_points, curves = {}, {}, {}
     for index, vdd in enumerate(SUPPLIES_V):
         stem = f"circuit_ln_{index}"
+        curves[vdd] = vref[stem]
         points |= {("ln", temp_c, vdd, code): vref[stem][temp_c] for temp_c in TEMPS_C}
         buffer_points |= {("ln", temp_c, vdd, code): buffered[stem][temp_c] for temp_c in TEMPS_C}
     low_power = low_power_points(settings, code)
     points |= {("lp", temp_c, settings.vdd, code): low_power[temp_c][0] for temp_c in LOW_POWER_TEMPS_C}
     buffer_points |= {("lp", temp_c, settings.vdd, code): low_power[temp_c][1] for temp_c in LOW_POWER_TEMPS_C}
-    return points, buffer_points
+    return points, buffer_points, curves
 
 
 def low_power_points(settings, code):
@@ -835,6 +1007,18 @@ def circuit_noise(settings):
     return at_scale(read_columns(settings.run_dir / "circuit_noise.txt", ("onoise_spectrum",)), NOISE_HZ, "circuit_noise.txt")[0]
 
 
+def bows(model, curves, vdd, code):
+    """Bow of the model's and the circuit's low-noise VREF at the corner's supply, over the circuit's temperatures"""
+    if vdd not in curves:
+        raise BenchError(f"the whole circuit was swept at {sorted(curves)} V, not at the corner's {vdd:g} V")
+    curve = curves[vdd]
+    missing = [temp_c for temp_c in curve if ("ln", temp_c, vdd, code) not in model]
+    if missing:
+        raise BenchError(f"the model was not run at {missing[0]:g} C and {vdd:g} V")
+    temps = sorted(curve)
+    return bow_from_lists(temps, [model[("ln", temp_c, vdd, code)] for temp_c in temps]), bow_from_lists(temps, [curve[t] for t in temps])
+
+
 # CARD
 def commit_text():
     try:
@@ -862,12 +1046,13 @@ def card_text(corner, code, run, commit, parameters):
 
 # FIGURES
 def fit_parameters(settings, vref):
-    segments = run_segments(settings)
-    parameters = fit_segments(segments)
+    parameters = fit_segments(run_segments(settings)) | fit_resistors(run_resistors(settings))
     core = {mode: run_core(settings, mode) for mode in MODES}
     for mode in MODES:
         parameters |= fit_core(mode, core[mode], parameters)
-    parameters |= fit_divider(run_divider(settings))
+    divider = run_divider(settings)
+    parameters |= fit_divider(divider)
+    check_divider(parameters, divider)
     mirror = {mode: run_mirror(settings, mode, core[mode]) for mode in MODES}
     for mode in MODES:
         parameters |= fit_mirror(mode, mirror[mode])
@@ -882,13 +1067,16 @@ def run(settings):
     parameters, core, mirror = fit_parameters(settings, vref_by_code[code])
     sensitivity = model_sensitivity(settings, parameters, code)
     spectra, ic = run_noise(settings, NOISE_CODE, mirror["ln"], core["ln"], parameters)
-    white, flicker, _ = fit_noise(spectra, ic, parameters["ln_gain"], sensitivity)
+    temp_c = float(settings.environment.get("SIGNOFF_TEMP", NOMINAL_TEMP_C))
+    gain = low_noise_gain(parameters, temp_c, settings.vdd)
+    white, flicker, _ = fit_noise(spectra, ic, gain, sensitivity)
     parameters |= {"ln_white": white, "ln_flicker": flicker}
     card = card_text(settings.corner, code, run_name(settings.environment), commit_text(), parameters)
     (settings.run_dir / "captwin_model.lib").write_text(card, encoding="utf-8")
 
     model, model_buffered = run_model(settings, parameters, code)
-    circuit, buffered = circuit_points(settings, code)
+    circuit, buffered, curves = circuit_points(settings, code)
+    model_bow, circuit_bow = bows(model, curves, settings.vdd, code)
     low_noise = {key: value for key, value in circuit.items() if key[0] == "ln"}
     low_power = {key: value for key, value in circuit.items() if key[0] == "lp"}
     codes = {("ln", NOMINAL_TEMP_C, NOMINAL_VDD_V, each): vref for each, vref in vref_by_code.items()}
@@ -901,6 +1089,8 @@ def run(settings):
     return {
         "trim_code": f"{code}",
         "vref_err_mv": f"{compared_mv(model, low_noise):.4f}",
+        "model_bow_uv": f"{model_bow * 1e6:.2f}",
+        "circuit_bow_uv": f"{circuit_bow * 1e6:.2f}",
         "lp_err_mv": f"{compared_mv(model, low_power):.4f}",
         "code_err_mv": f"{compared_mv(model, codes):.4f}",
         "code_end_err_mv": f"{compared_mv(model, ends):.4f}",

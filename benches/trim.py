@@ -30,6 +30,7 @@ WORKING_VREF_V = (1.0, 1.4)
 IC1_RANGE_A = {LOW_NOISE: (2.5e-6, 10e-6), LOW_POWER: (20e-9, 100e-9)}  # 5 uA and 45 nA nominal
 AGREEMENT_LIMIT_V = 0.2e-3  # same code, temperature and supply in two analyses
 SCALE_TOLERANCE = 1e-6
+RELAXED_GMIN = 1e-12  # S, for a low-noise deck that KLU does not solve at the sign-off gmin
 
 # Q1's collector is fed only through the two cascode sections, whose drain currents keep
 # their names when the core is extracted.
@@ -186,30 +187,59 @@ def check_agreement(label, first, second, meaning):
 # SOLVER
 def solved(settings, name, text, temps_c, read, mode, vdd):
     """Runs a deck of DC analyses with KLU and returns read(); where KLU finds no operating point,
-    or not the running state, the same deck runs again with SPARSE and the operating-point guide.
+    or not the running state, the same deck runs again on the attempts of solver_attempts.
 
     KLU reaches the first operating point of a sweep fastest with no guide at all, but in some
     samples its gmin stepping toward the 1e-14 S of the sign-off options ends in a singular
-    matrix. SPARSE with the guide reached the running state in every case tried, at several times the cost."""
+    matrix. SPARSE with the guide reached the running state in every case tried on the first
+    core, at several times the cost."""
     written = WRITTEN_FILE.findall(text)
-    for solver, deck_name, deck in (("KLU", name, text), ("SPARSE", f"{name}_sparse", guided_sparse(text, mode, vdd))):
+    attempts = solver_attempts(name, text, mode, vdd)
+    for index, (solver, deck_name, deck) in enumerate(attempts):
         for file_name in written:
             (settings.run_dir / file_name).unlink(missing_ok=True)
         try:
             run_deck(settings, deck_name, deck, temps_c)
             return read()
         except BenchError as failure:
-            if solver == "SPARSE":
+            if index == len(attempts) - 1:
                 raise
-            print(f"trim bench: {name} with KLU: {failure}; running it again with SPARSE", file=sys.stderr)
+            print(f"trim bench: {name} with {solver}: {failure}; running it again with {attempts[index + 1][0]}", file=sys.stderr)
+
+
+def solver_attempts(name, text, mode, vdd):
+    """Solver, deck name and deck text of each attempt, in order.
+
+    On the curvature-corrected schematic core at ff the code sweep failed under KLU from code 17 to
+    18 and under SPARSE with the guide at code 11, and SPARSE alone took 5 min to run it through. KLU
+    with gmin at 1e-12 S ran it in 40 s, within 3.1 uV of SPARSE alone at every code. A base current
+    in low-power mode is only some 100 pA, so that attempt is left to low-noise mode."""
+    attempts = [("KLU", name, text)]
+    if mode == LOW_NOISE:
+        attempts.append((f"KLU at gmin {RELAXED_GMIN:g} S", f"{name}_gmin", with_option(text, f"gmin={RELAXED_GMIN:g}")))
+    attempts += [
+        ("SPARSE with the guide", f"{name}_sparse", guided_sparse(text, mode, vdd)),
+        ("SPARSE", f"{name}_plain", with_option(text, "sparse")),
+    ]
+    return attempts
+
+
+def control_start(text):
+    if text.count("\n.control\n") != 1:
+        raise BenchError("a deck without exactly one .control section")
+    return text.index("\n.control\n")
 
 
 def guided_sparse(text, mode, vdd):
-    if text.count("\n.control\n") != 1:
-        raise BenchError("a deck without exactly one .control section")
     # The guide selects SPARSE itself, and sets pg and fd from vdd, so vdd is the supply of this deck.
+    start = control_start(text)
     guide = [f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"']
-    return text.replace("\n.control\n", "\n" + "\n".join(guide) + "\n.control\n")
+    return text[:start] + "\n" + "\n".join(guide) + text[start:]
+
+
+def with_option(text, option):
+    start = control_start(text)
+    return text[:start] + f"\n.option {option}" + text[start:]
 
 
 # OUTWARD SWEEPS

@@ -16,28 +16,38 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
     // Q1 AND THE BASE CURRENT, low-noise then low-power
     parameter real ln_is = 1e-16 from (0:inf);
     parameter real ln_eg = 1.12 from (0:inf);
+    parameter real ln_eg_tc1 = 0;
     parameter real ln_xti = 3;
     parameter real ln_nf = 1.02 from (0:inf);
     parameter real ln_tnf = 0;
     parameter real ln_beta = 500 from (0:inf);
     parameter real ln_xtb = 0;
+    parameter real ln_beta_eg = 0;                     // V, beta's activation beyond XTB
     parameter real lp_is = 1e-16 from (0:inf);
     parameter real lp_eg = 1.12 from (0:inf);
+    parameter real lp_eg_tc1 = 0;
     parameter real lp_xti = 3;
     parameter real lp_nf = 1.02 from (0:inf);
     parameter real lp_tnf = 0;
     parameter real lp_beta = 500 from (0:inf);
     parameter real lp_xtb = 0;
+    parameter real lp_beta_eg = 0;                     // V, beta's activation beyond XTB
 
     // R1 AND RE AT CODE 0, MODE switches included
     parameter real ln_r1 = 5.4e3 from (0:inf);
     parameter real ln_r1_tc1 = 0;
     parameter real ln_r1_tc2 = 0;
     parameter real ln_r1_kv = 0;
-    parameter real ln_re = 3.6e4 from (0:inf);
+    parameter real ln_re = 2.9e4 from (0:inf);         // rppd part
     parameter real ln_re_tc1 = 0;
     parameter real ln_re_tc2 = 0;
-    parameter real ln_re_kv = 0;
+    parameter real ln_re_sil = 2.2e3 from [0:inf);     // rsil part
+    parameter real ln_re_sil_tc1 = 0;
+    parameter real ln_re_sil_tc2 = 0;
+    parameter real ln_re_switch = 90 from [0:inf);     // MODE switch
+    parameter real ln_re_switch_tc1 = 0;
+    parameter real ln_re_switch_tc2 = 0;
+    parameter real ln_re_switch_kv = 0;
     parameter real lp_r1 = 5e5 from (0:inf);
     parameter real lp_r1_tc1 = 0;
     parameter real lp_r1_tc2 = 0;
@@ -47,17 +57,20 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
     parameter real lp_re_tc2 = 0;
     parameter real lp_re_kv = 0;
 
-    // TRIM STRINGS, unit segment and bypass switch
-    parameter real trim_unit = 270 from (0:inf);       // rppd string, in RE in both modes
+    // TRIM STRINGS
+    parameter real trim_unit = 267 from (0:inf);       // rppd string, in RE in both modes
     parameter real trim_unit_tc1 = 0;
     parameter real trim_unit_tc2 = 0;
-    parameter real trim_switch = 5 from [0:inf);
-    parameter real trim_switch_tc1 = 0;
-    parameter real trim_switch_kv = 0;
+    parameter real trim_series = 17 from [0:inf);      // closed where its bit is 1
+    parameter real trim_series_tc1 = 0;
+    parameter real trim_series_kv = 0;
+    parameter real trim_shunt = 17 from [0:inf);       // closed where its bit is 0
+    parameter real trim_shunt_tc1 = 0;
+    parameter real trim_shunt_kv = 0;
     parameter real lp_trim_unit = 2e4 from (0:inf);    // rhigh string, low-power mode only
     parameter real lp_trim_unit_tc1 = 0;
     parameter real lp_trim_unit_tc2 = 0;
-    parameter real lp_trim_switch = 200 from [0:inf);
+    parameter real lp_trim_switch = 200 from [0:inf);  // bypass, closed where its bit is 0
     parameter real lp_trim_switch_tc1 = 0;
     parameter real lp_trim_switch_kv = 0;
 
@@ -69,14 +82,25 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
     parameter real lp_mirror_kv = 0;
     parameter real lp_mirror_tc1 = 0;
 
-    // DIVIDER, VREF = gain (VB + IB rth)
-    parameter real ln_gain = 1.15 from (0:inf);
-    parameter real ln_gain_tc1 = 0;
+    // DIVIDERS, VREF = gain (VB + IB rth)
+    // low-noise Rtop of an rppd and an rhigh part, Rbot of rppd and the MODE switch at FOOT
+    parameter real ln_top = 2.1e4 from (0:inf);
+    parameter real ln_top_tc1 = 0;
+    parameter real ln_top_tc2 = 0;
+    parameter real ln_top_high = 500 from [0:inf);
+    parameter real ln_top_high_tc1 = 0;
+    parameter real ln_top_high_tc2 = 0;
+    parameter real ln_bottom = 1.25e5 from (0:inf);
+    parameter real ln_bottom_tc1 = 0;
+    parameter real ln_bottom_tc2 = 0;
+    parameter real ln_foot = 0 from [0:inf);
+    parameter real ln_foot_tc1 = 0;
+    parameter real ln_foot_kv = 0;
     parameter real ln_rth = 1e5 from [0:inf);
     parameter real ln_rth_tc1 = 0;
     parameter real lp_gain = 1.15 from (0:inf);
     parameter real lp_gain_tc1 = 0;
-    parameter real lp_rth = 1e7 from [0:inf);
+    parameter real lp_rth = 1e7 from (0:inf);
     parameter real lp_rth_tc1 = 0;
 
     // NOISE AT VREF, white in V2/Hz and 1/f in V2 at 1 Hz
@@ -95,8 +119,9 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
     parameter real buf_roff = 1e3 from (0:inf);
     parameter real buf_roff_tc1 = 0;
 
-    real temp, dtemp, ratio_t, vt, supply, low_noise, buffer_on, offset, rout, roff;
-    real bit0, bit1, bit2, bit3, bit4, inserted, bypassed, trim_ln, trim_lp, re_ln, re_lp, vref_ln, vref_lp;
+    real temp, dtemp, ratio_t, vt, vt_nom, supply, low_noise, buffer_on, offset, rout, roff;
+    real bit0, bit1, bit2, bit3, bit4, inserted, ones, zeros, trim_ln, trim_lp, re_ln, re_lp;
+    real top, bottom, rth_ln, rth_lp, gain_lp, share, gain_ln, vref_ln, vref_lp;
 
     analog function real level;
         input v, vdd, width;
@@ -110,17 +135,23 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
         temp_law = 1 + tc1 * dtemp + tc2 * dtemp * dtemp;
     endfunction
 
+    analog function real switch_law;
+        input dtemp, supply, tc1, kv;
+        real dtemp, supply, tc1, kv;
+        switch_law = (1 + tc1 * dtemp) * (1 + kv * supply);
+    endfunction
+
     // dVBE = NF VT ln(area ratio), VB = VBE1 + RE (IC1 + IC2 + IB), VREF = gain (VB + IB rth)
     analog function real brokaw;
-        input vt, dtemp, ratio_t, supply, re_t, is, eg, xti, nf, tnf, beta, xtb, r1, r1_tc1, r1_tc2, r1_kv,
-            mirror, mirror_kv, mirror_tc1, area, gain, gain_tc1, rth, rth_tc1;
-        real vt, dtemp, ratio_t, supply, re_t, is, eg, xti, nf, tnf, beta, xtb, r1, r1_tc1, r1_tc2, r1_kv,
-            mirror, mirror_kv, mirror_tc1, area, gain, gain_tc1, rth, rth_tc1;
+        input vt, vt_nom, dtemp, ratio_t, supply, re_t, is, eg, eg_tc1, xti, nf, tnf, beta, xtb, beta_eg,
+            r1, r1_tc1, r1_tc2, r1_kv, mirror, mirror_kv, mirror_tc1, area, gain_t, rth_t;
+        real vt, vt_nom, dtemp, ratio_t, supply, re_t, is, eg, eg_tc1, xti, nf, tnf, beta, xtb, beta_eg,
+            r1, r1_tc1, r1_tc2, r1_kv, mirror, mirror_kv, mirror_tc1, area, gain_t, rth_t;
         real nf_t, is_t, beta_t, r1_t, ratio, dvbe, ic2, ic1, ib, vbe1, vb;
         begin
             nf_t = nf * (1 + tnf * dtemp);
-            is_t = is * pow(ratio_t, xti / nf_t) * exp((ratio_t - 1) * eg / (nf_t * vt));
-            beta_t = beta * pow(ratio_t, xtb);
+            is_t = is * pow(ratio_t, xti / nf_t) * exp((ratio_t - 1) * eg * (1 + eg_tc1 * dtemp) / (nf_t * vt));
+            beta_t = beta * pow(ratio_t, xtb) * exp(beta_eg * (1 / vt_nom - 1 / vt));
             r1_t = r1 * temp_law(dtemp, r1_tc1, r1_tc2) * (1 + r1_kv * supply);
             ratio = 1 + mirror + mirror_kv * supply + mirror_tc1 * dtemp;
 
@@ -130,7 +161,7 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
             ib = (ic1 + ic2) / beta_t;
             vbe1 = nf_t * vt * ln(ic1 / is_t);
             vb = vbe1 + re_t * (ic1 + ic2 + ib);
-            brokaw = gain * (1 + gain_tc1 * dtemp) * (vb + ib * rth * (1 + rth_tc1 * dtemp));
+            brokaw = gain_t * (vb + ib * rth_t);
         end
     endfunction
 
@@ -139,6 +170,7 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
         dtemp = temp - (tnom + `P_CELSIUS0);
         ratio_t = temp / (tnom + `P_CELSIUS0);
         vt = `P_K * temp / `P_Q;
+        vt_nom = `P_K * (tnom + `P_CELSIUS0) / `P_Q;
         supply = V(VDD, VSS) - vdd0;
 
         // INPUTS, CMOS levels on VDD
@@ -149,24 +181,45 @@ module captwin_model(VDD, VSS, VREF, MODE, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, BU
         bit3 = level(V(TRIM3, VSS), V(VDD, VSS), logic_width);
         bit4 = level(V(TRIM4, VSS), V(VDD, VSS), logic_width);
 
-        // TRIM LAW, bit k inserts 2^k inserted and opens its bypass switch
+        // TRIM LAW, bit k inserts 2^k units
+        // In the low-noise string a series switch closes where the bit is 1 and a shunt switch where
+        // it is 0, so five switches carry the current at every code. The low-power string keeps one
+        // bypass switch a bit, closed where the bit is 0.
         inserted = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3 + 16 * bit4;
-        bypassed = 5 - (bit0 + bit1 + bit2 + bit3 + bit4);
+        ones = bit0 + bit1 + bit2 + bit3 + bit4;
+        zeros = 5 - ones;
         trim_ln = inserted * trim_unit * temp_law(dtemp, trim_unit_tc1, trim_unit_tc2)
-            + bypassed * trim_switch * (1 + trim_switch_tc1 * dtemp) * (1 + trim_switch_kv * supply);
+            + ones * trim_series * switch_law(dtemp, supply, trim_series_tc1, trim_series_kv)
+            + zeros * trim_shunt * switch_law(dtemp, supply, trim_shunt_tc1, trim_shunt_kv);
         trim_lp = inserted * lp_trim_unit * temp_law(dtemp, lp_trim_unit_tc1, lp_trim_unit_tc2)
-            + bypassed * lp_trim_switch * (1 + lp_trim_switch_tc1 * dtemp) * (1 + lp_trim_switch_kv * supply);
+            + zeros * lp_trim_switch * switch_law(dtemp, supply, lp_trim_switch_tc1, lp_trim_switch_kv);
 
         // RE, the low-power string in series with the low-noise one
-        re_ln = ln_re * temp_law(dtemp, ln_re_tc1, ln_re_tc2) * (1 + ln_re_kv * supply) + trim_ln;
+        re_ln = ln_re * temp_law(dtemp, ln_re_tc1, ln_re_tc2)
+            + ln_re_sil * temp_law(dtemp, ln_re_sil_tc1, ln_re_sil_tc2)
+            + ln_re_switch * temp_law(dtemp, ln_re_switch_tc1, ln_re_switch_tc2) * (1 + ln_re_switch_kv * supply)
+            + trim_ln;
         re_lp = lp_re * temp_law(dtemp, lp_re_tc1, lp_re_tc2) * (1 + lp_re_kv * supply) + trim_ln + trim_lp;
 
-        vref_ln = brokaw(vt, dtemp, ratio_t, supply, re_ln, ln_is, ln_eg, ln_xti, ln_nf, ln_tnf, ln_beta, ln_xtb,
-            ln_r1, ln_r1_tc1, ln_r1_tc2, ln_r1_kv, ln_mirror, ln_mirror_kv, ln_mirror_tc1, area,
-            ln_gain, ln_gain_tc1, ln_rth, ln_rth_tc1);
-        vref_lp = brokaw(vt, dtemp, ratio_t, supply, re_lp, lp_is, lp_eg, lp_xti, lp_nf, lp_tnf, lp_beta, lp_xtb,
-            lp_r1, lp_r1_tc1, lp_r1_tc2, lp_r1_kv, lp_mirror, lp_mirror_kv, lp_mirror_tc1, area,
-            lp_gain, lp_gain_tc1, lp_rth, lp_rth_tc1);
+        // DIVIDERS
+        // In low-noise mode the low-power divider hangs on B too, and pulls it in the share that
+        // the resistances seen from B give.
+        top = ln_top * temp_law(dtemp, ln_top_tc1, ln_top_tc2)
+            + ln_top_high * temp_law(dtemp, ln_top_high_tc1, ln_top_high_tc2);
+        bottom = ln_bottom * temp_law(dtemp, ln_bottom_tc1, ln_bottom_tc2)
+            + ln_foot * switch_law(dtemp, supply, ln_foot_tc1, ln_foot_kv);
+        rth_ln = ln_rth * (1 + ln_rth_tc1 * dtemp);
+        rth_lp = lp_rth * (1 + lp_rth_tc1 * dtemp);
+        gain_lp = lp_gain * (1 + lp_gain_tc1 * dtemp);
+        share = rth_ln / rth_lp;
+        gain_ln = 1 / ((1 - share) / (1 + top / bottom) + share / gain_lp);
+
+        vref_ln = brokaw(vt, vt_nom, dtemp, ratio_t, supply, re_ln, ln_is, ln_eg, ln_eg_tc1, ln_xti, ln_nf, ln_tnf,
+            ln_beta, ln_xtb, ln_beta_eg, ln_r1, ln_r1_tc1, ln_r1_tc2, ln_r1_kv, ln_mirror, ln_mirror_kv, ln_mirror_tc1,
+            area, gain_ln, rth_ln);
+        vref_lp = brokaw(vt, vt_nom, dtemp, ratio_t, supply, re_lp, lp_is, lp_eg, lp_eg_tc1, lp_xti, lp_nf, lp_tnf,
+            lp_beta, lp_xtb, lp_beta_eg, lp_r1, lp_r1_tc1, lp_r1_tc2, lp_r1_kv, lp_mirror, lp_mirror_kv, lp_mirror_tc1,
+            area, gain_lp, rth_lp);
 
         V(VREF, VSS) <+ low_noise * vref_ln + (1 - low_noise) * vref_lp;
         V(VREF, VSS) <+ white_noise(low_noise * ln_white + (1 - low_noise) * lp_white, "white");

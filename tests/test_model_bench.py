@@ -112,6 +112,230 @@ def test_switch_from_parallel_reading():
         model.parallel_part(300, 300, "case")
 
 
+# LOW-NOISE TRIM STRING
+# Units of 266 ohm, series switches of 18 ohm and shunt switches of 17 ohm, 20 uA down the string.
+UNIT, SERIES, SHUNT, CURRENT = 266.0, 18.0, 17.0, 20e-6
+
+
+def string_levels(unit=UNIT, series=SERIES):
+    """Levels at RE2, S0, T1, S1, ... T4, S4 with every bit at 1, from VSS up"""
+    levels, level = [], 0.0
+    for bit in reversed(range(5)):
+        end = level + series * CURRENT
+        top = end + 2**bit * unit * CURRENT
+        levels = [top, end] + levels
+        level = top
+    return levels
+
+
+def test_string_parts_are_recovered():
+    unit, series, shunt = model.low_noise_string(string_levels(), 5 * SHUNT * CURRENT, CURRENT, "case")
+    assert unit == pytest.approx(UNIT, rel=1e-12)
+    assert series == pytest.approx(SERIES, rel=1e-12)
+    assert shunt == pytest.approx(SHUNT, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "levels, code_0, message",
+    [
+        (string_levels(series=400.0), 5 * SHUNT * CURRENT, "series switch reads 400"),
+        (string_levels(), 0.0, "shunt switch reads 0 ohm"),
+        (string_levels()[:-1], 5 * SHUNT * CURRENT, "9 levels"),
+    ],
+)
+def test_open_switch_fails(levels, code_0, message):
+    with pytest.raises(BenchError, match=message):
+        model.low_noise_string(levels, code_0, CURRENT, "case")
+
+
+TRIM = {
+    "trim_unit": UNIT, "trim_unit_tc1": 2e-5, "trim_unit_tc2": 3.5e-7,
+    "trim_series": SERIES, "trim_series_tc1": 3.4e-3, "trim_series_kv": -0.17,
+    "trim_shunt": SHUNT, "trim_shunt_tc1": 3.3e-3, "trim_shunt_kv": -0.15,
+}
+
+
+def test_five_switches_at_every_code():
+    even = TRIM | {"trim_series": SHUNT, "trim_series_tc1": 3.3e-3, "trim_series_kv": -0.15}
+    steps = [model.trim_string(even, code + 1, 27, 3.3) - model.trim_string(even, code, 27, 3.3) for code in range(31)]
+    assert steps == pytest.approx([UNIT] * 31, rel=1e-12)
+    assert model.trim_string(TRIM, 0, 27, 3.3) == pytest.approx(5 * SHUNT)
+    assert model.trim_string(TRIM, 31, 27, 3.3) == pytest.approx(31 * UNIT + 5 * SERIES)
+    # code 16 holds bit 4's units and series switch, and four shunt switches
+    assert model.trim_string(TRIM, 16, 27, 3.3) == pytest.approx(16 * UNIT + SERIES + 4 * SHUNT)
+
+
+def test_trim_string_drifts_with_its_parts():
+    hot = model.trim_string(TRIM, 16, 70, 3.0)
+    unit = UNIT * (1 + 2e-5 * 43 + 3.5e-7 * 43**2)
+    series = SERIES * (1 + 3.4e-3 * 43) * (1 - 0.17 * -0.3)
+    shunt = SHUNT * (1 + 3.3e-3 * 43) * (1 - 0.15 * -0.3)
+    assert hot == pytest.approx(16 * unit + series + 4 * shunt, rel=1e-12)
+
+
+def test_switch_laws_are_recovered():
+    def reading(temp, vdd):
+        dtemp, supply = temp - 27, vdd - 3.3
+        return {
+            "unit_ln": UNIT * (1 + 2e-5 * dtemp + 3.5e-7 * dtemp**2),
+            "unit_lp": 24900 * (1 - 2.3e-3 * dtemp + 2.1e-6 * dtemp**2),
+            "series_ln": SERIES * (1 + 3.4e-3 * dtemp) * (1 - 0.17 * supply),
+            "shunt_ln": SHUNT * (1 + 3.3e-3 * dtemp) * (1 - 0.15 * supply),
+            "switch_lp": 800 * (1 + 3.4e-3 * dtemp) * (1 - 0.22 * supply),
+            "foot_ln": 140 * (1 + 3.3e-3 * dtemp) * (1 - 0.15 * supply),
+        }
+
+    fitted = model.fit_segments({(temp, vdd): reading(temp, vdd) for temp in range(0, 71, 5) for vdd in (3.0, 3.3, 3.6)})
+    assert fitted["trim_unit"] == pytest.approx(UNIT, rel=1e-9) and fitted["trim_unit_tc2"] == pytest.approx(3.5e-7, rel=1e-6)
+    assert fitted["lp_trim_unit_tc1"] == pytest.approx(-2.3e-3, rel=1e-6)
+    assert fitted["trim_series"] == pytest.approx(SERIES, rel=1e-9) and fitted["trim_series_tc1"] == pytest.approx(3.4e-3, rel=1e-6)
+    assert fitted["trim_shunt_kv"] == pytest.approx(-0.15, rel=1e-6)
+    assert fitted["lp_trim_switch"] == pytest.approx(800, rel=1e-9)
+    assert fitted["ln_foot"] == pytest.approx(140, rel=1e-9) and fitted["ln_foot_kv"] == pytest.approx(-0.15, rel=1e-6)
+
+
+# RESISTORS
+def quadratic(value, tc1, tc2):
+    return lambda temp: value * (1 + tc1 * (temp - 27) + tc2 * (temp - 27) ** 2)
+
+
+PARTS = {
+    "re_rppd": quadratic(28700, 1e-4, 3.7e-7),
+    "re_rsil": quadratic(2400, 3.1e-3, 0.3e-6),
+    "top_rppd": quadratic(20900, 1.4e-4, 3.9e-7),
+    "top_rhigh": quadratic(500, -2.3e-3, 2.1e-6),
+    "bottom_rppd": quadratic(125000, 1.4e-4, 3.9e-7),
+}
+
+
+def test_resistor_laws_from_three_temperatures():
+    fitted = model.fit_resistors({temp: {name: law(temp) for name, law in PARTS.items()} for temp in (0, 27, 70)})
+    assert fitted["ln_re_sil"] == pytest.approx(2400, rel=1e-9)
+    assert fitted["ln_re_sil_tc1"] == pytest.approx(3.1e-3, rel=1e-6)
+    assert fitted["ln_re_sil_tc2"] == pytest.approx(0.3e-6, rel=1e-6)
+    assert fitted["ln_top_high_tc1"] == pytest.approx(-2.3e-3, rel=1e-6)
+    assert fitted["ln_top_high_tc2"] == pytest.approx(2.1e-6, rel=1e-6)
+    assert fitted["ln_bottom"] == pytest.approx(125000, rel=1e-9)
+    assert model.resistor_law(fitted, "ln_re", 70) == pytest.approx(PARTS["re_rppd"](70), rel=1e-12)
+
+
+@pytest.mark.parametrize("temps", [(0, 70), (0, 30, 70), (0, 27, 50, 70)])
+def test_resistor_laws_need_three_temperatures_with_27(temps):
+    with pytest.raises(BenchError, match="three temperatures"):
+        model.fit_resistors({temp: {name: law(temp) for name, law in PARTS.items()} for temp in temps})
+
+
+def test_resistor_parts_from_levels():
+    # 10 uA through 28.7 k of rppd and 2.4 k of rsil, with RCX's 200 ohm of the rppd below re_short;
+    # 8 uA through 500 ohm of rhigh, 20.9 k and 125 k of rppd from 1.2 V
+    parts = model.resistor_parts(0.311, 0.026, 0.002, 1.196, 1.0288, 8e-6, "case")
+    assert parts["re_rppd"] == pytest.approx(28700, rel=1e-9)
+    assert parts["re_rsil"] == pytest.approx(2400, rel=1e-9)
+    assert parts["top_rhigh"] == pytest.approx(500, rel=1e-9)
+    assert parts["top_rppd"] == pytest.approx(20900, rel=1e-9)
+    assert parts["bottom_rppd"] == pytest.approx(128600, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "levels, message",
+    [((0.311, 0.026, 0.002, 1.196, 1.0288, -8e-6), "FOOT is not its return"), ((0.311, 0.026, 0.002, 1.201, 1.0288, 8e-6), "top_rhigh")],
+)
+def test_broken_resistor_block_fails(levels, message):
+    with pytest.raises(BenchError, match=message):
+        model.resistor_parts(*levels, "case")
+
+
+# LOW-NOISE DIVIDER
+DIVIDER = {
+    "ln_top": 20900, "ln_top_tc1": 1.4e-4, "ln_top_tc2": 3.9e-7,
+    "ln_top_high": 500, "ln_top_high_tc1": -2.3e-3, "ln_top_high_tc2": 2.1e-6,
+    "ln_bottom": 125000, "ln_bottom_tc1": 1.4e-4, "ln_bottom_tc2": 3.9e-7,
+    "ln_foot": 140, "ln_foot_tc1": 3.3e-3, "ln_foot_kv": -0.15,
+    "ln_rth": 19000, "ln_rth_tc1": 2.7e-4, "lp_rth": 1.48e6, "lp_rth_tc1": -2.3e-3, "lp_gain": 1.149, "lp_gain_tc1": 0.0,
+}
+
+
+def test_divider_gain_alone():
+    alone = DIVIDER | {"ln_rth": 0.0}
+    assert model.low_noise_gain(alone, 27, 3.3) == pytest.approx(1 + 21400 / 125140, rel=1e-12)
+    # the rhigh part falls while the rppd parts rise, so the gain falls with temperature
+    assert model.low_noise_gain(alone, 70, 3.3) < model.low_noise_gain(alone, 0, 3.3)
+
+
+def test_low_power_divider_pulls_b_in_its_share():
+    # Equal ratios leave the gain alone, whatever the share.
+    same = DIVIDER | {"lp_gain": 1 + 21400 / 125140}
+    assert model.low_noise_gain(same, 27, 3.3) == pytest.approx(1 + 21400 / 125140, rel=1e-12)
+    share = 19000 / 1.48e6
+    expected = 1 / ((1 - share) / (1 + 21400 / 125140) + share / 1.149)
+    assert model.low_noise_gain(DIVIDER, 27, 3.3) == pytest.approx(expected, rel=1e-12)
+
+
+def divider_block(offset=0.0):
+    return {(temp, vdd): {"gain_ln": model.low_noise_gain(DIVIDER, temp, vdd) * (1 + (offset if temp == 70 else 0.0))}
+            for temp in range(0, 71, 5) for vdd in (3.0, 3.3, 3.6)}
+
+
+def test_divider_law_matches_its_block():
+    model.check_divider(DIVIDER, divider_block(5e-6))
+    with pytest.raises(BenchError, match="at 70 C and 3 V"):
+        model.check_divider(DIVIDER, divider_block(50e-6))
+
+
+# MODE SWITCH IN RE
+def core_re(switch=85.0):
+    fitted = {
+        "ln_re": 28700, "ln_re_tc1": 1e-4, "ln_re_tc2": 3.7e-7,
+        "ln_re_sil": 2400, "ln_re_sil_tc1": 3.1e-3, "ln_re_sil_tc2": 0.3e-6,
+        "trim_shunt": SHUNT, "trim_shunt_tc1": 3.3e-3, "trim_shunt_kv": -0.15,
+    }
+
+    def re(temp, vdd):
+        dtemp, supply = temp - 27, vdd - 3.3
+        return (model.resistor_law(fitted, "ln_re", temp) + model.resistor_law(fitted, "ln_re_sil", temp)
+                + 5 * model.switch_law(fitted, "trim_shunt", temp, vdd)
+                + switch * (1 + 3.6e-3 * dtemp + 7e-6 * dtemp**2) * (1 - 0.155 * supply))
+
+    return {(temp, vdd): {"re": re(temp, vdd)} for temp in range(0, 71, 5) for vdd in (3.0, 3.3, 3.6)}, fitted
+
+
+def test_mode_switch_is_what_re_leaves():
+    core, fitted = core_re()
+    switch = model.mode_switch(core, fitted)
+    assert switch["ln_re_switch"] == pytest.approx(85.0, rel=1e-9)
+    assert switch["ln_re_switch_tc1"] == pytest.approx(3.6e-3, rel=1e-6)
+    assert switch["ln_re_switch_tc2"] == pytest.approx(7e-6, rel=1e-6)
+    assert switch["ln_re_switch_kv"] == pytest.approx(-0.155, rel=1e-3)
+
+
+@pytest.mark.parametrize("switch", [-5.0, 900.0])
+def test_implausible_mode_switch_fails(switch):
+    core, fitted = core_re(switch)
+    with pytest.raises(BenchError, match="to the MODE switch"):
+        model.mode_switch(core, fitted)
+
+
+# BOW
+def test_bows_at_the_corner_supply():
+    # Circuit: 1.2 V + 2 uV/C + 1e-8 (T - 35)^2 bows by 12.25 uV; the model bows by 5e-9 * 35^2 = 6.125 uV.
+    temps = range(0, 71)
+    curves = {3.0: {temp: 1.0 for temp in temps}, 3.3: {temp: 1.2 + 2e-6 * temp + 1e-8 * (temp - 35) ** 2 for temp in temps}}
+    fitted = {("ln", temp, 3.3, 16): 1.2 - 5e-9 * (temp - 35) ** 2 for temp in temps}
+    model_bow, circuit_bow = model.bows(fitted, curves, 3.3, 16)
+    assert model_bow == pytest.approx(6.125e-6, rel=1e-6)
+    assert circuit_bow == pytest.approx(12.25e-6, rel=1e-6)
+
+
+def test_bow_needs_the_corner_supply_and_every_temperature():
+    curves = {3.3: {temp: 1.2 for temp in range(0, 71)}}
+    fitted = {("ln", temp, 3.3, 16): 1.2 for temp in range(0, 71)}
+    with pytest.raises(BenchError, match="not at the corner's 3.6 V"):
+        model.bows(fitted, curves, 3.6, 16)
+    del fitted[("ln", 40, 3.3, 16)]
+    with pytest.raises(BenchError, match="not run at 40 C"):
+        model.bows(fitted, curves, 3.3, 16)
+
+
 # BUFFER BLOCK
 def test_buffer_running():
     reading = model.buffer_reading(CASES / "model_buffer_on.txt", True)

@@ -256,6 +256,47 @@ def test_sparse_needs_one_control_section():
         trim.guided_sparse("* deck\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n", 1, 3.3)
 
 
+def test_option_goes_ahead_of_the_control_section():
+    text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert trim.with_option(text, "sparse") == "* deck\nr1 a 0 1\n.option sparse\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError):
+        trim.with_option("* deck\nr1 a 0 1\n.end\n", "sparse")
+
+
+def test_relaxed_gmin_only_in_low_noise_mode():
+    text = "* deck\n.control\nop\n.endc\n.end\n"
+    low_noise = trim.solver_attempts("held", text, trim.LOW_NOISE, 3.3)
+    assert [name for _, name, _ in low_noise] == ["held", "held_gmin", "held_sparse", "held_plain"]
+    assert ".option gmin=1e-12\n.control" in low_noise[1][2]
+    low_power = trim.solver_attempts("held", text, trim.LOW_POWER, 3.3)
+    assert [name for _, name, _ in low_power] == ["held", "held_sparse", "held_plain"]
+
+
+@pytest.mark.parametrize("failing, reached", [(0, "held"), (1, "held_gmin"), (2, "held_sparse"), (3, "held_plain")])
+def test_solver_ladder(tmp_path, monkeypatch, failing, reached):
+    runs = []
+
+    def run_deck(settings, name, text, temps_c=None):
+        runs.append(name)
+        if len(runs) <= failing:
+            raise BenchError(f"{name} found no operating point")
+
+    monkeypatch.setattr(trim, "run_deck", run_deck)
+    settings = SimpleNamespace(run_dir=tmp_path)
+    text = "* deck\n.control\nop\n.endc\n.end\n"
+    assert trim.solved(settings, "held", text, [27], lambda: runs[-1], trim.LOW_NOISE, 3.3) == reached
+
+
+def test_solver_ladder_fails_loudly(tmp_path, monkeypatch):
+    def run_deck(settings, name, text, temps_c=None):
+        raise BenchError(f"{name} found no operating point")
+
+    monkeypatch.setattr(trim, "run_deck", run_deck)
+    with pytest.raises(BenchError, match="held_plain found no operating point"):
+        trim.solved(SimpleNamespace(run_dir=tmp_path), "held", "* deck\n.control\nop\n.endc\n.end\n", [27], lambda: 0,
+                    trim.LOW_NOISE, 3.3)
+
+
 def test_written_files_are_found():
     text = "\n".join(trim.analysis("dc temp 27 0 -1", 27, "temps_0.txt") + trim.analysis("dc temp 27 70 1", 27, "temps_1.txt"))
     assert trim.WRITTEN_FILE.findall(text) == ["temps_0.txt", "temps_1.txt"]
