@@ -301,3 +301,43 @@ The plan gained captwin_buffer, which copies VREF to VREFBUF for the ADC while M
    * - A kick of 57 mV at 20 pF couples about 6 fC onto VREF through the input pair's well if the well is tied to the pair's sources.
      - The pair's well is tied to VDD, and 2 pF on the tail keeps it from following SENSE.
      - Own row kick_vref at 20 pF.
+
+Curvature correction
+--------------------
+
+The plan gained a curvature-corrected low-noise core. Its section of the plan was read by a reviewer with no part in it, who worked the cases by hand from the kit's resistor, HBT and mismatch models. The starting point was the trim bench of commit a3020f7, with trimmed VREF 320 uV to 350 uV from its chord at every corner and sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A share of rhigh in R1 moves 17 % against rppd at res_bcs and 11 % at res_wcs. The slope it adds is zero at 27 C, so the trim cannot see it, and trimmed VREF tilts by about 12 ppm/C at ff.
+     - serious
+     - The share is rsil in RE, which moves under 5 % against rppd, and one rhigh unit of about 2 % of the low-noise Rtop turns the remaining corner shift into a scale error at 27 C, which the trim converts into an opposite slope.
+     - Own row tc_corrected at every corner; the trim bench at res_wcs and res_bcs with tt MOS and HBT (design note on the corner crossings).
+   * - C2
+     - With rhigh, the correction spans 0.83 to 1.11 of nominal over the passive corners while the bow spans 320 uV to 350 uV, so no single size holds the bow at every corner.
+     - serious
+     - rsil, whose correction moves far less with the corner, sized from VB(T) runs of the core at tt and at both passive corners.
+     - Own row bow at every corner; the same passive crossings.
+   * - C3
+     - The share's mismatch changes the curvature term and so becomes slope, and the kit draws resistor mismatch as 1 + N(0, 1), so a share of another unit area leaves a slope of one sign in every sample.
+     - serious
+     - Each share is units of one geometry of at least 25 um2 (rsil 31 um2, rhigh 36 um2), and the divider's top and bottom use one rppd unit.
+     - Own row tc_corrected_mismatch over the 30 samples; the mismatch run by block (design note), which puts the core resistors at 0.3 ppm/C of slope sigma.
+   * - C4
+     - The unit of 2 um by 2.05 um gives 3.22 mV steps today and 3.3 mV to 3.5 mV with the new divider, and half a step of the steeper PTAT term costs up to 5.2 ppm/C after trim.
+     - serious
+     - Units of 2 um by 1.79 um, 3.10 mV a step with the new divider.
+     - The trim bench's code sweep and the model records' step at every code.
+   * - C5
+     - A closed switch adds its drift to RE, and code 16 closes four switches where code 15 closes one, so a part trimmed to 15 carries 3.4 ppm/C that code 16 did not, and the step between them is 4.05 mV.
+     - serious
+     - Switches ten times wider (800 um, about 1.7 ohm), so that codes differ by under 0.5 ppm/C. A series switch beside each shunt switch was tried first and dropped, because the code sweeps could not be solved (design note on curvature correction).
+     - The model records' TC and step at every code.
