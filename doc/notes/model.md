@@ -19,12 +19,12 @@ In low-noise mode RE is built from its parts, each with its own law:
 | rppd part, RC and RCX | ln_re, ln_re_tc1, ln_re_tc2 | R (1 + TC1 dT + TC2 dT^2) |
 | rsil part, RS, the curvature share | ln_re_sil, ln_re_sil_tc1, ln_re_sil_tc2 | R (1 + TC1 dT + TC2 dT^2) |
 | MODE switch between RE1 and RE2 | ln_re_switch, ln_re_switch_tc1, ln_re_switch_tc2, ln_re_switch_kv | R (1 + TC1 dT + TC2 dT^2)(1 + KV dVDD) |
-| trim string | trim_unit, trim_series, trim_shunt and their terms | below |
+| trim string | trim_unit, trim_shunt and their terms | below |
 
-The trim law follows the documented binary code. Bit k inserts 2^k units, and in the low-noise string it closes its series switch where it is 1 and its shunt switch where it is 0, so five switches carry the current at every code. With n bits at 1,
+The trim law follows the documented binary code. Bit k inserts 2^k units and opens its bypass switch. With n bits at 1,
 
 ```
-RE_trim = code x unit + n x series + (5 - n) x shunt
+RE_trim = code x unit + (5 - n) x shunt
 ```
 
 Each switch is R (1 + TC1 dT)(1 + KV dVDD). The low-power string keeps its own law, with one bypass switch a bit that closes where the bit is 0. In low-power mode both strings are in series.
@@ -48,7 +48,7 @@ benches/model.py fits every parameter at the corner it is given, from block runs
 |---|---|---|
 | resistors alone at 0, 27 and 70 C, 10 uA through RE's low-noise part and the low-noise divider at 1.2 V, read at the cells' nodes re_sil, re_short and top_high | captwin_core, captwin_divider | value, TC1 and TC2 of RE's rppd and rsil parts and of Rtop's rppd and rhigh parts and Rbot |
 | core at code 0, collectors at 1.3 V, bases servoed to equal currents, 0 C to 70 C at 3.0, 3.3 and 3.6 V, each mode | captwin_core, captwin_switch | IS, EG, EG_TC1, XTI, NF, TNF, beta, XTB, BETA_EG, R1, the low-power RE, and the MODE switch in low-noise RE as what RE leaves once its resistors and five shunt switches are taken off |
-| low-noise string at code 31 read at every tap, at code 0, and the FOOT switch; low-power string with every switch open, then with the first switch closed | captwin_core, captwin_switch | unit, series and shunt switch of the low-noise string, the FOOT switch, unit and bypass switch of the low-power string |
+| low-noise string at code 31 and at code 0, read at RE2, and the FOOT switch; low-power string with every switch open, then with the first switch closed | captwin_core, captwin_switch | unit and bypass switch of the low-noise string, the FOOT switch, unit and bypass switch of the low-power string |
 | divider with and without a test current at the bases, each mode | captwin_divider, captwin_switch | rth in each mode and the low-power gain; the low-noise gain from the resistors must agree with it within 20 ppm at every point |
 | amplifier with both collectors replaced by sinks of IC2 and NG swept until VREF is 1.200 V, at 0, 27 and 70 C and three supplies | captwin_amp, captwin_bias, captwin_startup, captwin_ready, captwin_divider, captwin_switch | m and its supply and temperature terms |
 | .noise of the core at the bases, of the divider, and of the mirror's output current | as above | white and 1/f coefficients |
@@ -86,7 +86,7 @@ The curvature-corrected core has no layout yet, so these figures come from the s
 
 The CPU times were taken on a machine shared with other simulations, and an earlier run of the same bench at tt took 2.6 min. At ff the code sweep and the 3.3 V temperature sweep each ran a second time with gmin at 1e-12 S (failures below).
 
-In that run the resistor block gave, at tt, 28.74 kohm of rppd (TC1 96 ppm/K) and 2.40 kohm of rsil (TC1 3100 ppm/K, TC2 0.30e-6/K^2) in RE, 84.4 ohm for its MODE switch, and an Rtop of 20.87 kohm of rppd and 503 ohm of rhigh (TC1 -2300 ppm/K, TC2 2.1e-6/K^2) over 125.24 kohm of rppd and a 139.5 ohm FOOT switch. The trim unit was 266.3 ohm, the series switch 17.89 ohm and the shunt switch 17.44 ohm. The low-noise gain from the resistors met the divider block within 0.2 ppm at 3.3 V and within 5 ppm at 3.0 V, where the TAP switch moves rth_ln, which the law holds at 3.3 V. With that card the model's steps were 3.09 mV to 3.11 mV at every code at 27 C and 3.3 V (scripts/model_records.py on the tt card, records not kept).
+In that run the resistor block gave, at tt, 28.74 kohm of rppd (TC1 96 ppm/K) and 2.40 kohm of rsil (TC1 3100 ppm/K, TC2 0.30e-6/K^2) in RE, 84.4 ohm for its MODE switch, and an Rtop of 20.87 kohm of rppd and 503 ohm of rhigh (TC1 -2300 ppm/K, TC2 2.1e-6/K^2) over 125.24 kohm of rppd and a 139.5 ohm FOOT switch. The trim unit was 266.3 ohm, the series switch 17.89 ohm and the shunt switch 17.44 ohm (a first cut of the string, with a series switch beside each bit's shunt switch, which the design note on curvature correction describes and which was dropped). The low-noise gain from the resistors met the divider block within 0.2 ppm at 3.3 V and within 5 ppm at 3.0 V, where the TAP switch moves rth_ln, which the law holds at 3.3 V. With that card the model's steps were 3.09 mV to 3.11 mV at every code at 27 C and 3.3 V (scripts/model_records.py on the tt card, records not kept).
 
 ### Bow
 
@@ -154,3 +154,7 @@ ncaptwin vdd 0 vref mode trim4 trim3 trim2 trim1 trim0 bufen vrefbuf captwin_fit
 - Every .noise deck of the bench ran an op before its .noise, and .noise solves the operating point again from the nodesets, so the gmin stepping ran twice. The core's noise run took 108 s at tt and 56 s without the op, with the same spectrum to every printed digit. The op is gone from the noise decks.
 - The first cut of the curvature-corrected model kept the Gummel-Poon laws for IS(T) and beta(T). Against the core block at tt they left a VBE1 residual of 10 uV at 0 C and 70 C and of 6.7 uV with the other sign near 20 C and 50 C, and a beta residual of 0.8 %, and the model bowed by 18.16 uV against the circuit's 1.51 uV (`signoff sim build/captwin_sch.toml model` at tt, schematics). A gap that moves with temperature (EG_TC1) takes the VBE1 residual under 0.02 uV, and an activation term in beta (BETA_EG) takes the beta residual under 0.03 %. The model then bowed by 7.92 uV. A quadratic NF(T) and a mirror law with square and cross terms in supply and temperature were tried in a calculation on the same block data and left the model further from the whole circuit (30 uV worst at 3.3 V before, 53 uV after), so neither was kept.
 - At ff the trim bench's code sweep of the curvature-corrected schematics failed under KLU from code 17 to 18 and under SPARSE with the guide at code 11, so the model bench stopped (`signoff sim build/captwin_sch.toml model` at ff). SPARSE alone ran the sweep through in 5 min on a shared machine, and KLU with gmin at 1e-12 S in 40 s, within 3.1 uV of SPARSE alone at every code. The trim bench's solver now tries KLU at gmin 1e-12 S after KLU in low-noise mode, then SPARSE with the guide, then SPARSE alone. Low-power decks skip the relaxed gmin, since their base currents are near 100 pA.
+
+## On the extracted core, one bypass switch a bit
+
+With the string back at one 800 um bypass switch a bit (design note on curvature correction), the model bench at tt on the extracted core (`signoff sim signoff/captwin.toml model --corner tt_3v3_27c --samples 0 -j 1`, merge commit 0ed9526 before its commit) gave vref_err_mv 0.313, model_bow_uv 12.47 against circuit_bow_uv 5.98, code_err_mv 0.190 and noise_err_pct 0.47.
