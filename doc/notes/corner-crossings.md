@@ -59,3 +59,20 @@ The buffer's benches were run once, outside CI, at the same crossings on the cir
 | buffer_wake vref_edge_mv | 0.168 | 0.129 | 0.145 | 0.149 |
 
 Every figure met its row. The loop bench found no operating point at ff with wcs passives: its deck solves .op on KLU without the guide, which ended in "Transient op failed" at both loads. The same deck with the operating-point guide added (SPARSE), run by hand from the run folder, reached the running state (VREF 1.1876 V) and gave the phase margins in the table. We list this case rather than change the bench, since the locked corners converge on KLU and the guide costs several times the run time there (design note on the buffer benches).
+
+## Curvature-corrected core
+
+The trim bench was run once at six crossings on the curvature-corrected core (commit f4ee177, extracted core, other cells as schematics), with `signoff sim build/work_lead/cross.toml trim --corner C --samples 0 -j 1`, where the scratch configuration includes signoff/captwin.toml and adds the crossings. The tt crossings keep tt HBTs, and sf and fs keep typical passives and HBTs.
+
+| crossing | code | tc_ppm | bow_uv | lp_delta_mv |
+|---|---|---|---|---|
+| tt MOS and HBT, res_wcs, 3.3 V | 16 | 0.72 | 14.3 | 7.66 |
+| tt MOS and HBT, res_bcs, 3.3 V | 15 | 3.84 | 31.1 | 6.40 |
+| ss MOS, wcs HBT, bcs passives, 3.0 V | 12 | 6.48 | 39.4 | 11.63 |
+| ff MOS, bcs HBT, wcs passives, 3.6 V | 18 | 0.29 | 19.3 | 11.08 |
+| sf MOS, 3.3 V | 16 | 2.38 | 8.1 | 2.03 |
+| fs MOS, 3.3 V | 16 | 3.38 | 4.1 | 2.21 |
+
+The bow stays under the own row's 60 uV at every crossing. tc_ppm passes 6 ppm/C at one crossing, ss MOS with bcs passives (6.48 ppm/C). Its trim residue is -1.5 mV at 27 C, which by itself is worth about 4.4 ppm/C, so the miss is the quantization of the trim on top of a corner that pulls the bow up to 39 uV. We list it and leave the circuit as it is, since the locked corners hold the row.
+
+The low-power gap lp_delta_mv is 6.4 mV to 11.6 mV at the four passive crossings, against the stretch row's 4 mV at the locked corners. R1's and RE's low-power parts are both rhigh, so their ratio follows no passive corner, while the low-noise code now moves with the rsil and rhigh shares; a low-power step of half the low-noise step cannot follow both. We list it.
