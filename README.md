@@ -2,7 +2,7 @@
 
 captwin is a dual-range Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery radio SoC. In low-noise mode (MODE = 1) it gives a trimmed 1.200 V with under 300 nV/rtHz at 10 kHz for the synthesizer and ADC. In low-power mode (MODE = 0) it keeps the wake-up timer and supply monitors biased on under 600 nA. Five TRIM pins set the output. A buffer copies VREF to VREFBUF for the ADC while MODE = 1 and BUFEN = 1, so the ADC's DC current and the charge its DAC takes at every conversion never reach VREF. It runs from 3.0 V to 3.6 V over 0 C to 70 C with sg13_hv MOS and npn13G2.
 
-The core compares collector currents: a PMOS mirror forces equal currents into Q1 (4 npn13G2 units) and Q2 (32 units), and the loop that does it drives the bases through an NMOS follower and a divider. Low-power mode opens switches across rhigh segments in R1 and RE, so the core runs near 45 nA a branch instead of 5 uA, and cuts the 99-unit sections of the mirror, cascodes and follower so that every device keeps its current density.
+The core compares collector currents: a PMOS mirror forces equal currents into Q1 (4 npn13G2 units) and Q2 (32 units), and the loop that does it drives the bases through an NMOS follower and a divider. Low-power mode opens switches across rhigh segments in R1 and RE, so the core runs near 45 nA a branch instead of 5 uA, and cuts the 99-unit sections of the mirror, cascodes and follower so that every device keeps its current density. In low-noise mode RE holds a share of rsil units, whose steep TC bends the PTAT term against the bow of VBE, and the divider's Rtop a small rhigh share that keeps the passive corners from tilting the trimmed curve (design note on curvature correction).
 
 ```
  VDD ─┬──────────────┬───────────────┬─────────────┬───────────────┐
@@ -35,7 +35,7 @@ BUFEN and VREFBUF follow READY in the port order of captwin and captwin_open. ca
 
 ## Results
 
-Figures from a clean clone's .ci/run of commit 08e89df (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. Both configurations ended in SIGNOFF PASS, and signoff/pending lists only the curvature-corrected core, which is not built yet. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
+Figures from a clean clone's .ci/run of commit 08e89df, before the curvature-corrected core, except the three curvature rows, which come from the run of commit 0adafa1 (`signoff run signoff/captwin.toml` and `signoff run signoff/captwin_core.toml`), at tt 3.3 V 27 C, ss 3.0 V 0 C with wcs passives and HBT, and ff 3.6 V 70 C with bcs. Every whole-circuit figure comes from the extracted layout of captwin_core (capacitance and wire resistance) with the other cells as schematics (xschem netlists with estimated wire loads); signoff labels such runs "on the schematic" because most cells are. The model row compares the Verilog-A model with that whole circuit. In the run of 0adafa1, with the corrected core, captwin_core ended in SIGNOFF PASS and captwin in SIGNOFF OPEN: every row passed except tc_corrected_mismatch (12.3 ppm/C against 8 over the 30 samples), which stands in signoff/pending with its three attempts. The other rows of the table have not yet been refreshed from that run; its values are in build/signoff of any clean run. The datasheet, doc/datasheet.md, gives every row with its minimum, typical and maximum, how far the model holds, and the typical curves.
 
 | Row | Figure | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|---|
@@ -76,12 +76,17 @@ Figures from a clean clone's .ci/run of commit 08e89df (`signoff run signoff/cap
 | buffer_wake_mode (own) | modeswitch.vrefbuf_us | at most 50 us | 43.2 us | ss | 29.6 to 43.2 us | extracted core |
 | bufen_vref (own) | buffer_wake.vref_edge_mv | at most 1 mV | 0.21 mV | ff | 0.10 to 0.21 mV | extracted core |
 | buffer_startup (own) | powerup.vrefbuf_us | at most 1000 us | 151 us | ss | 110 to 151 us | extracted core |
+| bow (own) | trim.bow_uv | at most 60 uV | 23.8 uV | ff | 6.02 to 23.8 uV | extracted core |
+| tc_corrected (own) | trim.tc_ppm | at most 6 ppm/C | 4.54 ppm/C | ff | 0.94 to 4.54 ppm/C | extracted core |
+| tc_corrected_mismatch (own, open) | trim.tc_ppm | at most 8 ppm/C | 12.3 ppm/C | tt sample 8 | 0.31 to 12.3 ppm/C | extracted core |
 
 The drawn core is clean in the kit's DRC deck and matches its schematic in LVS (15,198 um2), and the planted fault that straps one Q2 emitter to Q1's emitter net is caught by LVS. Of the three planted circuit faults, the divider's tap switch gated by MODEB fails the function row, TRIM3 swapped with TRIM4 fails the model row (design note on the planted faults), and the buffer's compensation capacitor returned to VREFBUF instead of VSS fails kick_residue (design note on the ADC buffer). All three were caught in the CI run. Over the 30 mismatch samples the chosen codes run from 8 to 24. The trim bench picks the code once at 27 C and 3.3 V from a DC sweep of the 32 codes and reports the VREF farthest from 1.200 V at 3.0, 3.3 and 3.6 V (design note on the trim bench on operating points).
 
 The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1 us, in both modes; VREF comes up from below and READY stays low until VREF has settled. Inside the dip READY falls within a few microseconds, because captwin_ready empties its comparator node once VDD drops about 1.5 V below a level held on a capacitor (design note on READY through a supply dip, which also lists the dips it does not catch). READY waits for the low-power loop, so start-up takes 300 us to 680 us. powerup prints ready_vdd_v, the supply at which READY first rises, which is the final supply at every corner because READY rises after the ramp. Fixed-supply power-up runs at ss and 0 C on the schematic show READY working down to 2.70 V in low-noise mode and 2.65 V in low-power mode (design note on READY at the bottom of the supply range). Low-power figures rest on npn13G2 below the VBE range its model card was fitted over.
 
 ## CI time
+
+A clean clone's .ci/run of commit 0adafa1 (the curvature-corrected core), with HOME unset and shared/ beside it, finished held to six cores (`taskset -c 2-7`) in 18 min 58 s with 77.0 CPU-minutes, and a second clone held to two cores (`taskset -c 0,1`) at the same time in 44 min 8 s with 75.9 CPU-minutes. Both ended with captwin_core in SIGNOFF PASS and captwin in SIGNOFF OPEN on the one pending row. In that run the trim bench took 19.6 core-minutes, since 10 of its 33 runs needed a second solver attempt (design note on simulator options), the model bench 11.5 and the core bench 2.9. The figures below are from the earlier run of 08e89df.
 
 A clean clone's .ci/run of commit 08e89df, with HOME unset and a copy of shared/ beside it, passed in 16 min 17 s held to six cores (`taskset -c 2-7`) and used 66.6 CPU-minutes (user and system time of the whole run). A second clean clone of the same commit ran at the same time, held to the other two cores (`taskset -c 0,1 bash .ci/run`), and passed in 36 min 41 s with 64.3 CPU-minutes. A clean clone of commit d705141, whose changes after 08e89df are a refactor of the model bench's low-power reading with its tests and documents, passed unpinned on eight cores in 15 min 32 s with 71.6 CPU-minutes, with the same figures. A clean clone of commit da9717d, which adds size comments to the buffer's schematic (the netlist is unchanged) and moves the fault patch's line numbers, passed on eight cores in 14 min 34 s with 65.1 CPU-minutes, again with the same figures. CI allows 100 CPU-minutes. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). The buffer's own benches and the VREFBUF readings added to noise and psrr take about 7 core-minutes, and its planted fault 2.8 more.
 
@@ -118,7 +123,7 @@ make check    # pytest on the product scripts, then signoff run on each configur
 
 `make plots` redraws the typical curves in doc/plots/ and the generated tables of doc/datasheet.md from the folders that `make check` leaves in build/signoff (PLOTS_FROM=folder reads another run, PLOTS_RUN=words names it). It needs matplotlib, which it installs with `python3 -m pip install matplotlib==3.11.2`, and it stops with the name of any file that is missing or garbled.
 
-`make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mirror` prints the current error between the mirror's halves over 30 mismatch samples and the PG pole, and `make switch-on` prints the on-resistance of the MODE switches in R1 and RE at the three corners, as a share of the resistor each serves. `make mismatch` runs the trim bench over 300 mismatch samples. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
+`make sim` runs the power-up bench at tt in both modes and prints VREF and READY timing. `make ztc` runs the core's base voltage against temperature at balanced currents, and `make resistor-noise` checks that rppd and rhigh make 4kTR noise. `make mirror` prints the current error between the mirror's halves over 30 mismatch samples and the PG pole, and `make switch-on` prints the on-resistance of the MODE switches in R1 and RE at the three corners, as a share of the resistor each serves. `make mismatch` runs the trim bench over 300 mismatch samples. `make mismatch-blocks` runs the trim bench's code and temperature sweeps over the 30 sign-off seeds with the kit's mismatch on in one block at a time (design note on the mismatch run by block); it takes about three CPU-hours and is not part of CI. `make layout` draws the core in Magic from its placement map into build/layout/captwin_core.gds, which signoff/captwin_core.toml checks, and `make picture` redraws doc/captwin_core.png from it.
 
 `make buffer` runs the buffer alone at tt, with VREF from a source and pg from a diode like the mirror's, and prints its offset, supply current, loop gain, phase margin at 20 pF and 200 pF, waking time and kick residue.
 
