@@ -1,70 +1,90 @@
-* fitted at ss_3v0_0c, trim code 15
-* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 08e89df
-* run: the CI run of commit 08e89df
+* fitted at ss_3v0_0c, trim code 13
+* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 0adafa1
+* run: the CI run of commit 0adafa1
 .model captwin_fit captwin_model
-+ buf_offset=-8.752e-06
-+ buf_offset_kv=8.363316667e-05
-+ buf_offset_tc1=-5.818114434e-08
-+ buf_offset_tc2=-7.296419333e-11
-+ buf_roff=147985.553
-+ buf_roff_tc1=0.003880022989
-+ buf_rout=0.5632379647
-+ buf_rout_tc1=0.004242889808
-+ ln_beta=355.7686321
-+ ln_eg=0.9465348744
-+ ln_flicker=7.024907221e-11
-+ ln_gain=1.149801853
-+ ln_gain_tc1=-5.517473716e-07
-+ ln_is=3.624266575e-17
-+ ln_mirror=0.000722405366
-+ ln_mirror_kv=0.002357513006
-+ ln_mirror_tc1=2.157812982e-06
-+ ln_nf=1.023809234
-+ ln_r1=12150.8168
-+ ln_r1_kv=-0.001482425581
-+ ln_r1_tc1=0.0001373461138
-+ ln_r1_tc2=4.079960054e-07
-+ ln_re=35610.89494
-+ ln_re_kv=-0.0002465705493
-+ ln_re_tc1=0.0001184281947
-+ ln_re_tc2=3.912445633e-07
-+ ln_rth=15931.18311
-+ ln_rth_tc1=0.0004062970133
-+ ln_tnf=0.0001672991881
-+ ln_white=2.923275048e-14
-+ ln_xtb=-1.720946148
-+ ln_xti=6.753322464
-+ lp_beta=248.876241
-+ lp_eg=0.9461250445
-+ lp_gain=1.14927618
-+ lp_gain_tc1=1.251116364e-10
-+ lp_is=3.569034075e-17
-+ lp_mirror=0.0002381187574
-+ lp_mirror_kv=0.0006709716091
-+ lp_mirror_tc1=4.293506115e-07
-+ lp_nf=1.023132749
-+ lp_r1=1530470.438
-+ lp_r1_kv=-5.298714775e-08
-+ lp_r1_tc1=-0.002279405088
-+ lp_r1_tc2=1.982589044e-06
-+ lp_re=6380852.529
-+ lp_re_kv=8.739683638e-05
-+ lp_re_tc1=-0.002287045625
-+ lp_re_tc2=2.04199068e-06
-+ lp_rth=1851416.593
-+ lp_rth_tc1=-0.002300000026
-+ lp_tnf=0.0001684064087
-+ lp_trim_switch=875.3614592
-+ lp_trim_switch_kv=-0.2537786228
-+ lp_trim_switch_tc1=0.003441704713
-+ lp_trim_unit=31105.27414
-+ lp_trim_unit_tc1=-0.002296959952
-+ lp_trim_unit_tc2=2.096203451e-06
-+ lp_xtb=-1.459737979
-+ lp_xti=6.775290862
-+ trim_switch=19.33986442
-+ trim_switch_kv=-0.1908452793
-+ trim_switch_tc1=0.003496755839
-+ trim_unit=327.3073682
-+ trim_unit_tc1=6.282466532e-05
-+ trim_unit_tc2=3.560668945e-07
++ buf_offset=-8.6459e-06
++ buf_offset_kv=8.350816667e-05
++ buf_offset_tc1=-5.781437431e-08
++ buf_offset_tc2=-7.213732004e-11
++ buf_roff=147984.5196
++ buf_roff_tc1=0.003880275107
++ buf_rout=0.5622978069
++ buf_rout_tc1=0.004246701974
++ ln_beta=354.2984393
++ ln_beta_eg=-0.05841611494
++ ln_bottom=97203.90653
++ ln_bottom_tc1=0.0001312855244
++ ln_bottom_tc2=3.861733831e-07
++ ln_eg=1.071689352
++ ln_eg_tc1=0.0001901860497
++ ln_flicker=6.549042904e-11
++ ln_foot=148.1906002
++ ln_foot_kv=-0.1500649809
++ ln_foot_tc1=0.00338455955
++ ln_is=3.624819445e-17
++ ln_mirror=0.0007069744916
++ ln_mirror_kv=0.002373359264
++ ln_mirror_tc1=2.111208982e-06
++ ln_nf=1.023806703
++ ln_r1=12150.15857
++ ln_r1_kv=-0.001459617923
++ ln_r1_tc1=0.0001372918966
++ ln_r1_tc2=4.088683421e-07
++ ln_re=31505.23047
++ ln_re_sil=2985.899367
++ ln_re_sil_tc1=0.002963458641
++ ln_re_sil_tc2=2.868004028e-07
++ ln_re_switch=89.13931831
++ ln_re_switch_kv=-0.1558389683
++ ln_re_switch_tc1=0.003670774524
++ ln_re_switch_tc2=3.691222903e-06
++ ln_re_tc1=0.0001096929616
++ ln_re_tc2=3.749510063e-07
++ ln_rth=15207.86595
++ ln_rth_tc1=0.0003570735787
++ ln_tnf=0.0001673107306
++ ln_top=16200.68072
++ ln_top_high=441.1873081
++ ln_top_high_tc1=-0.002300000185
++ ln_top_high_tc2=2.100003268e-06
++ ln_top_tc1=0.0001312856202
++ ln_top_tc2=3.861735795e-07
++ ln_white=2.763371313e-14
++ ln_xtb=0.4909656527
++ ln_xti=1.908624457
++ lp_beta=246.662695
++ lp_beta_eg=-0.08753701992
++ lp_eg=1.074583758
++ lp_eg_tc1=0.0001947349537
++ lp_gain=1.154992374
++ lp_gain_tc1=1.301046395e-10
++ lp_is=3.569399397e-17
++ lp_mirror=0.0002391155485
++ lp_mirror_kv=0.0006719091487
++ lp_mirror_tc1=4.356320341e-07
++ lp_nf=1.023131771
++ lp_r1=1542065.907
++ lp_r1_kv=-6.020836702e-08
++ lp_r1_tc1=-0.002279538363
++ lp_r1_tc2=1.981996354e-06
++ lp_re=6567444.73
++ lp_re_kv=4.67499832e-05
++ lp_re_tc1=-0.00228636328
++ lp_re_tc2=2.041788623e-06
++ lp_rth=1912798.599
++ lp_rth_tc1=-0.002300000687
++ lp_tnf=0.0001684468603
++ lp_trim_switch=829.1776472
++ lp_trim_switch_kv=-0.2072547459
++ lp_trim_switch_tc1=0.003484807481
++ lp_trim_unit=19366.96012
++ lp_trim_unit_tc1=-0.002295130222
++ lp_trim_unit_tc2=2.09460547e-06
++ lp_xtb=1.860686106
++ lp_xti=1.802823297
++ trim_shunt=1.84765684
++ trim_shunt_kv=-0.1495812845
++ trim_shunt_tc1=0.003375738414
++ trim_unit=291.2802452
++ trim_unit_tc1=4.901746415e-05
++ trim_unit_tc2=3.489216234e-07
