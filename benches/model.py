@@ -652,6 +652,17 @@ def fit_core(mode, core, fitted):
     return parameters | (mode_switch(core, fitted) if mode == "ln" else low_power_re(core, fitted))
 
 
+def quadratic_law(stem, temps, reading):
+    """Value, TC1 and TC2 over temps at the nominal supply, and the supply term at the nominal temperature"""
+    value, tc1, tc2 = temp_fit(temps, [reading(temp, NOMINAL_VDD_V) for temp in temps])
+    return {
+        stem: value,
+        f"{stem}_tc1": tc1,
+        f"{stem}_tc2": tc2,
+        f"{stem}_kv": supply_slope({vdd: reading(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
+    }
+
+
 def mode_switch(core, fitted):
     """The MODE switch in low-noise RE: RE at code 0 less its rppd and rsil parts and five shunt switches"""
 
@@ -667,13 +678,7 @@ def mode_switch(core, fitted):
     temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
     for temp_c, vdd in core:
         left(temp_c, vdd)  # every point must leave a plausible switch
-    switch, tc1, tc2 = temp_fit(temps, [left(temp, NOMINAL_VDD_V) for temp in temps])
-    return {
-        "ln_re_switch": switch,
-        "ln_re_switch_tc1": tc1,
-        "ln_re_switch_tc2": tc2,
-        "ln_re_switch_kv": supply_slope({vdd: left(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
-    }
+    return quadratic_law("ln_re_switch", temps, left)
 
 
 def low_power_re(core, fitted):
@@ -684,13 +689,7 @@ def low_power_re(core, fitted):
         return at_temp(core, temp_c, vdd, "re") - TRIM_BITS * switches
 
     temps = sorted({temp for temp, vdd in core if vdd == NOMINAL_VDD_V})
-    re, tc1, tc2 = temp_fit(temps, [fixed(temp, NOMINAL_VDD_V) for temp in temps])
-    return {
-        "lp_re": re,
-        "lp_re_tc1": tc1,
-        "lp_re_tc2": tc2,
-        "lp_re_kv": supply_slope({vdd: fixed(NOMINAL_TEMP_C, vdd) for vdd in SUPPLIES_V}),
-    }
+    return quadratic_law("lp_re", temps, fixed)
 
 
 def fit_divider(divider):

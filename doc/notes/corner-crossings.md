@@ -62,7 +62,7 @@ Every figure met its row. The loop bench found no operating point at ff with wcs
 
 ## Curvature-corrected core
 
-The trim bench was run once at six crossings on the curvature-corrected core (commit f4ee177, extracted core, other cells as schematics), with `signoff sim build/work_lead/cross.toml trim --corner C --samples 0 -j 1`, where the scratch configuration includes signoff/captwin.toml and adds the crossings. The tt crossings keep tt HBTs, and sf and fs keep typical passives and HBTs.
+The trim bench was run once at six crossings on the curvature-corrected core (commit f4ee177, extracted core, other cells as schematics), with `signoff sim CROSS.toml trim --corner C --samples 0 -j 1`, where CROSS.toml is a scratch configuration, not kept, that includes signoff/captwin.toml and adds one [[corner]] for each crossing. The tt crossings keep tt HBTs, and sf and fs keep typical passives and HBTs.
 
 | crossing | code | tc_ppm | bow_uv | lp_delta_mv |
 |---|---|---|---|---|
