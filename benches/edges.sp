@@ -34,6 +34,9 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 xadc vrefbuf adc_load cl_pf=200 idc={mode*2e-6} kicks=0
 
 .save v(vref) v(ready) v(vdd)
+* Collector and emitter nets of the core are ports of its instance, so they keep their names
+* when the core is extracted.
+.save v(xdut.xopen.c1) v(xdut.xopen.ne) v(xdut.xopen.c2) v(xdut.xopen.e2)
 * Q1's collector current is the drain current of its two cascode sections, which keep their
 * names when the core is extracted.
 .save @n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids] @n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]
@@ -82,6 +85,15 @@ let settle_us = (max(t_last_away, edge) - edge) * 1e6
 * READY WHILE VREF IS AWAY
 let ready_share = v(ready) / max(v(vdd), 0.1)
 let ready_pct = vecmax(window * away * ready_share) * 100
+
+* HBT COLLECTOR-EMITTER VOLTAGE
+* Over the whole run, edges and dip included, for Q1 and Q2.
+let vce1 = v(xdut.xopen.c1) - v(xdut.xopen.ne)
+let vce2 = v(xdut.xopen.c2) - v(xdut.xopen.e2)
+let vce1_max_v = vecmax(vce1)
+let vce2_max_v = vecmax(vce2)
+let vce_max_v = max(vce1_max_v, vce2_max_v)
+print vce1_max_v vce2_max_v vce_max_v
 
 * A core that is not running at the end, or was not running before the dip, gives no figure.
 * Low-power Q1 runs near 45 nA and low-noise Q1 near 5 uA.
