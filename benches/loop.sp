@@ -28,8 +28,10 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 xadc vrefbuf adc_load cl_pf=200 idc={mode*2e-6} kicks=0
 
 * KLU's operating point of the corrected core at ss in low-noise mode ends in "Transient op failed"
-* at the sign-off gmin of 1e-14 S and is found at 1e-12 S, which draws 1 pA a volt.
-.option gmin=1e-12
+* at the sign-off gmin of 1e-14 S and is found at 1e-12 S, which draws 1 pA a volt. With VCG taken
+* from the bases, direct Newton at ss in low-power mode needs more than the default 100 iterations,
+* and the gmin and source stepping that follow end in NaN.
+.option gmin=1e-12 itl1=500
 
 * PROBE
 vprobe vref sense dc 0 ac 1

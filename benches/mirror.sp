@@ -9,7 +9,7 @@ captwin mirror matching between the Q1 and Q2 halves over mismatch samples
 vsupply vdd 0 3.3
 vmodei modei 0 0
 vmodeb modeb 0 3.3
-vcg vcg 0 2.236
+vcg vcg 0 2.212
 vng ng 0 2.058
 vvref vref 0 1.199
 isink1 c1 0 44.8n
@@ -48,7 +48,7 @@ while sample < samples
   * LOW-NOISE MODE, both sections
   alter vmodei dc=3.3
   alter vmodeb dc=0
-  alter vcg dc=2.254
+  alter vcg dc=2.211
   alter vng dc=2.064
   alter vvref dc=1.200
   alter isink1 dc=4.98u

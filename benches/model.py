@@ -375,8 +375,8 @@ def loop_cells(mode_node):
         *switch_cell("", mode_node, ["0"] * TRIM_BITS),
         "xdivider vref b tap foot 0 captwin_divider",
         "xamp vdd 0 pg ng vcg c1 c2 vref fd modei modeb captwin_amp",
-        "xbias vdd 0 pg ng vcg captwin_bias",
-        "xstartup vdd 0 pg ng b x captwin_startup",
+        "xbias vdd 0 pg ng vcg b captwin_bias",
+        "xstartup vdd 0 pg ng b x c2 captwin_startup",
         "xready vdd 0 pg ng fd x ready captwin_ready",
     ]
 
@@ -388,8 +388,11 @@ def mirror_body(mode, vdd, ic2, ng):
         *loop_cells("mode"),
         "",
         # Both collectors sink IC2, and NG is held, so the current that the source at NG
-        # takes is the mirror's output less IC2.
+        # takes is the mirror's output less IC2. With VCG taken from the bases, a fresh operating
+        # point here can need more than 100 direct Newton iterations, and the gmin stepping that
+        # follows ends in a singular matrix at the collectors.
         "* CORE STAND-IN",
+        ".option itl1=500",
         f"isink1 c1 0 dc {ic2:.6g}",
         f"isink2 c2 0 dc {ic2:.6g}",
         f"vng ng 0 {ng:.6g}",

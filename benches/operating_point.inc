@@ -7,8 +7,8 @@
 .option sparse noopiter
 .nodeset v(vref)={mode*1.2001 + (1-mode)*1.1986}
 .nodeset v(xdut.xopen.b)={mode*1.0435 + (1-mode)*1.0419}
-.nodeset v(xdut.xopen.c1)={mode*1.3388 + (1-mode)*1.3276}
-.nodeset v(xdut.xopen.c2)={mode*1.3434 + (1-mode)*1.3321}
+.nodeset v(xdut.xopen.c1)={mode*1.3031 + (1-mode)*1.3073}
+.nodeset v(xdut.xopen.c2)={mode*1.3075 + (1-mode)*1.3118}
 .nodeset v(xdut.xopen.e2)={mode*0.4275 + (1-mode)*0.5505}
 .nodeset v(xdut.xopen.fd)={vdd + mode*(-0.7313) + (1-mode)*(-0.7229)}
 .nodeset v(xdut.xopen.foot)={mode*0.0014 + (1-mode)*1.1986}
@@ -23,7 +23,7 @@
 .nodeset v(xdut.xopen.t3)={mode*0.048 + (1-mode)*0.0004}
 .nodeset v(xdut.xopen.t4)={mode*0.0478 + (1-mode)*0.0004}
 .nodeset v(xdut.xopen.tap)={mode*1.0436 + (1-mode)*1.1986}
-.nodeset v(xdut.xopen.vcg)={mode*2.2541 + (1-mode)*2.2364}
+.nodeset v(xdut.xopen.vcg)={mode*2.2111 + (1-mode)*2.2118}
 .nodeset v(xdut.xopen.x)={mode*0.0107 + (1-mode)*0.0109}
 .nodeset v(xdut.xopen.modei)={vdd*mode} v(xdut.xopen.modeb)={vdd*(1-mode)}
 .nodeset v(xdut.xopen.l0)={mode*0.0486 + (1-mode)*0.0365} v(xdut.xopen.l1)={mode*0.0486 + (1-mode)*0.0364}

@@ -15,6 +15,10 @@ T {X is a mirror gate, not a logic node
 MI injects 6 times what MU gives and MK leaves,
 so the injection fades as the bases come up
 and NG is never charged past its working value} 260 110 0 0 0.3 0.3 {}
+T {MI2 holds the Q2 collector down while the leg
+injects and Q2 is still off, against the rise of NG
+through Cc; 3 times MX, so VCG need not be up
+for the leg to start the mirror through MI} 680 110 0 0 0.3 0.3 {}
 T {0.1 pF lifts X at a supply step, against the
 channel charge MU draws from X as it turns on,
 so READY is forced low within the edge} 260 -330 0 0 0.3 0.3 {}
@@ -24,6 +28,7 @@ C {iopin.sym} 620 -60 0 0 {name=p3 lab=PG}
 C {ipin.sym} -220 -200 0 0 {name=p4 lab=NG}
 C {ipin.sym} -220 -40 0 0 {name=p5 lab=B}
 C {opin.sym} 620 -110 0 0 {name=p6 lab=X}
+C {iopin.sym} 620 -10 0 0 {name=p7 lab=C2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MU
 l=200u
 w=0.15u
@@ -81,3 +86,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 300 -230 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 300 -170 0 1 {name=l18 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=MI2
+l=20u
+w=0.9u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -40 0 0 {name=l19 sig_type=std_logic lab=X}
+C {lab_pin.sym} 720 -70 0 1 {name=l20 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 720 -40 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -10 0 1 {name=l22 sig_type=std_logic lab=VSS}

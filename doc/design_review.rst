@@ -341,3 +341,22 @@ The plan gained a curvature-corrected low-noise core. Its section of the plan wa
      - serious
      - Switches ten times wider (800 um, about 1.7 ohm), so that codes differ by under 0.5 ppm/C. A series switch beside each shunt switch was tried first and dropped, because the code sweeps could not be solved (design note on curvature correction).
      - The model records' TC and step at every code.
+
+
+Findings on the whole circuit after the corrected core
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - 1 us supply ramp, low-power mode: Q2 reaches 2.20 V collector-emitter at tt.
+     - serious
+     - VCG follows the bases through two PMOS followers; the start-up leg also pulls C2 while it injects.
+     - Own row hbt_vce on the edges bench.

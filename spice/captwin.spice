@@ -9,8 +9,8 @@ xcore c1 c2 b e2 r1m ne re1 re2 t1 t2 t3 t4 VSS l0 l1 l2 l3 l4 t1 t2 t3 t4 VSS c
 xdivider VREF_SENSE b tap foot VSS captwin_divider
 xswitch VDD VSS MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 modei modeb r1m ne re1 re2 t1 t2 t3 t4 tap b foot l0 l1 l2 l3 l4 captwin_switch
 xamp VDD VSS pg ng vcg c1 c2 VREF_DRIVE fd modei modeb captwin_amp
-xbias VDD VSS pg ng vcg captwin_bias
-xstartup VDD VSS pg ng b x captwin_startup
+xbias VDD VSS pg ng vcg b captwin_bias
+xstartup VDD VSS pg ng b x c2 captwin_startup
 xready VDD VSS pg ng fd x READY captwin_ready
 xbuffer VDD VSS pg VREF_DRIVE modei modeb BUFEN VREFBUF VREFBUF_SENSE captwin_buffer
 .ends captwin_open

@@ -7,7 +7,7 @@ The core compares collector currents: a PMOS mirror forces equal currents into Q
 ```
  VDD ─┬──────────────┬───────────────┬─────────────┬───────────────┐
   captwin_startup  captwin_amp     captwin_bias   captwin_ready ─── READY
-  (pulls pg by b's shortfall)  mirror pg/ng,   (vcg from pg,  (IC copy against
+  (pulls pg and c2 by b's shortfall)  mirror pg/ng,   (vcg from b,  (IC copy against
       │             cascodes, CG,    kept up by ng)  follower copy)
       └──── pg ─────┤ follower       │                 │
                     │  ◄─ c1, c2 ── vcg                │
