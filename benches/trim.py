@@ -24,6 +24,7 @@ SUPPLIES_V = (3.0, 3.3, 3.6)
 SUPPLY_STEP_V = 0.3
 TC_TEMPS_C = tuple(range(0, 71))
 LOW_NOISE, LOW_POWER = 1, 0  # MODE
+LOW_POWER_TEMPS_C = (0, TRIM_TEMP_C, 70)
 
 # RUNNING STATE
 WORKING_VREF_V = (1.0, 1.4)
@@ -36,6 +37,7 @@ RELAXED_GMIN = 1e-12  # S, for a low-noise deck that KLU does not solve at the s
 # their names when the core is extracted.
 IC1_PROBES = ("@n.xdut.xopen.xamp.xmc1.nsg13_hv_nmos[ids]", "@n.xdut.xopen.xamp.xmc1s.nsg13_hv_nmos[ids]")
 VECTORS = ("v(vref)", "ic1", "v(vrefbuf)")
+READY_VECTORS = ("ready_share",)  # READY over VDD, in a file of its own beside each analysis
 
 VREF_LOAD = "XCL VREF 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1"  # 2 pF
 READY_LOAD = "XCR READY 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1"  # 100 fF
@@ -112,7 +114,7 @@ def deck_text(settings, title, mode, code, vdd, control):
         "XDUT VDD 0 VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 READY BUFEN VREFBUF captwin",
         adc_load_line(mode),
         "",
-        f".save v(VREF) v(VREFBUF) {' '.join(IC1_PROBES)}",
+        f".save v(VREF) v(VREFBUF) v(READY) v(VDD) {' '.join(IC1_PROBES)}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -124,14 +126,21 @@ def deck_text(settings, title, mode, code, vdd, control):
 
 
 def analysis(command, temp_c, file_name):
-    """One operating point or DC sweep, written to file_name as VREF, IC1 and VREFBUF against its scale."""
+    """One operating point or DC sweep, written to file_name as VREF, IC1 and VREFBUF against its scale,
+    and to ready_file(file_name) as READY's share of VDD."""
     return [
         f"option temp={temp_c:g}",
         command,
         f"let ic1 = {' + '.join(IC1_PROBES)}",
         f"wrdata {file_name} {' '.join(VECTORS)}",
+        "let ready_share = v(ready) / v(vdd)",
+        f"wrdata {ready_file(file_name)} {' '.join(READY_VECTORS)}",
         "destroy all",
     ]
+
+
+def ready_file(file_name):
+    return f"ready_{file_name}"
 
 
 # RUNNING STATE
@@ -176,6 +185,16 @@ def read_points(settings, file_name, scale, wanted, mode, buffer=False):
         if buffer:
             check_buffer(f"{file_name}, {key:g}", vrefbuf)
     return {key: vrefbuf if buffer else vref for key, (vref, _, vrefbuf) in points.items()}
+
+
+def read_ready(settings, file_name, scale, wanted):
+    """READY's share of VDD at each wanted point of a written analysis."""
+    path = settings.run_dir / ready_file(file_name)
+    points = points_at(read_columns(path, READY_VECTORS, scale), wanted, path)
+    for key, (share,) in points.items():
+        if not -0.05 <= share <= 1.05:
+            raise BenchError(f"{path}, {key:g}: READY reads {share:.4g} of VDD, outside its supply")
+    return {key: share for key, (share,) in points.items()}
 
 
 def check_agreement(label, first, second, meaning):
@@ -275,6 +294,14 @@ def read_outward(settings, sweep, mode, buffer=False):
     return dict(sorted((halves[0] | halves[1]).items()))
 
 
+def ready_outward(settings, sweep):
+    """READY's share of VDD over the whole range from both halves."""
+    levels = {}
+    for index, (_, wanted) in enumerate(outward(*sweep.grid)):
+        levels |= read_ready(settings, f"{sweep.stem}_{index}.txt", sweep.scale, wanted)
+    return dict(sorted(levels.items()))
+
+
 @dataclass
 class Sweep:
     stem: str
@@ -298,7 +325,8 @@ def sweep_codes(settings):
 
 # HELD CODE
 def held_code(settings, code):
-    """VREF at code over temperature at the corner's supply, and VREF and VREFBUF over supply at 27 C."""
+    """VREF at code over temperature at the corner's supply, VREF and VREFBUF over supply at 27 C, and
+    READY's lowest share of VDD over both sweeps."""
     temps = Sweep("temps", "temp-sweep", ("temp", TRIM_TEMP_C, TC_TEMPS_C[0], TC_TEMPS_C[-1], 1))
     supplies = Sweep("supplies", "v-sweep", ("vsup", settings.vdd, SUPPLIES_V[0], SUPPLIES_V[-1], SUPPLY_STEP_V))
     control = sweep_analyses(temps, TRIM_TEMP_C) + sweep_analyses(supplies, TRIM_TEMP_C)
@@ -307,16 +335,30 @@ def held_code(settings, code):
         read_outward(settings, temps, LOW_NOISE),
         read_outward(settings, supplies, LOW_NOISE),
         read_outward(settings, supplies, LOW_NOISE, buffer=True),
+        min(min(ready_outward(settings, temps).values()), min(ready_outward(settings, supplies).values())),
     )
     return solved(settings, "held", text, [TRIM_TEMP_C] * 4, read, LOW_NOISE, settings.vdd)
 
 
-def low_power_vref(settings, code):
-    # A sweep of one point writes its temperature as the scale, which an operating point does not.
-    control = analysis(f"dc temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1", TRIM_TEMP_C, "low_power.txt")
+def low_power_points(settings, code):
+    """Low-power VREF at 27 C, and READY's lowest share of VDD at 0 C, 27 C and 70 C.
+
+    Each sweep starts at 27 C, where the operating point is nearest the guide, and takes one step out."""
+    cold, nominal, hot = LOW_POWER_TEMPS_C
+    halves = (("low_power_0.txt", [nominal, cold]), ("low_power_1.txt", [nominal, hot]))
+    control = []
+    for file_name, (start, end) in halves:
+        control += analysis(f"dc temp {start} {end} {end - start}", TRIM_TEMP_C, file_name)
     text = deck_text(settings, f"low-power mode at code {code}", LOW_POWER, code, settings.vdd, control)
-    read = lambda: read_points(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C], LOW_POWER)[TRIM_TEMP_C]  # noqa: E731
-    return solved(settings, "low_power", text, [TRIM_TEMP_C], read, LOW_POWER, settings.vdd)
+
+    def read():
+        vref = [read_points(settings, file_name, "temp-sweep", wanted, LOW_POWER) for file_name, wanted in halves]
+        check_agreement(f"low-power mode at {nominal} C, both halves", vref[0][nominal], vref[1][nominal],
+                        "the two sweeps found two states")
+        ready = [read_ready(settings, file_name, "temp-sweep", wanted) for file_name, wanted in halves]
+        return vref[0][nominal], min(min(levels.values()) for levels in ready)
+
+    return solved(settings, "low_power", text, [TRIM_TEMP_C] * 2, read, LOW_POWER, settings.vdd)
 
 
 # FIGURES
@@ -325,8 +367,8 @@ def run(settings):
     code, _ = pick_code(sweep_path, TARGET_V)
     untrimmed_err_mv = (vref_by_code[NOMINAL_CODE] - TARGET_V) * 1e3
 
-    temp_vref, supply_vref, supply_vrefbuf = held_code(settings, code)
-    low_power = low_power_vref(settings, code)
+    temp_vref, supply_vref, supply_vrefbuf, ready_low_noise = held_code(settings, code)
+    low_power, ready_low_power = low_power_points(settings, code)
 
     # The two runs must draw the same mismatch sample, and VREF must not depend on the
     # sweep that reached it.
@@ -366,6 +408,7 @@ def run(settings):
         "bow_uv": f"{bow(tc_path) * 1e6:.2f}",
         "lp_delta_mv": f"{lp_delta_mv:.3f}",
         "lp_err_mv": f"{lp_err_mv:.3f}",
+        "ready_min_pct": f"{min(ready_low_noise, ready_low_power) * 100:.2f}",
     }
 
 

@@ -178,6 +178,19 @@ def test_analysis_writes_vref_and_both_cascode_sections():
     assert lines[-1] == "destroy all"
 
 
+def test_analysis_writes_ready_over_vdd():
+    lines = trim.analysis("dc temp 0 70 1", 27, "temps.txt")
+    assert "let ready_share = v(ready) / v(vdd)" in lines
+    assert "wrdata ready_temps.txt ready_share" in lines
+    assert lines.index("wrdata ready_temps.txt ready_share") < lines.index("destroy all")
+
+
+def test_deck_saves_ready_and_vdd(tmp_path):
+    lines = trim.deck_text(settings(tmp_path), "code sweep", trim.LOW_NOISE, 16, 3.3, ["op"]).splitlines()
+    saved = next(line for line in lines if line.startswith(".save")).split()
+    assert "v(READY)" in saved and "v(VDD)" in saved
+
+
 # OUTWARD SWEEPS
 def test_outward_starts_both_halves_at_the_guide():
     down, up = trim.outward("temp", 27, 0, 70, 1)
@@ -299,4 +312,61 @@ def test_solver_ladder_fails_loudly(tmp_path, monkeypatch):
 
 def test_written_files_are_found():
     text = "\n".join(trim.analysis("dc temp 27 0 -1", 27, "temps_0.txt") + trim.analysis("dc temp 27 70 1", 27, "temps_1.txt"))
-    assert trim.WRITTEN_FILE.findall(text) == ["temps_0.txt", "temps_1.txt"]
+    assert trim.WRITTEN_FILE.findall(text) == ["temps_0.txt", "ready_temps_0.txt", "temps_1.txt", "ready_temps_1.txt"]
+
+
+# READY
+def write_ready(path, scale, points):
+    body = "".join(f" {level:.6e} {share:.6e}\n" for level, share in points)
+    path.write_text(f" {scale} ready_share\n" + body, encoding="utf-8")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ready_levels_in_either_order(tmp_path, order):
+    points = [(3.0, 0.9999), (3.3, 0.0001), (3.6, 0.9998)][::order]
+    write_ready(tmp_path / "ready_supplies_0.txt", "v-sweep", points)
+    levels = trim.read_ready(SimpleNamespace(run_dir=tmp_path), "supplies_0.txt", "v-sweep", trim.SUPPLIES_V)
+    assert levels == {3.0: pytest.approx(0.9999), 3.3: pytest.approx(0.0001), 3.6: pytest.approx(0.9998)}
+
+
+@pytest.mark.parametrize("low_half", [0, 1])
+def test_lowest_ready_from_either_half(tmp_path, low_half):
+    sweep = trim.Sweep("temps", "temp-sweep", ("temp", 27, 0, 70, 1))
+    for index, (_, wanted) in enumerate(trim.outward(*sweep.grid)):
+        low = 0.02 if index == low_half else 0.97
+        write_ready(tmp_path / f"ready_temps_{index}.txt", "temp-sweep", [(t, low if t == wanted[-1] else 0.999) for t in wanted])
+    levels = trim.ready_outward(SimpleNamespace(run_dir=tmp_path), sweep)
+    assert list(levels) == list(range(71))
+    lowest = min(levels, key=levels.get)
+    assert lowest == (0 if low_half == 0 else 70) and levels[lowest] == pytest.approx(0.02)
+    assert levels[0 if low_half else 70] == pytest.approx(0.97)
+
+
+def test_ready_missing_point_fails(tmp_path):
+    write_ready(tmp_path / "ready_low_power_0.txt", "temp-sweep", [(27, 1.0)])
+    with pytest.raises(BenchError, match="no point at 0"):
+        trim.read_ready(SimpleNamespace(run_dir=tmp_path), "low_power_0.txt", "temp-sweep", [27, 0])
+
+
+def test_ready_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        trim.read_ready(SimpleNamespace(run_dir=tmp_path), "low_power_0.txt", "temp-sweep", [27, 0])
+
+
+def test_ready_garbled_fails(tmp_path):
+    (tmp_path / "ready_low_power_0.txt").write_text(" temp-sweep ready_share\n 2.7e+01 nan\n 0.0e+00 1.0e+00\n", encoding="utf-8")
+    with pytest.raises(BenchError, match="cannot read"):
+        trim.read_ready(SimpleNamespace(run_dir=tmp_path), "low_power_0.txt", "temp-sweep", [27, 0])
+
+
+@pytest.mark.parametrize("share", [3.3, -0.4])
+def test_ready_in_volts_fails(tmp_path, share):
+    write_ready(tmp_path / "ready_low_power_0.txt", "temp-sweep", [(27, share), (0, 1.0)])
+    with pytest.raises(BenchError, match="outside its supply"):
+        trim.read_ready(SimpleNamespace(run_dir=tmp_path), "low_power_0.txt", "temp-sweep", [27, 0])
+
+
+def test_ready_other_vector_fails(tmp_path):
+    (tmp_path / "ready_low_power_0.txt").write_text(" temp-sweep v(ready)\n 2.7e+01 3.3e+00\n 0.0e+00 3.3e+00\n", encoding="utf-8")
+    with pytest.raises(BenchError, match="expected the columns"):
+        trim.read_ready(SimpleNamespace(run_dir=tmp_path), "low_power_0.txt", "temp-sweep", [27, 0])
