@@ -2,6 +2,7 @@ captwin buffer offset from VREF at a DC load, low-noise mode
 
 .include spice/captwin.spice
 .include benches/operating_point.inc
+.option sparse noopiter
 .include benches/adc_load.inc
 .param mode=1
 

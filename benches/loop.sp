@@ -29,8 +29,10 @@ xadc vrefbuf adc_load cl_pf=200 idc={mode*2e-6} kicks=0
 
 * KLU's operating point of the corrected core at ss in low-noise mode ends in "Transient op failed"
 * at the sign-off gmin of 1e-14 S and is found at 1e-12 S, which draws 1 pA a volt. With VCG taken
-* from the bases, direct Newton at ss in low-power mode needs more than the default 100 iterations,
-* and the gmin and source stepping that follow end in NaN.
+* from the bases and the follower's whole current through FD, KLU from all nodes at zero failed at
+* one corner or another whatever the iteration limits, so the small-signal benches' guide is
+* included, and direct Newton from it is given up to 500 iterations.
+.include benches/operating_point.inc
 .option gmin=1e-12 itl1=500
 
 * PROBE
@@ -38,9 +40,8 @@ vprobe vref sense dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 
 .control
-* The operating point is solved on KLU without the guide of the small-signal benches. From the
-* guide, on SPARSE, the low-power operating point at ss fell into the all-off state once
-* captwin_buffer was added.
+* The operating point is solved on KLU from the guide. On SPARSE, from the same guide, the low-power
+* operating point at ss fell into the all-off state once captwin_buffer was added.
 op
 let vref_op = v(vref)
 print vref_op

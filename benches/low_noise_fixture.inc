@@ -1,6 +1,7 @@
 * static low-noise operation at code 16, shared by the small-signal benches on VDD
 .include spice/captwin.spice
 .include benches/operating_point.inc
+.option sparse noopiter
 .include benches/adc_load.inc
 .param mode=1
 

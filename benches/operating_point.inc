@@ -1,10 +1,8 @@
 * running state at tt, 3.3 V, 27 C, code 16, for both values of mode, read off the schematic's operating point; .op needs only a guide near it
 * Without it .op falls into gmin and source stepping and ends in NaN, so every small-signal bench includes it.
 * fd and pg hang from VDD and are set relative to it.
-* From this guide KLU fails in some circuits and samples, and direct Newton iterations end in NaN
-* on the extracted core and cost most of the run, so every deck that includes it solves its
-* operating point with SPARSE, starting with gmin stepping.
-.option sparse noopiter
+* Each deck picks its own solver. From this guide KLU fails in some circuits and samples, and direct
+* Newton iterations end in NaN on the extracted core, so most decks add ".option sparse noopiter".
 .nodeset v(vref)={mode*1.2001 + (1-mode)*1.1986}
 .nodeset v(xdut.xopen.b)={mode*1.0435 + (1-mode)*1.0419}
 .nodeset v(xdut.xopen.c1)={mode*1.3031 + (1-mode)*1.3073}

@@ -251,9 +251,9 @@ def control_start(text):
 
 
 def guided_sparse(text, mode, vdd):
-    # The guide selects SPARSE itself, and sets pg and fd from vdd, so vdd is the supply of this deck.
+    # The guide sets pg and fd from vdd, so vdd is the supply of this deck.
     start = control_start(text)
-    guide = [f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"']
+    guide = [f".param mode={mode} vdd={vdd:g}", f'.include "{GUIDE}"', ".option sparse noopiter"]
     return text[:start] + "\n" + "\n".join(guide) + text[start:]
 
 

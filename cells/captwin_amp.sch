@@ -16,10 +16,14 @@ dumps its charge into PG or NG when the section is cut} 0 40 0 0 0.3 0.3 {}
 T {DPG, DNG and DVR cancel the channel charge the
 section switches dump at a mode change
 each is half the switch width on its node} 0 440 0 0 0.3 0.3 {}
-T {one-unit follower drains through the FD diode
+T {both follower sections drain through the FD diode
 which READY copies
 MSF sits between FS and VREF, so the cut section
 leaves no floating node on VREF} 820 -720 0 0 0.3 0.3 {}
+T {MFD99 is 112 units, not 99: the follower carries 2.35 IC in
+low-noise mode and 2.05 IC in low-power mode, so each FD unit
+carries the same share of IC in both modes
+MSFD cuts it in low-power mode, as MSD cuts MD99} 1200 -720 0 0 0.3 0.3 {}
 T {Cc about 0.22 pF from NG to C2, fed back through the
 Q2-side cascode, so there is no right-half-plane zero
 CG about 3.8 pF to VSS sets the dominant pole and keeps
@@ -30,7 +34,6 @@ N 80 -520 220 -520 {}
 N 220 -520 480 -520 {}
 N 480 -520 620 -520 {}
 N 620 -520 880 -520 {}
-N 880 -520 1020 -520 {}
 N 220 -520 220 -470 {}
 N 150 -440 180 -440 {}
 N 150 -440 150 -400 {}
@@ -89,7 +92,6 @@ N 880 -290 880 -220 {}
 N 920 -340 950 -340 {}
 N 950 -340 950 -290 {}
 N 950 -290 880 -290 {}
-N 1020 -520 1020 -220 {}
 N 920 -190 950 -190 {}
 N 950 -190 980 -190 {}
 N 950 -190 950 -150 {}
@@ -442,3 +444,28 @@ C {lab_pin.sym} 970 -930 0 1 {name=l128 sig_type=std_logic lab=VDD,mo1d[1:3]}
 C {lab_pin.sym} 970 -870 0 1 {name=l129 sig_type=std_logic lab=mo1d[1:3],NG}
 C {lab_pin.sym} 930 -900 0 0 {name=l130 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 970 -900 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -220 0 1 {name=l60 sig_type=std_logic lab=FD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -560 0 0 {name=MFD99
+l=2u
+w=112u
+ng=112
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -560 0 0 {name=l61 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1220 -590 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -560 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -530 0 1 {name=l64 sig_type=std_logic lab=DF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -440 0 0 {name=MSFD
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -440 0 0 {name=l65 sig_type=std_logic lab=MODEB}
+C {lab_pin.sym} 1220 -470 0 1 {name=l66 sig_type=std_logic lab=DF}
+C {lab_pin.sym} 1220 -440 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -410 0 1 {name=l68 sig_type=std_logic lab=FD}

@@ -12,9 +12,9 @@ MCH keeps the copy off while NG is pinned
 near VDD in the supply ramp, when IC2 runs
 ahead of IC1; 10 um wide so that READY
 still works at 2.7 V at ss and 0 C} 220 -470 0 0 0.3 0.3 {}
-T {MTS sinks a third of 0.34 of the follower copy
-READY trips near half the nominal IC
-while VREF is still rising} -60 170 0 0 0.3 0.3 {}
+T {MTS sinks 0.095 of the follower copy, so the
+comparator trips at half the nominal IC in both modes
+(IC copy twice the threshold at 27 C, tt and ss)} -60 170 0 0 0.3 0.3 {}
 T {CR integrates the surplus of the IC copy, so
 READY waits out the low-power loop's approach
 from below after a start (64 us time constant)
@@ -101,7 +101,7 @@ C {lab_pin.sym} 280 -110 0 1 {name=l14 sig_type=std_logic lab=H}
 C {lab_pin.sym} 280 -80 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -50 0 1 {name=l16 sig_type=std_logic lab=R}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 40 0 0 {name=MTS
-l=30u
+l=36u
 w=0.41u
 ng=1
 m=1

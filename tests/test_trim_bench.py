@@ -256,9 +256,9 @@ def test_case_files_match_generator():
 
 # SOLVER
 def test_the_guide_goes_ahead_of_the_control_section():
-    assert ".option sparse" in trim.GUIDE.read_text(encoding="utf-8")
+    assert ".nodeset v(vref)" in trim.GUIDE.read_text(encoding="utf-8")
     text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
-    guide = f'.param mode=0 vdd=3\n.include "{trim.GUIDE}"\n'
+    guide = f'.param mode=0 vdd=3\n.include "{trim.GUIDE}"\n.option sparse noopiter\n'
     assert trim.guided_sparse(text, 0, 3.0) == "* deck\nr1 a 0 1\n" + guide + ".control\nop\n.endc\n.end\n"
 
 
