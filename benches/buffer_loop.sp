@@ -26,14 +26,18 @@ xready_load ready 0 cap_cmim w=8.12e-6 l=8.12e-6 m=1
 * With no DC load the follower runs at its least current, so its pole at VREFBUF is lowest.
 xadc vrefbuf adc_load cl_pf={cl_pf} idc=0 kicks=0
 
+* KLU from all nodes at zero lost the operating point at tt once VCG was taken from the bases and the
+* follower's whole current ran through FD, so the deck starts from the small-signal benches' guide.
+.param mode=1
+.include benches/operating_point.inc
+.option itl1=500
+
 * PROBE
 vprobe vrefbuf sense dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 
 .control
-* The operating point is solved on KLU without the guide of the small-signal benches. From the
-* guide, on SPARSE, the low-power operating point at ss fell into the all-off state once
-* captwin_buffer was added.
+* The operating point is solved on KLU from the guide, with direct Newton.
 op
 let vref_op = v(vref)
 let vrefbuf_op = v(vrefbuf)

@@ -26,4 +26,4 @@ Adding MFD99 and MSFD moves the kit's mismatch draws of every cell after captwin
 
 ## Operating point of the loop bench
 
-With this change, the loop bench's KLU operating point from all nodes at zero failed at tt in low-noise mode. Raising the iteration limits moved the failure to ss in low-power mode, and SPARSE from zero took up to 11 minutes a run. The loop bench now includes the operating-point guide of the small-signal benches and solves it on KLU with direct Newton (up to 500 iterations), which reached the running state at all six corner and mode runs in 11 s to 26 s. The guide no longer selects SPARSE itself. The decks that want SPARSE from gmin stepping (the low-noise fixture, buffer_dc and the trim bench's third attempt) add that option beside the include.
+With this change, the loop bench's KLU operating point from all nodes at zero failed at tt in low-noise mode. Raising the iteration limits moved the failure to ss in low-power mode, and SPARSE from zero took up to 11 minutes a run. The loop bench now includes the operating-point guide of the small-signal benches and solves it on KLU with direct Newton (up to 500 iterations), which reached the running state at all six corner and mode runs in 11 s to 26 s. The buffer's loop bench lost its operating point at tt in the same way in the CI run of commit 395dd4a, and takes the same remedy (all six runs reached the running state from the guide, 8 s to 19 s each). The guide no longer selects SPARSE itself. The decks that want SPARSE from gmin stepping (the low-noise fixture, buffer_dc and the trim bench's third attempt) add that option beside the include.
