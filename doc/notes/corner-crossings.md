@@ -58,7 +58,7 @@ The buffer's benches were run once, outside CI, at the same crossings on the cir
 | buffer_wake settle_us | 25.1 | 37.6 | 29.6 | 33.1 |
 | buffer_wake vref_edge_mv | 0.168 | 0.129 | 0.145 | 0.149 |
 
-Every figure met its row. The loop bench found no operating point at ff with wcs passives: its deck solves .op on KLU without the guide, which ended in "Transient op failed" at both loads. The same deck with the operating-point guide added (SPARSE), run by hand from the run folder, reached the running state (VREF 1.1876 V) and gave the phase margins in the table. We list this case rather than change the bench, since the locked corners converge on KLU and the guide costs several times the run time there (design note on the buffer benches).
+Every figure met its row. The loop bench found no operating point at ff with wcs passives: its deck then solved .op on KLU without the guide, which ended in "Transient op failed" at both loads. The same deck with the operating-point guide added (SPARSE), run by hand from the run folder, reached the running state (VREF 1.1876 V) and gave the phase margins in the table. We list this case rather than change the bench, since the locked corners converge on KLU and the guide costs several times the run time there (design note on the buffer benches).
 
 ## Curvature-corrected core
 
