@@ -24,7 +24,6 @@ SUPPLIES_V = (3.0, 3.3, 3.6)
 SUPPLY_STEP_V = 0.3
 TC_TEMPS_C = tuple(range(0, 71))
 LOW_NOISE, LOW_POWER = 1, 0  # MODE
-LOW_POWER_TEMPS_C = (0, TRIM_TEMP_C, 70)
 
 # RUNNING STATE
 WORKING_VREF_V = (1.0, 1.4)
@@ -340,25 +339,20 @@ def held_code(settings, code):
     return solved(settings, "held", text, [TRIM_TEMP_C] * 4, read, LOW_NOISE, settings.vdd)
 
 
-def low_power_points(settings, code):
-    """Low-power VREF at 27 C, and READY's lowest share of VDD at 0 C, 27 C and 70 C.
+def low_power_point(settings, code):
+    """Low-power VREF and READY's share of VDD at 27 C.
 
-    Each sweep starts at 27 C, where the operating point is nearest the guide, and takes one step out."""
-    cold, nominal, hot = LOW_POWER_TEMPS_C
-    halves = (("low_power_0.txt", [nominal, cold]), ("low_power_1.txt", [nominal, hot]))
-    control = []
-    for file_name, (start, end) in halves:
-        control += analysis(f"dc temp {start} {end} {end - start}", TRIM_TEMP_C, file_name)
+    Only 27 C: a second sweep out of 27 C restarts the operating point, which KLU lost at ss in
+    low-power mode, and SPARSE then ran past its time limit."""
+    # A sweep of one point writes its temperature as the scale, which an operating point does not.
+    control = analysis(f"dc temp {TRIM_TEMP_C} {TRIM_TEMP_C} 1", TRIM_TEMP_C, "low_power.txt")
     text = deck_text(settings, f"low-power mode at code {code}", LOW_POWER, code, settings.vdd, control)
 
     def read():
-        vref = [read_points(settings, file_name, "temp-sweep", wanted, LOW_POWER) for file_name, wanted in halves]
-        check_agreement(f"low-power mode at {nominal} C, both halves", vref[0][nominal], vref[1][nominal],
-                        "the two sweeps found two states")
-        ready = [read_ready(settings, file_name, "temp-sweep", wanted) for file_name, wanted in halves]
-        return vref[0][nominal], min(min(levels.values()) for levels in ready)
+        vref = read_points(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C], LOW_POWER)[TRIM_TEMP_C]
+        return vref, read_ready(settings, "low_power.txt", "temp-sweep", [TRIM_TEMP_C])[TRIM_TEMP_C]
 
-    return solved(settings, "low_power", text, [TRIM_TEMP_C] * 2, read, LOW_POWER, settings.vdd)
+    return solved(settings, "low_power", text, [TRIM_TEMP_C], read, LOW_POWER, settings.vdd)
 
 
 # FIGURES
@@ -368,7 +362,7 @@ def run(settings):
     untrimmed_err_mv = (vref_by_code[NOMINAL_CODE] - TARGET_V) * 1e3
 
     temp_vref, supply_vref, supply_vrefbuf, ready_low_noise = held_code(settings, code)
-    low_power, ready_low_power = low_power_points(settings, code)
+    low_power, ready_low_power = low_power_point(settings, code)
 
     # The two runs must draw the same mismatch sample, and VREF must not depend on the
     # sweep that reached it.

@@ -23,7 +23,9 @@ leaves no floating node on VREF} 820 -720 0 0 0.3 0.3 {}
 T {MFD99 is 112 units, not 99: the follower carries 2.35 IC in
 low-noise mode and 2.05 IC in low-power mode, so each FD unit
 carries the same share of IC in both modes
-MSFD cuts it in low-power mode, as MSD cuts MD99} 1200 -720 0 0 0.3 0.3 {}
+MSFD cuts it in low-power mode, as MSD cuts MD99
+MPDF ties DF to VDD in low-power mode; without it KLU lost
+the low-power operating point at ss} 1200 -720 0 0 0.3 0.3 {}
 T {Cc about 0.22 pF from NG to C2, fed back through the
 Q2-side cascode, so there is no right-half-plane zero
 CG about 3.8 pF to VSS sets the dominant pole and keeps
@@ -469,3 +471,15 @@ C {lab_pin.sym} 1180 -440 0 0 {name=l65 sig_type=std_logic lab=MODEB}
 C {lab_pin.sym} 1220 -470 0 1 {name=l66 sig_type=std_logic lab=DF}
 C {lab_pin.sym} 1220 -440 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -410 0 1 {name=l68 sig_type=std_logic lab=FD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -560 0 0 {name=MPDF
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -560 0 0 {name=l69 sig_type=std_logic lab=MODEI}
+C {lab_pin.sym} 1420 -590 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -560 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -530 0 1 {name=l72 sig_type=std_logic lab=DF}
