@@ -1,15 +1,15 @@
 * fitted at ff_3v6_70c, trim code 17
-* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 0adafa1
-* run: the CI run of commit 0adafa1
+* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 027d973
+* run: the CI run of commit 027d973
 .model captwin_fit captwin_model
-+ buf_offset=4.1441e-06
-+ buf_offset_kv=7.740283333e-05
-+ buf_offset_tc1=-3.353951274e-08
-+ buf_offset_tc2=-2.446733112e-10
++ buf_offset=4.1456e-06
++ buf_offset_kv=7.740116667e-05
++ buf_offset_tc1=-3.353489726e-08
++ buf_offset_tc2=-2.450510644e-10
 + buf_roff=120655.895
-+ buf_roff_tc1=0.003976195984
-+ buf_rout=0.432968775
-+ buf_rout_tc1=0.004755492295
++ buf_roff_tc1=0.003976195983
++ buf_rout=0.4329065927
++ buf_rout_tc1=0.004768670443
 + ln_beta=1079.876037
 + ln_beta_eg=-0.04595590817
 + ln_bottom=80141.37815
@@ -17,14 +17,14 @@
 + ln_bottom_tc2=3.832295836e-07
 + ln_eg=1.071805658
 + ln_eg_tc1=0.000190510285
-+ ln_flicker=8.347007379e-11
++ ln_flicker=8.347777601e-11
 + ln_foot=130.0910826
 + ln_foot_kv=-0.1558077217
 + ln_foot_tc1=0.003310681771
 + ln_is=6.137137448e-17
-+ ln_mirror=0.001222792236
-+ ln_mirror_kv=0.002181052672
-+ ln_mirror_tc1=1.769554541e-06
++ ln_mirror=0.001209633315
++ ln_mirror_kv=0.002191002717
++ ln_mirror_tc1=1.791931909e-06
 + ln_nf=1.023559982
 + ln_r1=10083.83032
 + ln_r1_kv=-0.001492953527
@@ -49,7 +49,7 @@
 + ln_top_high_tc2=2.099984463e-06
 + ln_top_tc1=0.0001230430949
 + ln_top_tc2=3.832299954e-07
-+ ln_white=2.917623119e-14
++ ln_white=2.916242173e-14
 + ln_xtb=0.1761581863
 + ln_xti=1.907135909
 + lp_beta=688.6059087
@@ -59,9 +59,9 @@
 + lp_gain=1.154990878
 + lp_gain_tc1=7.396540114e-11
 + lp_is=6.076510559e-17
-+ lp_mirror=0.0003470588894
-+ lp_mirror_kv=0.0006369867231
-+ lp_mirror_tc1=2.826352233e-07
++ lp_mirror=0.0003472168319
++ lp_mirror_kv=0.0006359926128
++ lp_mirror_tc1=3.007456302e-07
 + lp_nf=1.023122446
 + lp_r1=929288.8472
 + lp_r1_kv=-3.852103239e-08

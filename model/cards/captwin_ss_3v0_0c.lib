@@ -1,15 +1,15 @@
 * fitted at ss_3v0_0c, trim code 13
-* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 0adafa1
-* run: the CI run of commit 0adafa1
+* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 027d973
+* run: the CI run of commit 027d973
 .model captwin_fit captwin_model
-+ buf_offset=-8.6459e-06
-+ buf_offset_kv=8.350816667e-05
-+ buf_offset_tc1=-5.781437431e-08
-+ buf_offset_tc2=-7.213732004e-11
-+ buf_roff=147984.5196
-+ buf_roff_tc1=0.003880275107
-+ buf_rout=0.5622978069
-+ buf_rout_tc1=0.004246701974
++ buf_offset=-8.6476e-06
++ buf_offset_kv=8.351316667e-05
++ buf_offset_tc1=-5.783202904e-08
++ buf_offset_tc2=-7.210532784e-11
++ buf_roff=147985.553
++ buf_roff_tc1=0.003880022988
++ buf_rout=0.5622554426
++ buf_rout_tc1=0.00421668574
 + ln_beta=354.2984393
 + ln_beta_eg=-0.05841611494
 + ln_bottom=97203.90653
@@ -17,14 +17,14 @@
 + ln_bottom_tc2=3.861733831e-07
 + ln_eg=1.071689352
 + ln_eg_tc1=0.0001901860497
-+ ln_flicker=6.549042904e-11
++ ln_flicker=6.549858431e-11
 + ln_foot=148.1906002
 + ln_foot_kv=-0.1500649809
 + ln_foot_tc1=0.00338455955
 + ln_is=3.624819445e-17
-+ ln_mirror=0.0007069744916
-+ ln_mirror_kv=0.002373359264
-+ ln_mirror_tc1=2.111208982e-06
++ ln_mirror=0.0006909506267
++ ln_mirror_kv=0.002388874826
++ ln_mirror_tc1=2.146735335e-06
 + ln_nf=1.023806703
 + ln_r1=12150.15857
 + ln_r1_kv=-0.001459617923
@@ -49,7 +49,7 @@
 + ln_top_high_tc2=2.100003268e-06
 + ln_top_tc1=0.0001312856202
 + ln_top_tc2=3.861735795e-07
-+ ln_white=2.763371313e-14
++ ln_white=2.761402275e-14
 + ln_xtb=0.4909656527
 + ln_xti=1.908624457
 + lp_beta=246.662695
@@ -59,9 +59,9 @@
 + lp_gain=1.154992374
 + lp_gain_tc1=1.301046395e-10
 + lp_is=3.569399397e-17
-+ lp_mirror=0.0002391155485
-+ lp_mirror_kv=0.0006719091487
-+ lp_mirror_tc1=4.356320341e-07
++ lp_mirror=0.0002392784569
++ lp_mirror_kv=0.0006720596572
++ lp_mirror_tc1=4.451030981e-07
 + lp_nf=1.023131771
 + lp_r1=1542065.907
 + lp_r1_kv=-6.020836702e-08

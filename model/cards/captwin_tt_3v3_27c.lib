@@ -1,15 +1,15 @@
 * fitted at tt_3v3_27c, trim code 16
-* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 0adafa1
-* run: the CI run of commit 0adafa1
+* written by python3 benches/model.py, the model bench of signoff/captwin.toml, at commit 027d973
+* run: the CI run of commit 027d973
 .model captwin_fit captwin_model
-+ buf_offset=-2.3084e-06
-+ buf_offset_kv=8.03415e-05
-+ buf_offset_tc1=-4.411809523e-08
-+ buf_offset_tc2=-1.01904762e-10
++ buf_offset=-2.3086e-06
++ buf_offset_kv=8.033983333e-05
++ buf_offset_tc1=-4.411864156e-08
++ buf_offset_tc2=-1.015134738e-10
 + buf_roff=135121.4604
 + buf_roff_tc1=0.003934677824
-+ buf_rout=0.4939400508
-+ buf_rout_tc1=0.004457758526
++ buf_rout=0.4939474458
++ buf_rout_tc1=0.004461211253
 + ln_beta=610.9134073
 + ln_beta_eg=-0.05366178681
 + ln_bottom=88672.64233
@@ -17,14 +17,14 @@
 + ln_bottom_tc2=3.848431458e-07
 + ln_eg=1.071744789
 + ln_eg_tc1=0.0001903371248
-+ ln_flicker=7.264045692e-11
++ ln_flicker=7.264833421e-11
 + ln_foot=139.519875
 + ln_foot_kv=-0.1499429436
 + ln_foot_tc1=0.003347084658
 + ln_is=4.885280548e-17
-+ ln_mirror=0.0009645281129
-+ ln_mirror_kv=0.002271352028
-+ ln_mirror_tc1=1.933434961e-06
++ ln_mirror=0.000950174055
++ ln_mirror_kv=0.002284738306
++ ln_mirror_tc1=1.965490401e-06
 + ln_nf=1.023691543
 + ln_r1=11116.97502
 + ln_r1_kv=-0.001454511985
@@ -49,7 +49,7 @@
 + ln_top_high_tc2=2.099990538e-06
 + ln_top_tc1=0.0001275608579
 + ln_top_tc2=3.848432666e-07
-+ ln_white=2.806279425e-14
++ ln_white=2.804632988e-14
 + ln_xtb=0.3747735659
 + ln_xti=1.907806069
 + lp_beta=410.0481004
@@ -59,9 +59,9 @@
 + lp_gain=1.154991813
 + lp_gain_tc1=1.002430168e-10
 + lp_is=4.823028728e-17
-+ lp_mirror=0.0002968681054
-+ lp_mirror_kv=0.0006508442251
-+ lp_mirror_tc1=3.34025739e-07
++ lp_mirror=0.0002971606532
++ lp_mirror_kv=0.0006511589864
++ lp_mirror_tc1=3.445067284e-07
 + lp_nf=1.02312632
 + lp_r1=1235611.122
 + lp_r1_kv=-8.61148795e-08

@@ -14,7 +14,7 @@ The records are made from the card of a finished signoff run at typical:
 ```
 make records
 make records MODEL_CARD=build/signoff/captwin.sim.model/spec/model/tt_3v3_27c/captwin_model.lib
-make records MODEL_CARD=model/cards/captwin_tt_3v3_27c.lib MODEL_RUN="the CI run of commit 08e89df"
+make records MODEL_CARD=model/cards/captwin_tt_3v3_27c.lib MODEL_RUN="the CI run of commit 027d973"
 ```
 
 The first form reads the card that `signoff run` leaves in build/signoff/captwin/spec/model/tt_3v3_27c/, or without one runs the model bench at tt and reads the card that `signoff sim signoff/captwin.toml model --corner tt_3v3_27c` leaves, as the second form does. The third form reads a committed card, which is how the records here were made. A card from outside the project needs MODEL_RUN, words naming the run that fitted it, since the records name that run and never a folder. The target compiles the model with OpenVAF first. scripts/model_records.py then runs two ngspice decks in build/records/ (a temperature sweep of 64 model instances and a .noise run at 10 points a decade) and writes both records into this folder. The code nearest 1.200 V comes from scripts/pick_trim.py and the temperature coefficients from scripts/box_tc.py, the same scripts the trim bench uses.
