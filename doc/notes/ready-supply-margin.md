@@ -4,13 +4,13 @@ READY needs the IC copy to reach the comparator node through MCH, whose gate is 
 
 MCH is now 10 um wide instead of 1 um, so it passes the copy with about 75 mV less gate drive, and the copy itself is now a third of a mirror unit, which saves about 35 mV more. MCH still holds the copy off while ng is pinned near VDD early in the supply ramp.
 
-The powerup bench prints ready_vdd_v, the supply at which READY first rises. It now equals the final supply at every corner, because READY waits for CR and first rises 296 us to 660 us into the run, after the 100 us ramp has ended. The margin is therefore shown by powerup runs at a fixed lower supply at ss and 0 C (the powerup deck in ngspice with the ss corner header, supply ramped to the level shown):
+The powerup bench prints ready_vdd_v, the supply at which READY first rises. It now equals the final supply at every corner, because READY waits for CR and first rises 296 us to 660 us into the run, after the 100 us ramp has ended. The margin is therefore shown by powerup runs at a fixed lower supply at ss and 0 C. The landed schematic's column came from the powerup deck in ngspice with the ss corner header; the last two columns are from `signoff sim signoff/captwin.toml powerup --corner ss_3v0_0c --at vdd=2.7,2.65` with the READY threshold at half the nominal IC (design note on the READY threshold), on the extracted core with the other cells as schematics:
 
 | supply | landed schematic, low-noise | now, low-noise | now, low-power |
 |---|---|---|---|
 | 2.85 V | READY rises | | |
 | 2.80 V | READY stays low | | |
-| 2.70 V | | READY rises at 913 us | READY rises at 681 us |
-| 2.65 V | | READY stays low | READY rises at 1001 us |
+| 2.70 V | | READY rises at 634 us | READY rises at 527 us |
+| 2.65 V | | READY stays low | READY rises at 586 us |
 
-READY now works about 0.3 V below the bottom of the range at ss and 0 C, against about 0.15 V before. Near its floor READY is slow, because the surplus that charges CR shrinks with the drop across MCH.
+READY works about 0.3 V below the bottom of the range at ss and 0 C. Near its floor READY is slow, because the surplus that charges CR shrinks with the drop across MCH.
