@@ -361,7 +361,7 @@ Findings on the whole circuit after the corrected core
      - VCG follows the bases through two PMOS followers; the start-up leg also pulls C2 while it injects.
      - Own row hbt_vce on the edges bench.
    * - Y1
-     - READY at 0 V in low-noise mode on 2 of 30 mismatch samples: its threshold followed MF1's 0.6 % to 1.5 % share of the follower current.
+     - READY at 0 V in low-noise mode on 2 of 30 samples; the threshold followed MF1's 0.6 % to 1.5 % share of the follower current.
      - serious
-     - The whole follower current through FD, in 113 units; threshold half the IC copy.
-     - Own row ready_mismatch on the trim bench.
+     - Whole follower current through FD; threshold half the IC copy.
+     - Own row ready_mismatch (trim bench).
