@@ -1,4 +1,5 @@
 * running state at tt, 3.3 V, 27 C, code 16, for both values of mode, read off the schematic's operating point; .op needs only a guide near it
+* VCG and the collectors were read again off the extracted core once VCG came from the bases.
 * Without it .op falls into gmin and source stepping and ends in NaN, so every small-signal bench includes it.
 * fd and pg hang from VDD and are set relative to it.
 * Each deck picks its own solver. From this guide KLU fails in some circuits and samples, and direct

@@ -25,7 +25,8 @@ low-noise mode and 2.05 IC in low-power mode, so each FD unit
 carries the same share of IC in both modes
 MSFD cuts it in low-power mode, as MSD cuts MD99
 MPDF ties DF to VDD in low-power mode; without it KLU lost
-the low-power operating point at ss} 1200 -720 0 0 0.3 0.3 {}
+the low-power operating point at ss; minimum size, it carries
+no current} 1200 -720 0 0 0.3 0.3 {}
 T {Cc about 0.22 pF from NG to C2, fed back through the
 Q2-side cascode, so there is no right-half-plane zero
 CG about 3.8 pF to VSS sets the dominant pole and keeps

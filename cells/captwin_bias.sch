@@ -10,7 +10,7 @@ T {MBK keeps VCG up whenever NG is up, so the
 cascodes cannot sit off with the mirror dead
 VGS -0.35 V (ss) to +0.02 V (ff), far below threshold} 260 -460 0 0 0.3 0.3 {}
 T {two PMOS followers put VCG 1.2 V above the bases
-collectors 0.15 V (ff) to 0.35 V (ss) above the bases
+collectors 0.17 V (ff) to 0.35 V (ss) above the bases
 VCG rises with the bases at a start, not with the
 start-up leg's pull on PG, which lifted the collectors
 of the still-off HBTs to 2.2 V

@@ -18,7 +18,7 @@ In low-noise mode the core current is a hundred times larger and pulls C2 down b
 - captwin_bias takes VCG from the bases through two PMOS source followers (MS1 and MS2, 1u/1u, each in its own well, fed by MB and MB1, half a mirror unit each). VCG sits about 1.2 V above the bases, so it comes up with the bases instead of with the start-up leg's pull on pg. MBK still holds VCG a threshold below ng, so the cascodes cannot sit off with the mirror dead.
 - captwin_startup gains MI2, three times MX, which pulls C2 down while the leg injects, so the charge that Cc puts on C2 has a path while Q2 is off. MI keeps its six times MX into pg, so the leg starts the mirror through MI even before VCG is up. At running X sits below 30 mV and MI2 is off.
 
-Running, the collectors now sit 0.15 V (ff) to 0.35 V (ss) above the bases, 1.19 V to 1.39 V, where the diodes gave 1.16 V to 1.48 V.
+Running, the collectors now sit 0.17 V (ff) to 0.35 V (ss) above the bases, 1.19 V to 1.39 V, where the diodes gave 1.16 V to 1.48 V.
 
 ## Attempts
 
