@@ -88,7 +88,7 @@ The edges bench steps VDD from 0 V, or back from a 100 us dip to 1.0 V, within 1
 
 ## CI time
 
-A clean clone's .ci/run of commit 027d973, with HOME unset and shared/ beside it, finished held to six cores (`taskset -c 2-7`) in 22 min 46 s with 97.3 CPU-minutes (user and system time of the whole run), and a second clone held to two cores (`taskset -c 0,1`) at the same time in 50 min 48 s with 90.4 CPU-minutes. Both ended with captwin_core in SIGNOFF PASS and captwin in SIGNOFF OPEN on the one pending row. CI allows 100 CPU-minutes, so the margin is small. The same benches took a third less time in the run of commit 0adafa1 (77.0 CPU-minutes) on an earlier machine; signoff sim of the edges bench before and after the changes since then took the same time run for run, so we take most of the difference to be the machine's speed, not the circuit. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). No bench was added since 0adafa1; the trim bench now also reads READY, and the loop benches start from the operating-point guide.
+A clean clone's .ci/run of commit 027d973, with HOME unset and shared/ beside it, finished held to six cores (`taskset -c 2-7`) in 22 min 46 s with 97.3 CPU-minutes (user and system time of the whole run), and a second clone held to two cores (`taskset -c 0,1`) at the same time in 50 min 48 s with 90.4 CPU-minutes. Both ended with captwin_core in SIGNOFF PASS and captwin in SIGNOFF OPEN on the one pending row. A clean clone of commit 14454a3, whose changes after 027d973 are documents, model cards, records and comments, ran unpinned on eight cores in 20 min 12 s with 97.2 CPU-minutes and the same verdicts, 12 s over the 20 minutes that the CI budget gives eight cores. CI allows 100 CPU-minutes, so the margin is small. The same benches took a third less time in the run of commit 0adafa1 (77.0 CPU-minutes) on an earlier machine; signoff sim of the edges bench before and after the changes since then took the same time run for run, so we take most of the difference to be the machine's speed, not the circuit. The table gives each bench's core-minutes in the six-core run, summed over its run folders' durations with one ngspice thread a run; where more runs than cores were active a run's duration also holds its waiting (design note on the cost of CI). No bench was added since 0adafa1; the trim bench now also reads READY, and the loop benches start from the operating-point guide.
 
 | bench | runs | core-minutes |
 |---|---|---|
